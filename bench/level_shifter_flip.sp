@@ -1,0 +1,123 @@
+* Level shifter flip testbench
+.include ../ip/level_shifter.sp
+
+* supplies
+vvdd vdd 0 {vdd}
+vvcore vcore 0 {vcore}
+
+* code bit, 1 ns edges through 2 kOhm
+vd dsrc 0 pulse(0 {vcore} 100n 1n 1n 299n 1000n)
+rd dsrc d 2k
+
+xls d q qn vcore vdd 0 level_shifter
+
+* tree level load on each output
+vtap tap 0 0.6
+xnq tap q tap 0 sg13_hv_nmos w=32u l=0.45u ng=32
+xpq tap q tap vdd sg13_hv_pmos w=16u l=0.4u ng=16
+xcq q 0 cap_cmim w=5.7u l=5.7u
+xnqn tap qn tap 0 sg13_hv_nmos w=32u l=0.45u ng=32
+xpqn tap qn tap vdd sg13_hv_pmos w=16u l=0.4u ng=16
+xcqn qn 0 cap_cmim w=5.7u l=5.7u
+
+* lower of the two outputs
+bover over 0 v=min(v(q), v(qn))
+
+.control
+set num_threads=1
+option seed=1
+tran 0.05n 700n
+
+* Preset every figure to a sentinel because a failed meas leaves an older value behind.
+let vdd_v = v(vdd)[0]
+let vcore_v = v(vcore)[0]
+let tq_rise = -1
+let tqn_fall = -1
+let tq_fall = -1
+let tqn_rise = -1
+let overlap_v = -1
+let qn_at_q_start = -1
+let q_at_qn_start = -1
+let i_vdd_d1 = -1
+let i_vdd_d0 = -1
+let i_vcore_d1 = -1
+let i_vcore_d0 = -1
+
+* delays from the d edge to 90 % of the swing
+meas tran tq_rise trig v(dsrc) val=vcore_v/2 rise=1 targ v(q) val=0.9*vdd_v rise=1
+meas tran tqn_fall trig v(dsrc) val=vcore_v/2 rise=1 targ v(qn) val=0.1*vdd_v fall=1
+meas tran tq_fall trig v(dsrc) val=vcore_v/2 fall=1 targ v(q) val=0.1*vdd_v fall=1
+meas tran tqn_rise trig v(dsrc) val=vcore_v/2 fall=1 targ v(qn) val=0.9*vdd_v rise=1
+
+* overlap and order of the output edges
+meas tran overlap_v max v(over) from=90n to=700n
+meas tran qn_at_q_start find v(qn) when v(q)=0.1*vdd_v rise=1
+meas tran q_at_qn_start find v(q) when v(qn)=0.1*vdd_v rise=1
+
+* static supply current with d high and with d low
+meas tran i_vdd_d1 avg i(vvdd) from=380n to=399n
+meas tran i_vcore_d1 avg i(vvcore) from=380n to=399n
+meas tran i_vdd_d0 avg i(vvdd) from=680n to=699n
+meas tran i_vcore_d0 avg i(vvcore) from=680n to=699n
+
+* Void the run if any figure is missing or the operating point did not start at code 0.
+let missing = 0
+if v(q)[0] > 0.1*vdd_v
+  let missing = missing + 1
+end
+if v(qn)[0] < 0.9*vdd_v
+  let missing = missing + 1
+end
+if tq_rise < 0
+  let missing = missing + 1
+end
+if tqn_fall < 0
+  let missing = missing + 1
+end
+if tq_fall < 0
+  let missing = missing + 1
+end
+if tqn_rise < 0
+  let missing = missing + 1
+end
+if overlap_v < 0
+  let missing = missing + 1
+end
+if qn_at_q_start = -1
+  let missing = missing + 1
+end
+if q_at_qn_start = -1
+  let missing = missing + 1
+end
+if i_vdd_d1 = -1
+  let missing = missing + 1
+end
+if i_vdd_d0 = -1
+  let missing = missing + 1
+end
+if missing > 0
+  echo "ERROR: $&missing measurement(s) failed"
+  quit 1
+end
+
+* report
+let tq_rise_ns = tq_rise*1e9
+let tq_fall_ns = tq_fall*1e9
+let tqn_rise_ns = tqn_rise*1e9
+let tqn_fall_ns = tqn_fall*1e9
+let i_d1 = -(i_vdd_d1 + i_vcore_d1)*1e9
+let i_d0 = -(i_vdd_d0 + i_vcore_d0)*1e9
+let istatic_na = max(abs(i_d1), abs(i_d0))
+echo "tq_rise_ns = $&tq_rise_ns"
+echo "tq_fall_ns = $&tq_fall_ns"
+echo "tqn_rise_ns = $&tqn_rise_ns"
+echo "tqn_fall_ns = $&tqn_fall_ns"
+echo "overlap_v = $&overlap_v"
+echo "qn_at_q_start_v = $&qn_at_q_start"
+echo "q_at_qn_start_v = $&q_at_qn_start"
+echo "istatic_d1_na = $&i_d1"
+echo "istatic_d0_na = $&i_d0"
+echo "istatic_na = $&istatic_na"
+quit 0
+.endc
+.end

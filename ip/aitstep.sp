@@ -1,0 +1,140 @@
+* Aitstep top level
+
+* Both followers close their feedback at this level, through vtop_fb and
+* vout_fb, so that the loop benches can open either wire in aitstep_core.
+.subckt aitstep vdd vcore vss d5 d4 d3 d2 d1 d0 vref ibias vout
+Xcore vdd vcore vss d5 d4 d3 d2 d1 d0 vref ibias vout vtop vtop vout aitstep_core
+.ends aitstep
+
+.subckt aitstep_core vdd vcore vss d5 d4 d3 d2 d1 d0 vref ibias vout
++ vtop vtop_fb vout_fb
+
+* bias and reference follower
+Xbias ibias ib_ref ib_out vss bias
+Xref vref vtop_fb vtop ib_ref vdd vss ref_amp
+
+* string and tree
+Xstring vtop t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16
++ t17 t18 t19 t20 t21 t22 t23 t24 t25 t26 t27 t28 t29 t30 t31 t32
++ t33 t34 t35 t36 t37 t38 t39 t40 t41 t42 t43 t44 t45 t46 t47 t48
++ t49 t50 t51 t52 t53 t54 t55 t56 t57 t58 t59 t60 t61 t62 t63 vss
++ string64
+Xtree vss t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15
++ t16 t17 t18 t19 t20 t21 t22 t23 t24 t25 t26 t27 t28 t29 t30 t31
++ t32 t33 t34 t35 t36 t37 t38 t39 t40 t41 t42 t43 t44 t45 t46 t47
++ t48 t49 t50 t51 t52 t53 t54 t55 t56 t57 t58 t59 t60 t61 t62 t63
++ b0 b1 b2 b3 b4 b5 bn0 bn1 bn2 bn3 bn4 bn5 vsel vdd vss
++ tree
+
+* code-bit level shifters
+Xshift0 d0 b0 bn0 vcore vdd vss level_shifter
+Xshift1 d1 b1 bn1 vcore vdd vss level_shifter
+Xshift2 d2 b2 bn2 vcore vdd vss level_shifter
+Xshift3 d3 b3 bn3 vcore vdd vss level_shifter
+Xshift4 d4 b4 bn4 vcore vdd vss level_shifter
+Xshift5 d5 b5 bn5 vcore vdd vss level_shifter
+
+* output follower
+Xout vsel vout_fb vout ib_out vdd vss out_amp
+
+* estimated wire loads
+* Taps run from the string to the tree leaves, about 40 um each.
+XCvref vref vss cparasitic c=20f
+XCvtop vtop vss cparasitic c=200f
+XCvtop_fb vtop_fb vss cparasitic c=20f
+XCvsel vsel vss cparasitic c=50f
+XCvout vout vss cparasitic c=300f
+XCvout_fb vout_fb vss cparasitic c=20f
+XCib_ref ib_ref vss cparasitic c=50f
+XCib_out ib_out vss cparasitic c=50f
+XCd0 d0 vss cparasitic c=20f
+XCb0 b0 vss cparasitic c=50f
+XCbn0 bn0 vss cparasitic c=50f
+XCd1 d1 vss cparasitic c=20f
+XCb1 b1 vss cparasitic c=50f
+XCbn1 bn1 vss cparasitic c=50f
+XCd2 d2 vss cparasitic c=20f
+XCb2 b2 vss cparasitic c=50f
+XCbn2 bn2 vss cparasitic c=50f
+XCd3 d3 vss cparasitic c=20f
+XCb3 b3 vss cparasitic c=50f
+XCbn3 bn3 vss cparasitic c=50f
+XCd4 d4 vss cparasitic c=20f
+XCb4 b4 vss cparasitic c=50f
+XCbn4 bn4 vss cparasitic c=50f
+XCd5 d5 vss cparasitic c=20f
+XCb5 b5 vss cparasitic c=50f
+XCbn5 bn5 vss cparasitic c=50f
+XCt1 t1 vss cparasitic c=10f
+XCt2 t2 vss cparasitic c=10f
+XCt3 t3 vss cparasitic c=10f
+XCt4 t4 vss cparasitic c=10f
+XCt5 t5 vss cparasitic c=10f
+XCt6 t6 vss cparasitic c=10f
+XCt7 t7 vss cparasitic c=10f
+XCt8 t8 vss cparasitic c=10f
+XCt9 t9 vss cparasitic c=10f
+XCt10 t10 vss cparasitic c=10f
+XCt11 t11 vss cparasitic c=10f
+XCt12 t12 vss cparasitic c=10f
+XCt13 t13 vss cparasitic c=10f
+XCt14 t14 vss cparasitic c=10f
+XCt15 t15 vss cparasitic c=10f
+XCt16 t16 vss cparasitic c=10f
+XCt17 t17 vss cparasitic c=10f
+XCt18 t18 vss cparasitic c=10f
+XCt19 t19 vss cparasitic c=10f
+XCt20 t20 vss cparasitic c=10f
+XCt21 t21 vss cparasitic c=10f
+XCt22 t22 vss cparasitic c=10f
+XCt23 t23 vss cparasitic c=10f
+XCt24 t24 vss cparasitic c=10f
+XCt25 t25 vss cparasitic c=10f
+XCt26 t26 vss cparasitic c=10f
+XCt27 t27 vss cparasitic c=10f
+XCt28 t28 vss cparasitic c=10f
+XCt29 t29 vss cparasitic c=10f
+XCt30 t30 vss cparasitic c=10f
+XCt31 t31 vss cparasitic c=10f
+XCt32 t32 vss cparasitic c=10f
+XCt33 t33 vss cparasitic c=10f
+XCt34 t34 vss cparasitic c=10f
+XCt35 t35 vss cparasitic c=10f
+XCt36 t36 vss cparasitic c=10f
+XCt37 t37 vss cparasitic c=10f
+XCt38 t38 vss cparasitic c=10f
+XCt39 t39 vss cparasitic c=10f
+XCt40 t40 vss cparasitic c=10f
+XCt41 t41 vss cparasitic c=10f
+XCt42 t42 vss cparasitic c=10f
+XCt43 t43 vss cparasitic c=10f
+XCt44 t44 vss cparasitic c=10f
+XCt45 t45 vss cparasitic c=10f
+XCt46 t46 vss cparasitic c=10f
+XCt47 t47 vss cparasitic c=10f
+XCt48 t48 vss cparasitic c=10f
+XCt49 t49 vss cparasitic c=10f
+XCt50 t50 vss cparasitic c=10f
+XCt51 t51 vss cparasitic c=10f
+XCt52 t52 vss cparasitic c=10f
+XCt53 t53 vss cparasitic c=10f
+XCt54 t54 vss cparasitic c=10f
+XCt55 t55 vss cparasitic c=10f
+XCt56 t56 vss cparasitic c=10f
+XCt57 t57 vss cparasitic c=10f
+XCt58 t58 vss cparasitic c=10f
+XCt59 t59 vss cparasitic c=10f
+XCt60 t60 vss cparasitic c=10f
+XCt61 t61 vss cparasitic c=10f
+XCt62 t62 vss cparasitic c=10f
+XCt63 t63 vss cparasitic c=10f
+
+.ends aitstep_core
+
+* leaf cells
+.include bias.sp
+.include ref_amp.sp
+.include string64.sp
+.include tree.sp
+.include level_shifter.sp
+.include out_amp.sp

@@ -1,0 +1,51 @@
+* Code-bit level shifter
+.subckt level_shifter d q qn vcore vdd vss
+
+* core inverters
+* dn and dd rise fast and fall slowly, so a new latch pull-down is on before the old one
+* lets go. A floating latch node would otherwise be kicked about 0.3 V below vss by the
+* opposite node through the latch PMOS.
+XMN_INV dn d vss vss sg13_hv_nmos w=0.3u l=2u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMP_INV dn d vcore vcore sg13_hv_pmos w=2u l=0.4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMN_INVA da d vss vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMP_INVA da d vcore vcore sg13_hv_pmos w=1u l=0.4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMN_INVB dd da vss vss sg13_hv_nmos w=0.3u l=2u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMP_INVB dd da vcore vcore sg13_hv_pmos w=2u l=0.4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
+* latch pull-downs
+* Gates see only vcore, so the pull-downs are wide and the latch PMOS long and narrow.
+* This leaves about five times the current needed to flip at sf, -40 C, vdd 3.6 V.
+XMN_SET x dd vss vss sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMN_RST y dn vss vss sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
+* latch PMOS
+XMP_X x y vdd vdd sg13_hv_pmos w=0.3u l=3u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMP_Y y x vdd vdd sg13_hv_pmos w=0.3u l=3u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+
+* power-up default
+* With vcore absent neither pull-down conducts. The weak keeper pulls y low once x is high,
+* and the two caps keep y below x while every device is still under threshold,
+* so the latch comes up at code 0 and never rests with both nodes high.
+XMN_KEEP y x vss vss sg13_hv_nmos w=0.3u l=4u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XC_Y y vss cap_cmim w=2.6u l=2.6u
+XC_X vdd x cap_cmim w=2.6u l=2.6u
+
+* Take qn from x and q from y through two inverters each. The falling output then follows
+* the node a pull-down drives, and the rising output waits for the slow latch PMOS.
+
+* first buffer stage
+* Strong PMOS and weak NMOS set a high threshold and a slow falling edge.
+XMP_XB xb x vdd vdd sg13_hv_pmos w=2u l=0.4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMN_XB xb x vss vss sg13_hv_nmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMP_YB yb y vdd vdd sg13_hv_pmos w=2u l=0.4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMN_YB yb y vss vss sg13_hv_nmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+
+* output stage
+* Wide NMOS opens the switches in about 1 ns on the 0.2 pF tree level.
+* Narrow PMOS closes them only after the sibling output is near vss.
+XMP_QN qn xb vdd vdd sg13_hv_pmos w=1u l=0.4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMN_QN qn xb vss vss sg13_hv_nmos w=4u l=0.45u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
+XMP_Q q yb vdd vdd sg13_hv_pmos w=1u l=0.4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMN_Q q yb vss vss sg13_hv_nmos w=4u l=0.45u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
+
+.ends level_shifter

@@ -1,0 +1,370 @@
+# Aitstep measurement procedures
+
+namespace eval measure {
+    variable lsb_ideal [expr {1.2 / 64.0}]
+}
+
+# Read a run log and fail on any sign of a lost operating point
+proc measure::check_log {text} {
+    foreach pattern {
+        {Transient op}
+        {source stepping failed}
+        {aborted}
+        {Timestep too small}
+        {no such vector}
+        {Error}
+    } {
+        if {[string match -nocase "*$pattern*" $text]} {
+            error "simulation log reports '$pattern'"
+        }
+    }
+}
+
+proc measure::read_file {path} {
+    if {![file readable $path]} {
+        error "cannot read $path"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+proc measure::number {word what} {
+    if {![string is double -strict $word]} {
+        error "$what is not a number: '$word'"
+    }
+    return [expr {double($word)}]
+}
+
+# Collect the lines 'TAG a b c ...' of a log as lists of numbers
+proc measure::tagged {text tag} {
+    set rows {}
+    foreach line [split $text \n] {
+        set words [regexp -all -inline {\S+} $line]
+        if {[lindex $words 0] ne $tag} {
+            continue
+        }
+        set row {}
+        foreach word [lrange $words 1 end] {
+            lappend row [number $word "field of '$line'"]
+        }
+        lappend rows $row
+    }
+    return $rows
+}
+
+# Endpoint fit over codes 1 to 63
+# levels holds vout for codes 0 to 63, in volts.
+proc measure::transfer {levels} {
+    variable lsb_ideal
+    if {[llength $levels] != 64} {
+        error "transfer needs 64 levels, got [llength $levels]"
+    }
+    set first [lindex $levels 1]
+    set last [lindex $levels 63]
+    set lsb [expr {($last - $first) / 62.0}]
+    if {$lsb <= 0.1 * $lsb_ideal} {
+        error "transfer is not monotonic rising: fitted LSB $lsb V"
+    }
+
+    # INL against the line through codes 1 and 63
+    set inl {}
+    set inl_max 0.0
+    for {set code 1} {$code <= 63} {incr code} {
+        set line [expr {$first + ($code - 1) * $lsb}]
+        set value [expr {([lindex $levels $code] - $line) / $lsb}]
+        lappend inl $value
+        if {abs($value) > $inl_max} {
+            set inl_max [expr {abs($value)}]
+        }
+    }
+
+    # DNL of the steps from code 1 to code 63
+    set dnl {}
+    set dnl_max 0.0
+    for {set code 2} {$code <= 63} {incr code} {
+        set step [expr {[lindex $levels $code] - [lindex $levels [expr {$code - 1}]]}]
+        set value [expr {$step / $lsb - 1.0}]
+        lappend dnl $value
+        if {abs($value) > $dnl_max} {
+            set dnl_max [expr {abs($value)}]
+        }
+    }
+
+    return [dict create \
+        inl_max_lsb $inl_max \
+        dnl_max_lsb $dnl_max \
+        code0_mv [expr {1000.0 * [lindex $levels 0]}] \
+        offset_mid_mv [expr {1000.0 * ([lindex $levels 32] - 0.6)}] \
+        lsb_mv [expr {1000.0 * $lsb}] \
+        inl $inl \
+        dnl $dnl]
+}
+
+# Check that every b and bn sits near the rail its code asks for
+# Each row is: code vdd b0 .. b5 bn0 .. bn5.
+proc measure::check_bits {rows} {
+    foreach row $rows {
+        if {[llength $row] != 14} {
+            error "bit row has [llength $row] fields, expected 14"
+        }
+        set code [expr {int([lindex $row 0])}]
+        set vdd [lindex $row 1]
+        for {set bit 0} {$bit < 6} {incr bit} {
+            set want [expr {($code >> $bit) & 1}]
+            set b [lindex $row [expr {2 + $bit}]]
+            set bn [lindex $row [expr {8 + $bit}]]
+            foreach {value level name} [list $b $want b$bit $bn [expr {1 - $want}] bn$bit] {
+                set target [expr {$level * $vdd}]
+                if {abs($value - $target) > 0.1 * $vdd} {
+                    error "code $code: $name is $value V, not within 10 % of $target V"
+                }
+            }
+        }
+    }
+}
+
+# Phase margin of a loop gain given as frequency, real and imaginary part
+proc measure::phase_margin {rows {floor_db 40.0}} {
+    if {[llength $rows] < 10} {
+        error "loop gain has only [llength $rows] points"
+    }
+    set pi [expr {acos(-1.0)}]
+    set previous_phase {}
+    set points {}
+    foreach row $rows {
+        if {[llength $row] != 3} {
+            error "loop gain row has [llength $row] fields, expected 3"
+        }
+        lassign $row frequency real imaginary
+        set magnitude [expr {hypot($real, $imaginary)}]
+        if {$magnitude <= 0.0} {
+            error "loop gain is zero at $frequency Hz"
+        }
+        set phase [expr {atan2($imaginary, $real) * 180.0 / $pi}]
+
+        # unwrap against the previous point
+        if {$previous_phase ne {}} {
+            while {$phase - $previous_phase > 180.0} {
+                set phase [expr {$phase - 360.0}]
+            }
+            while {$phase - $previous_phase < -180.0} {
+                set phase [expr {$phase + 360.0}]
+            }
+        }
+        set previous_phase $phase
+        lappend points [list $frequency [expr {20.0 * log10($magnitude)}] $phase]
+    }
+
+    # require a positive loop gain above the floor at low frequency
+    lassign [lindex $points 0] frequency gain_db phase
+    if {abs($phase) >= 90.0} {
+        error "loop gain is negative at $frequency Hz (phase $phase deg)"
+    }
+    if {$gain_db <= $floor_db} {
+        error "loop gain is only $gain_db dB at $frequency Hz, floor $floor_db dB"
+    }
+
+    # find exactly one unity crossing
+    set crossings {}
+    for {set index 1} {$index < [llength $points]} {incr index} {
+        lassign [lindex $points [expr {$index - 1}]] f0 g0 p0
+        lassign [lindex $points $index] f1 g1 p1
+        if {($g0 > 0.0) != ($g1 > 0.0)} {
+            set share [expr {$g0 / ($g0 - $g1)}]
+            set frequency [expr {exp(log($f0) + $share * (log($f1) - log($f0)))}]
+            set phase [expr {$p0 + $share * ($p1 - $p0)}]
+            lappend crossings [list $frequency $phase]
+        }
+    }
+    if {[llength $crossings] != 1} {
+        error "loop gain crosses unity [llength $crossings] times, expected once"
+    }
+    lassign [lindex $crossings 0] frequency phase
+    return [dict create pm_deg [expr {180.0 + $phase}] ugf_mhz [expr {$frequency / 1e6}] dc_gain_db $gain_db]
+}
+
+# Read an ngspice wrdata table written with wr_singlescale and wr_vecnames
+proc measure::read_table {path} {
+    set lines [split [string trim [read_file $path]] \n]
+    if {[llength $lines] < 3} {
+        error "$path holds no data"
+    }
+    set names [regexp -all -inline {\S+} [lindex $lines 0]]
+    set columns [dict create]
+    foreach name $names {
+        dict set columns $name {}
+    }
+    set number 1
+    foreach line [lrange $lines 1 end] {
+        incr number
+        set words [regexp -all -inline {\S+} $line]
+        if {[llength $words] != [llength $names]} {
+            error "$path line $number has [llength $words] fields, expected [llength $names]"
+        }
+        foreach name $names word $words {
+            dict lappend columns $name [number $word "$path line $number"]
+        }
+    }
+    return $columns
+}
+
+# Index range of the samples in the window from start to stop
+proc measure::window {time start stop} {
+    set first -1
+    set last -1
+    set index 0
+    foreach t $time {
+        if {$t >= $start && $first < 0} {
+            set first $index
+        }
+        if {$t <= $stop} {
+            set last $index
+        }
+        incr index
+    }
+    if {$first < 0 || $last <= $first} {
+        error "no samples between $start and $stop s"
+    }
+    return [list $first $last]
+}
+
+# Value of a signal just before a time
+proc measure::before {time signal at} {
+    set value {}
+    foreach t $time v $signal {
+        if {$t >= $at} {
+            break
+        }
+        set value $v
+    }
+    if {$value eq {}} {
+        error "no sample before $at s"
+    }
+    return $value
+}
+
+# First time after start at which a signal crosses a level in the given direction
+proc measure::first_crossing {time signal start stop level direction} {
+    lassign [window $time $start $stop] first last
+    for {set index [expr {$first + 1}]} {$index <= $last} {incr index} {
+        set v0 [lindex $signal [expr {$index - 1}]]
+        set v1 [lindex $signal $index]
+        if {($direction > 0 && $v0 < $level && $v1 >= $level)
+                || ($direction < 0 && $v0 > $level && $v1 <= $level)} {
+            set t0 [lindex $time [expr {$index - 1}]]
+            set t1 [lindex $time $index]
+            return [expr {$t0 + ($level - $v0) / ($v1 - $v0) * ($t1 - $t0)}]
+        }
+    }
+    error "signal never crosses $level between $start and $stop s"
+}
+
+# Time after start at which a signal last leaves a band around a level
+proc measure::last_exit {time signal start stop level band} {
+    lassign [window $time $start $stop] first last
+    set exit $start
+    for {set index $first} {$index <= $last} {incr index} {
+        set distance [expr {abs([lindex $signal $index] - $level)}]
+        if {$distance > $band} {
+            if {$index == $last} {
+                error "signal is outside the band at the end of the window"
+            }
+            set t0 [lindex $time $index]
+            set t1 [lindex $time [expr {$index + 1}]]
+            set e1 [expr {abs([lindex $signal [expr {$index + 1}]] - $level)}]
+            if {$e1 < $band} {
+                set exit [expr {$t0 + ($distance - $band) / ($distance - $e1) * ($t1 - $t0)}]
+            } else {
+                set exit $t1
+            }
+        }
+    }
+    return $exit
+}
+
+# Largest and smallest values of a signal in a window
+proc measure::extremes {time signal start stop} {
+    lassign [window $time $start $stop] first last
+    set values [lrange $signal $first $last]
+    return [list [tcl::mathfunc::min {*}$values] [tcl::mathfunc::max {*}$values]]
+}
+
+# Figures of one code step of vout, with vtop beside it
+# The step runs from its edge to the stop time, from code 'from' to code 'to'.
+proc measure::step {time vout vtop edge stop from to} {
+    variable lsb_ideal
+    set target [expr {$to * $lsb_ideal}]
+    set start_level [before $time $vout $edge]
+    set end_level [lindex $vout [lindex [window $time $edge $stop] 1]]
+    if {abs($end_level - $target) > 4.0 * $lsb_ideal} {
+        error "vout ends at $end_level V, more than 4 LSB from $target V"
+    }
+    set direction [expr {$to > $from ? 1 : -1}]
+    set swing [expr {$target - $start_level}]
+
+    # settling to half an LSB of the ideal level
+    set settle [expr {[last_exit $time $vout $edge $stop $target [expr {0.5 * $lsb_ideal}]] - $edge}]
+
+    # first move by one LSB, then the 20 to 80 % slew
+    set moved [first_crossing $time $vout $edge $stop \
+        [expr {$start_level + $direction * $lsb_ideal}] $direction]
+    set t20 [first_crossing $time $vout $edge $stop \
+        [expr {$start_level + 0.2 * $swing}] $direction]
+    set t80 [first_crossing $time $vout $edge $stop \
+        [expr {$start_level + 0.8 * $swing}] $direction]
+    set slew [expr {abs(0.6 * $swing) / ($t80 - $t20) / 1e6}]
+
+    # reference dip and its recovery to 2 mV
+    set vtop_level [before $time $vtop $edge]
+    lassign [extremes $time $vtop $edge $stop] vtop_low vtop_high
+    set dip [expr {$vtop_level - $vtop_low}]
+    set vtop_back [expr {[last_exit $time $vtop $edge $stop $vtop_level 0.002] - $edge}]
+
+    # excursion of vout beyond both end levels
+    lassign [extremes $time $vout $edge $stop] low high
+    set upper [expr {max($start_level, $end_level)}]
+    set lower [expr {min($start_level, $end_level)}]
+    set glitch [expr {max(0.0, $high - $upper, $lower - $low)}]
+
+    return [dict create \
+        settle_us [expr {$settle * 1e6}] \
+        slew_v_per_us $slew \
+        delay_ns [expr {($moved - $edge) * 1e9}] \
+        vtop_dip_mv [expr {1000.0 * $dip}] \
+        vtop_recover_us [expr {$vtop_back * 1e6}] \
+        glitch_mv [expr {1000.0 * $glitch}]]
+}
+
+# Largest value that a sibling pair of tree gate signals reach together
+proc measure::overlap {first second} {
+    set worst 0.0
+    foreach a $first b $second {
+        set worst [expr {max($worst, min($a, $b))}]
+    }
+    return $worst
+}
+
+# Read an ngspice wrdata table of one complex vector: frequency, real, imaginary
+proc measure::read_loop {path} {
+    set lines [split [string trim [read_file $path]] \n]
+    if {[llength $lines] < 2} {
+        error "$path holds no data"
+    }
+    set rows {}
+    set number 1
+    foreach line [lrange $lines 1 end] {
+        incr number
+        set words [regexp -all -inline {\S+} $line]
+        if {[llength $words] != 3} {
+            error "$path line $number has [llength $words] fields, expected 3"
+        }
+        set row {}
+        foreach word $words {
+            lappend row [number $word "$path line $number"]
+        }
+        lappend rows $row
+    }
+    return $rows
+}

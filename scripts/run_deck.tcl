@@ -1,0 +1,84 @@
+# Standalone ngspice run of a bench deck at one corner
+#
+# usage: tclsh scripts/run_deck.tcl DECK CORNER FOLDER
+# Writes FOLDER/run.sp with the corner's models and parameters after the
+# title line, runs ngspice there and leaves FOLDER/run.log.
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+
+# Read the corners of the locked limits
+proc corners {path} {
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    set result [dict create]
+    foreach block [lrange [regexp -all -inline -indices {\[\[corner\]\]} $text] 0 end] {
+        set start [lindex $block 1]
+        set rest [string range $text [expr {$start + 1}] end]
+        regexp {^(.*?)(\n\[|$)} $rest -> body
+        set corner [dict create res typ cap typ hbt typ]
+        foreach line [split $body \n] {
+            if {[regexp {^\s*(\w+)\s*=\s*"?([^"]*)"?\s*$} $line -> key value]} {
+                dict set corner $key $value
+            }
+            if {[regexp {vcore\s*=\s*([0-9.]+)} $line -> value]} {
+                dict set corner vcore $value
+            }
+        }
+        dict set result [dict get $corner name] $corner
+    }
+    return $result
+}
+
+lassign $argv deck corner_name folder
+if {$folder eq {}} {
+    puts stderr "usage: tclsh scripts/run_deck.tcl DECK CORNER FOLDER"
+    exit 2
+}
+set table [corners [file join $root signoff aitstep.limits.toml]]
+if {![dict exists $table $corner_name]} {
+    puts stderr "unknown corner '$corner_name'"
+    exit 2
+}
+set corner [dict get $table $corner_name]
+set models [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice models]
+set deck [file normalize $deck]
+set deck_folder [file dirname $deck]
+
+# Header as the sign-off tool writes it
+set header [list \
+    "* run at $corner_name, [dict get $corner vdd] V, [dict get $corner temp] C" \
+    ".lib $models/cornerMOShv.lib mos_[dict get $corner process]" \
+    ".lib $models/cornerRES.lib res_[dict get $corner res]" \
+    ".lib $models/cornerCAP.lib cap_[dict get $corner cap]" \
+    ".option seed=1 num_threads=1" \
+    ".temp [dict get $corner temp]" \
+    ".param vdd=[dict get $corner vdd]" \
+    ".param vcore=[dict get $corner vcore]"]
+
+# Resolve the deck's relative includes against its own folder
+set channel [open $deck r]
+set lines [split [read $channel] \n]
+close $channel
+set body {}
+foreach line [lrange $lines 1 end] {
+    if {[regexp -nocase {^\.include\s+(\S+)} $line -> path] && [file pathtype $path] eq "relative"} {
+        set line ".include [file join $deck_folder $path]"
+    }
+    lappend body $line
+}
+
+file mkdir $folder
+set channel [open [file join $folder run.sp] w]
+puts $channel [join [concat [list [lindex $lines 0]] $header $body] \n]
+close $channel
+file copy -force [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice .spiceinit] [file join $folder .spiceinit]
+
+# Run ngspice in the folder
+puts "running [file tail $deck] at $corner_name in $folder"
+set ::env(PDK) ihp-sg13g2
+cd $folder
+if {[catch {exec ngspice -b run.sp > run.log 2>@1} message]} {
+    puts stderr "ngspice failed: $message"
+    exit 1
+}

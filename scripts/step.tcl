@@ -1,0 +1,67 @@
+# Step figures from a step run
+#
+# usage: tclsh scripts/step.tcl [FOLDER]
+# FOLDER holds run.log and step.txt (default: $SIGNOFF_DIR). The log's lines
+# 'edge TIME FROM TO STOP' give the code steps.
+
+source [file join [file dirname [info script]] measure.tcl]
+
+set folder [lindex $argv 0]
+if {$folder eq {}} {
+    if {![info exists ::env(SIGNOFF_DIR)]} {
+        puts stderr "step: no folder given and SIGNOFF_DIR is not set"
+        exit 1
+    }
+    set folder $::env(SIGNOFF_DIR)
+}
+
+if {[catch {
+    set log [measure::read_file [file join $folder run.log]]
+    measure::check_log $log
+    set edges [measure::tagged $log edge]
+    if {[llength $edges] == 0} {
+        error "the log gives no code steps"
+    }
+    set table [measure::read_table [file join $folder step.txt]]
+    foreach name {time v(vout) v(xdut.vtop) v(vdd)} {
+        if {![dict exists $table $name]} {
+            error "step.txt has no column $name"
+        }
+    }
+    set time [dict get $table time]
+    set vout [dict get $table v(vout)]
+    set vtop [dict get $table v(xdut.vtop)]
+
+    # figures of each step, named by its codes
+    set lines {}
+    foreach edge $edges {
+        lassign $edge at from to stop
+        set from [expr {int($from)}]
+        set to [expr {int($to)}]
+        set figures [measure::step $time $vout $vtop $at $stop $from $to]
+        dict for {name value} $figures {
+            lappend lines [format "%s_%d_%d = %.4g" $name $from $to $value]
+        }
+        if {$from == 0 && $to == 63} {
+            lappend lines [format "settle_us = %.4g" [dict get $figures settle_us]]
+        }
+    }
+
+    # sibling gate signals never high together
+    set vdd [lindex [dict get $table v(vdd)] end]
+    set worst 0.0
+    for {set bit 0} {$bit < 6} {incr bit} {
+        set high [dict get $table v(xdut.xcore.b$bit)]
+        set low [dict get $table v(xdut.xcore.bn$bit)]
+        set worst [expr {max($worst, [measure::overlap $high $low])}]
+    }
+    lappend lines [format "overlap_vdd_share = %.4g" [expr {$worst / $vdd}]]
+} message]} {
+    puts stderr "step: $message"
+    exit 1
+}
+if {[lsearch -glob $lines "settle_us = *"] < 0} {
+    puts stderr "step: the run has no step from code 0 to code 63"
+    exit 1
+}
+puts [join $lines \n]

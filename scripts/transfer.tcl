@@ -1,0 +1,57 @@
+# Transfer figures from a transfer run
+#
+# usage: tclsh scripts/transfer.tcl [FOLDER]
+# FOLDER holds run.log (default: $SIGNOFF_DIR). Prints the figures and
+# writes FOLDER/codes.csv with one line per code.
+
+source [file join [file dirname [info script]] measure.tcl]
+
+set folder [lindex $argv 0]
+if {$folder eq {}} {
+    if {![info exists ::env(SIGNOFF_DIR)]} {
+        puts stderr "transfer: no folder given and SIGNOFF_DIR is not set"
+        exit 1
+    }
+    set folder $::env(SIGNOFF_DIR)
+}
+
+if {[catch {
+    # check the log and read the levels in code order
+    set log [measure::read_file [file join $folder run.log]]
+    measure::check_log $log
+    set rows [measure::tagged $log level]
+    set levels {}
+    set expected 0
+    foreach row $rows {
+        lassign $row code vout
+        if {[llength $row] != 2 || $code != $expected} {
+            error "level line for code $code out of order or malformed"
+        }
+        lappend levels $vout
+        incr expected
+    }
+    measure::check_bits [measure::tagged $log bits]
+    if {[llength [measure::tagged $log bits]] != 64} {
+        error "expected 64 bit lines"
+    }
+
+    set figures [measure::transfer $levels]
+} message]} {
+    puts stderr "transfer: $message"
+    exit 1
+}
+
+# Write the per-code table
+set channel [open [file join $folder codes.csv] w]
+puts $channel "code,vout_mv,ideal_mv,inl_lsb,dnl_lsb"
+for {set code 0} {$code < 64} {incr code} {
+    set inl [expr {$code >= 1 ? [format %.4f [lindex [dict get $figures inl] [expr {$code - 1}]]] : ""}]
+    set dnl [expr {$code >= 2 ? [format %.4f [lindex [dict get $figures dnl] [expr {$code - 2}]]] : ""}]
+    puts $channel [format "%d,%.4f,%.4f,%s,%s" $code [expr {1000.0 * [lindex $levels $code]}] \
+        [expr {1000.0 * $code * 1.2 / 64}] $inl $dnl]
+}
+close $channel
+
+foreach name {inl_max_lsb dnl_max_lsb code0_mv offset_mid_mv lsb_mv} {
+    puts [format "%s = %.5g" $name [dict get $figures $name]]
+}

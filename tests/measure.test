@@ -1,0 +1,293 @@
+# Measurement procedure tests
+
+package require tcltest
+namespace import ::tcltest::*
+
+source [file join [file dirname [file dirname [file normalize [info script]]]] scripts measure.tcl]
+
+set lsb [expr {1.2 / 64.0}]
+set pi [expr {acos(-1.0)}]
+
+# Build 64 ideal levels with a parabolic bow of the given peak in LSB
+proc bowed {peak} {
+    global lsb
+    set levels {}
+    for {set code 0} {$code < 64} {incr code} {
+        set shape [expr {$code >= 1 ? 4.0 * ($code - 1) * (63 - $code) / (62.0 * 62.0) : 0.0}]
+        lappend levels [expr {($code + $peak * $shape) * $lsb}]
+    }
+    return $levels
+}
+
+proc near {value expected tolerance} {
+    expr {abs($value - $expected) <= $tolerance}
+}
+
+# transfer
+
+test transfer-bow-positive {INL of a curve bowed up by 0.3 LSB} -body {
+    near [dict get [measure::transfer [bowed 0.3]] inl_max_lsb] 0.3 0.005
+} -result 1
+
+test transfer-bow-negative {INL of a curve bowed down by 0.8 LSB is its size} -body {
+    near [dict get [measure::transfer [bowed -0.8]] inl_max_lsb] 0.8 0.01
+} -result 1
+
+test transfer-worst-both-orders {largest INL is picked whatever its sign and place} -body {
+    set levels [bowed 0.0]
+    lset levels 10 [expr {[lindex $levels 10] + 0.2 * $lsb}]
+    lset levels 50 [expr {[lindex $levels 50] - 0.4 * $lsb}]
+    set first [dict get [measure::transfer $levels] inl_max_lsb]
+    set levels [bowed 0.0]
+    lset levels 10 [expr {[lindex $levels 10] - 0.4 * $lsb}]
+    lset levels 50 [expr {[lindex $levels 50] + 0.2 * $lsb}]
+    set second [dict get [measure::transfer $levels] inl_max_lsb]
+    list [near $first 0.4 0.01] [near $second 0.4 0.01]
+} -result {1 1}
+
+test transfer-dnl {one step of 1.5 LSB gives DNL 0.5} -body {
+    set levels [bowed 0.0]
+    for {set code 20} {$code < 64} {incr code} {
+        lset levels $code [expr {[lindex $levels $code] + 0.5 * $lsb}]
+    }
+    # the endpoint line absorbs part of the step, so compare with its own LSB
+    set figures [measure::transfer $levels]
+    set fitted [expr {[dict get $figures lsb_mv] / 1000.0}]
+    near [dict get $figures dnl_max_lsb] [expr {1.5 * $lsb / $fitted - 1.0}] 1e-6
+} -result 1
+
+test transfer-signs {code-0 output and mid-code offset keep their signs} -body {
+    set levels [bowed 0.0]
+    lset levels 0 0.002
+    lset levels 32 [expr {0.6 - 0.003}]
+    set figures [measure::transfer $levels]
+    list [format %.3f [dict get $figures code0_mv]] [format %.3f [dict get $figures offset_mid_mv]]
+} -result {2.000 -3.000}
+
+test transfer-short {63 levels are refused} -body {
+    measure::transfer [lrange [bowed 0.0] 0 62]
+} -returnCodes error -match glob -result {*64 levels*}
+
+test transfer-stuck {a transfer that does not rise is refused} -body {
+    measure::transfer [lrepeat 64 0.0]
+} -returnCodes error -match glob -result {*not monotonic*}
+
+# log and tagged lines
+
+test log-transient-op {a transient operating point voids the run} -body {
+    measure::check_log "Note: Transient op started\nlevel 0 0.1"
+} -returnCodes error -match glob -result {*Transient op*}
+
+test log-aborted {an aborted analysis voids the run} -body {
+    measure::check_log "op simulation(s) aborted"
+} -returnCodes error -match glob -result {*aborted*}
+
+test log-clean {a clean log passes} -body {
+    measure::check_log "Note: Dynamic gmin stepping completed\nlevel 0 0.1"
+} -result {}
+
+test tagged-garbled {a garbled field is refused} -body {
+    measure::tagged "level 0 0.1\nlevel 1 nan(x)" level
+} -returnCodes error -match glob -result {*not a number*}
+
+# bits
+
+proc bit_row {code vdd} {
+    set row [list $code $vdd]
+    for {set bit 0} {$bit < 6} {incr bit} {
+        lappend row [expr {(($code >> $bit) & 1) * $vdd}]
+    }
+    for {set bit 0} {$bit < 6} {incr bit} {
+        lappend row [expr {(1 - (($code >> $bit) & 1)) * $vdd}]
+    }
+    return $row
+}
+
+test bits-good {bits in the sense of their code pass} -body {
+    measure::check_bits [list [bit_row 0 3.3] [bit_row 37 3.3] [bit_row 63 3.0]]
+} -result {}
+
+test bits-stuck {a bit stuck halfway voids the run} -body {
+    set row [bit_row 37 3.3]
+    lset row 4 1.6
+    measure::check_bits [list $row]
+} -returnCodes error -match glob -result {*b2*}
+
+test bits-inverted {a complement in the wrong sense voids the run} -body {
+    set row [bit_row 5 3.3]
+    lset row 8 3.3
+    measure::check_bits [list $row]
+} -returnCodes error -match glob -result {*bn0*}
+
+# phase margin
+
+# Loop gain of gain a0 with a pole at p1 and n poles at p2, as rows
+proc loop_rows {a0 p1 p2 n} {
+    set rows {}
+    for {set index 0} {$index <= 240} {incr index} {
+        set frequency [expr {10.0 ** (2.0 + $index * 6.0 / 240)}]
+        set real 1.0
+        set imaginary 0.0
+        foreach pole [concat [list $p1] [lrepeat $n $p2]] {
+            # divide by (1 + j f / pole)
+            set b [expr {$frequency / $pole}]
+            set denominator [expr {1.0 + $b * $b}]
+            set next_real [expr {($real + $imaginary * $b) / $denominator}]
+            set imaginary [expr {($imaginary - $real * $b) / $denominator}]
+            set real $next_real
+        }
+        lappend rows [list $frequency [expr {$a0 * $real}] [expr {$a0 * $imaginary}]]
+    }
+    return $rows
+}
+
+test pm-45 {two-pole loop crossing at its second pole has 45 degrees} -body {
+    set p1 100.0
+    set p2 1e6
+    set a0 [expr {sqrt(2.0) * sqrt(1.0 + ($p2 / $p1) ** 2)}]
+    set expected [expr {180.0 - atan($p2 / $p1) * 180.0 / $pi - 45.0}]
+    near [dict get [measure::phase_margin [loop_rows $a0 $p1 $p2 1]] pm_deg] $expected 0.3
+} -result 1
+
+test pm-minus-20 {three-pole loop at -20 degrees is not read as 340} -body {
+    set p1 100.0
+    set p2 1e6
+    set crossing [expr {$p2 * tan(55.0 * $pi / 180.0)}]
+    set a0 [expr {sqrt(1.0 + ($crossing / $p1) ** 2) * (1.0 + ($crossing / $p2) ** 2)}]
+    set expected [expr {180.0 - atan($crossing / $p1) * 180.0 / $pi - 110.0}]
+    near [dict get [measure::phase_margin [loop_rows $a0 $p1 $p2 2]] pm_deg] $expected 0.5
+} -result 1
+
+test pm-negative-gain {a loop gain negative at low frequency voids the run} -body {
+    set rows {}
+    foreach row [loop_rows 1e4 100.0 1e6 1] {
+        lassign $row frequency real imaginary
+        lappend rows [list $frequency [expr {-$real}] [expr {-$imaginary}]]
+    }
+    measure::phase_margin $rows
+} -returnCodes error -match glob -result {*negative*}
+
+test pm-low-gain {a loop gain of 30 dB voids the run} -body {
+    measure::phase_margin [loop_rows 31.6 1e3 1e6 1]
+} -returnCodes error -match glob -result {*only*dB*}
+
+test pm-floor {the same loop passes a 20 dB floor} -body {
+    dict exists [measure::phase_margin [loop_rows 31.6 1e3 1e6 1] 20] pm_deg
+} -result 1
+
+test pm-two-crossings {a loop gain that crosses unity three times voids the run} -body {
+    set rows {}
+    foreach row [loop_rows 1e4 100.0 1e6 1] {
+        lassign $row frequency real imaginary
+        # add a resonant bump above the crossover
+        set bump [expr {1.0 + 50.0 * exp(-1.0 * ((log10($frequency) - 6.5) / 0.05) ** 2)}]
+        lappend rows [list $frequency [expr {$real * $bump}] [expr {$imaginary * $bump}]]
+    }
+    measure::phase_margin $rows
+} -returnCodes error -match glob -result {*crosses unity 3 times*}
+
+test pm-never-crosses {a loop gain that never reaches unity voids the run} -body {
+    measure::phase_margin [loop_rows 1e8 100.0 1e12 1]
+} -returnCodes error -match glob -result {*crosses unity 0 times*}
+
+test loop-file-garbled {a loop table with a short line is refused} -setup {
+    set path [makeFile "frequency loop loop\n1e3 100 -1\n1e4 90\n" garbled_loop]
+} -body {
+    measure::read_loop $path
+} -cleanup {
+    removeFile garbled_loop
+} -returnCodes error -match glob -result {*expected 3*}
+
+test loop-file-missing {a missing loop table is refused} -body {
+    measure::read_loop [file join [temporaryDirectory] no_such_loop]
+} -returnCodes error -match glob -result {*cannot read*}
+
+# step
+
+# First-order step from code 'from' to 'to' at 'edge' with time constant tau
+proc step_wave {from to edge tau stop} {
+    global lsb
+    set time {}
+    set vout {}
+    set vtop {}
+    for {set index 0} {$index <= 4000} {incr index} {
+        set t [expr {$index * $stop / 4000.0}]
+        set start [expr {$from * $lsb}]
+        set target [expr {$to * $lsb}]
+        set value [expr {$t < $edge ? $start : $target + ($start - $target) * exp(-($t - $edge) / $tau)}]
+        lappend time $t
+        lappend vout $value
+        lappend vtop 1.2
+    }
+    return [list $time $vout $vtop]
+}
+
+test step-settle {first-order step settles at tau ln(swing / half LSB)} -body {
+    lassign [step_wave 0 63 1e-6 100e-9 4e-6] time vout vtop
+    set expected [expr {100e-9 * log(63.0 / 0.5) * 1e6}]
+    near [dict get [measure::step $time $vout $vtop 1e-6 4e-6 0 63] settle_us] $expected 0.002
+} -result 1
+
+test step-settle-falling {a falling step settles by the same rule} -body {
+    lassign [step_wave 63 0 1e-6 200e-9 4e-6] time vout vtop
+    set expected [expr {200e-9 * log(63.0 / 0.5) * 1e6}]
+    near [dict get [measure::step $time $vout $vtop 1e-6 4e-6 63 0] settle_us] $expected 0.003
+} -result 1
+
+test step-ideal-target {a step that ends 2 LSB short never settles} -body {
+    lassign [step_wave 0 61 1e-6 100e-9 4e-6] time vout vtop
+    measure::step $time $vout $vtop 1e-6 4e-6 0 63
+} -returnCodes error -match glob -result {*outside the band*}
+
+test step-stuck {a step whose bits never flip voids the run} -body {
+    lassign [step_wave 0 0 1e-6 100e-9 4e-6] time vout vtop
+    measure::step $time $vout $vtop 1e-6 4e-6 0 63
+} -returnCodes error -match glob -result {*more than 4 LSB*}
+
+test step-slew {a linear ramp of 2 V/us reads 2 V/us} -body {
+    set time {}
+    set vout {}
+    set vtop {}
+    set target [expr {63 * $lsb}]
+    for {set index 0} {$index <= 4000} {incr index} {
+        set t [expr {$index * 1e-9}]
+        lappend time $t
+        lappend vout [expr {min($target, max(0.0, 2e6 * ($t - 1e-6)))}]
+        lappend vtop 1.2
+    }
+    near [dict get [measure::step $time $vout $vtop 1e-6 4e-6 0 63] slew_v_per_us] 2.0 0.01
+} -result 1
+
+test step-vtop-dip {a 5 mV dip of vtop that decays in 100 ns} -body {
+    lassign [step_wave 0 63 1e-6 100e-9 4e-6] time vout vtop
+    set vtop {}
+    foreach t $time {
+        lappend vtop [expr {$t < 1e-6 ? 1.2 : 1.2 - 0.005 * exp(-($t - 1e-6) / 100e-9)}]
+    }
+    set figures [measure::step $time $vout $vtop 1e-6 4e-6 0 63]
+    list [near [dict get $figures vtop_dip_mv] 5.0 0.01] \
+        [near [dict get $figures vtop_recover_us] [expr {0.1 * log(2.5)}] 0.002]
+} -result {1 1}
+
+test step-glitch {a 5 mV overshoot on a one-code step reads 5 mV} -body {
+    lassign [step_wave 31 32 1e-6 50e-9 3e-6] time vout vtop
+    set shaped {}
+    foreach t $time v $vout {
+        lappend shaped [expr {$v + ($t > 1e-6 ? 0.005 * exp(-1.0 * (($t - 1.3e-6) / 50e-9) ** 2) : 0.0)}]
+    }
+    near [dict get [measure::step $time $shaped $vtop 1e-6 3e-6 31 32] glitch_mv] 5.0 0.05
+} -result 1
+
+test overlap-both-orders {overlap is the larger common level in either order} -body {
+    list [measure::overlap {0 1 3 3} {3 2 0 0}] [measure::overlap {3 2 0 0} {0 1 3 3}]
+} -result {1 1}
+
+test table-garbled {a step table with a short line is refused} -setup {
+    set path [makeFile "time v(vout)\n0 0\n1e-9\n" garbled_table]
+} -body {
+    measure::read_table $path
+} -cleanup {
+    removeFile garbled_table
+} -returnCodes error -match glob -result {*expected 2*}
+
+cleanupTests
