@@ -307,9 +307,10 @@ proc measure::step {time vout vtop edge stop from to} {
     # settling to half an LSB of the ideal level
     set settle [expr {[last_exit $time $vout $edge $stop $target [expr {0.5 * $lsb_ideal}]] - $edge}]
 
-    # first move by one LSB, then the 20 to 80 % slew
+    # first move by one LSB, or by half a smaller step, then the 20 to 80 % slew
+    set move [expr {min($lsb_ideal, 0.5 * abs($end_level - $start_level))}]
     set moved [first_crossing $time $vout $edge $stop \
-        [expr {$start_level + $direction * $lsb_ideal}] $direction]
+        [expr {$start_level + $direction * $move}] $direction]
     set t20 [first_crossing $time $vout $edge $stop \
         [expr {$start_level + 0.2 * $swing}] $direction]
     set t80 [first_crossing $time $vout $edge $stop \

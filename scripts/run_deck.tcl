@@ -45,13 +45,23 @@ set models [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice models]
 set deck [file normalize $deck]
 set deck_folder [file dirname $deck]
 
+# Take the simulator options of the sign-off configuration
+set channel [open [file join $root signoff aitstep.toml] r]
+set options {}
+regexp {\n\[spice\][^\[]*?options\s*=\s*"([^"]*)"} [read $channel] -> options
+close $channel
+if {$options eq {}} {
+    puts stderr "no \[spice\] options in signoff/aitstep.toml"
+    exit 2
+}
+
 # Header as the sign-off tool writes it
 set header [list \
     "* run at $corner_name, [dict get $corner vdd] V, [dict get $corner temp] C" \
     ".lib $models/cornerMOShv.lib mos_[dict get $corner process]" \
     ".lib $models/cornerRES.lib res_[dict get $corner res]" \
     ".lib $models/cornerCAP.lib cap_[dict get $corner cap]" \
-    ".option seed=1 num_threads=1" \
+    ".option seed=1 $options" \
     ".temp [dict get $corner temp]" \
     ".param vdd=[dict get $corner vdd]" \
     ".param vcore=[dict get $corner vcore]"]
