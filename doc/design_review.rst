@@ -1,0 +1,146 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was designed, and a second review of
+the plan followed. This table keeps each finding with its failing case, its
+severity, the fix and the test or run that covers it. Where nothing covers a
+finding yet, the table says so, and the item is open in ``signoff/pending``.
+
+Benches named below are the ``[[bench]]`` entries of
+``signoff/aitstep.toml``. Rows are locked rows unless marked as the project's
+own.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 8 26 34
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR1
+     - Code 0 at ss_hot or sf_hot, vdd 3.0 V: an output NMOS sized for the
+       second pole leaves vout 15 to 50 mV above ground, so code 1 sits on
+       the same floor.
+     - serious
+     - Output NMOS sized by the floor, W/L 240 at L = 1 um (the plan's 150
+       gave 3.5 mV once the pair was sized for offset).
+     - Bench ``out_amp_floor`` at every corner (inputs 0, 18.75, 37.5,
+       56.25 mV) with own rows ``floor`` and ``pair_saturation``; rows
+       ``code0``, ``inl``, ``dnl``.
+   * - DR2
+     - Code 0 to 63 at ss_hot: a Miller follower with a weak-inversion pair
+       slews at I_tail/Cc of 0.8 to 1.5 V/us and misses 1.5 us.
+     - serious
+     - Pair at gm/Id 6.9 per volt at ss_hot, Cc 1.95 pF.
+     - Row ``settle`` at every corner and both supply ends; bench ``step``
+       also prints ``slew_v_per_us_0_63`` and ``delay_ns_0_63``.
+   * - DR3
+     - A level shifter that cannot flip at sf, -40 C, vdd 3.6 V, vcore
+       1.08 V passes every DC row and a settle time taken against the final
+       value.
+     - serious
+     - settle_us is taken against the ideal 1.18125 V and voided more than
+       4 LSB away; a transfer run is void unless every b and bn is within
+       10 % of its rail.
+     - Row ``settle``; the bit check of ``scripts/transfer.tcl`` and its tests
+       (``bits-stuck``, ``bits-inverted``, ``step-stuck``). The planted fault
+       that narrows the pull-downs is not built yet, and the crossing run is
+       not made yet (both open).
+   * - DR4
+     - 31 to 32: make-before-break at every tree level shunts the string,
+       vtop falls and vout glitches for hundreds of ns.
+     - moderate
+     - Level shifter outputs fall in about 1 ns and rise in about 10 ns, so
+       a switch opens on the fast edge.
+     - Own row ``break_before_make`` (bench ``step``, b and bn of a level
+       never both above vdd/2) and own row ``shifter_overlap``; bench
+       ``step`` prints ``glitch_mv_31_32`` and the vtop dip of that step at
+       every corner.
+   * - DR5
+     - vdd up before vcore: both latch nodes rise, every switch opens and
+       vsel floats.
+     - moderate
+     - Weak keeper and two 10 fF capacitors put the latch in the code-0
+       state while vcore is absent.
+     - Bench ``level_shifter_powerup`` (both supply orders) with own row
+       ``powerup_code0`` at every corner. The whole-DAC power-up transient at
+       ss_cold and ff_hot is not built yet (open).
+   * - DR6
+     - The technique's margin and the code-0 floor are worst hot, and phase
+       margin with cap_bcs; the first corners had neither.
+     - moderate
+     - Corners locked as sf_hot and ss_cold with bcs passives.
+     - Every locked row at the locked corners. The three crossings outside
+       CI are not run yet (open).
+   * - DR7
+     - The same 30 seeds at five corners must all pass, so a 3 sigma budget
+       fails one change in thirteen.
+     - moderate
+     - Random terms at 3.6 sigma; out_amp pair 200 um2 and mirror 100 um2
+       a device (0.92 mV sigma at tt over 30 seeds); ref_amp pair 240 um2
+       (0.66 mV).
+     - Row ``offset_mid`` with 30 seeds at every corner. The 300-sample run
+       at tt is not made yet (open).
+   * - DR8
+     - loop_out named no code; at code 63 the output device carries least
+       current, and the mirror pole and zero were not counted.
+     - moderate
+     - loop_out runs at code 63 and also at 48, 32, 16 and 1, and pm_deg is
+       the lowest margin.
+     - Row ``pm_out``; ``pm_code1_deg`` is printed. The split of p2 against
+       f_u is not extracted separately.
+   * - DR9
+     - A step draws charge from the string and vtop dips and recovers at
+       the ref_amp's speed.
+     - moderate
+     - A recovery line in the settling budget.
+     - Bench ``step`` prints ``vtop_dip_mv_0_63`` and
+       ``vtop_recover_us_0_63``; bench ``ref_amp_kick`` with own row
+       ``vtop_recovery``.
+   * - DR10
+     - Near code 0 the output NMOS is in triode and the loop slows by 3 to
+       5 times.
+     - moderate
+     - Falling and bottom steps recorded; the model takes three time
+       constants.
+     - Bench ``step`` prints ``settle_us_63_0``. The steps 0 to 1 and 1 to 0
+       and the model are not built yet (open).
+   * - DR11
+     - Figures that pass by sign, by phase wrap or after a failed operating
+       point.
+     - moderate
+     - Absolute maxima, unwrapped phase with sign, gain and single-crossing
+       checks, void runs.
+     - ``tests/measure.test``: ``transfer-bow-positive``,
+       ``transfer-bow-negative``, ``pm-45``, ``pm-minus-20``,
+       ``pm-negative-gain``, ``pm-two-crossings``, ``log-transient-op`` and
+       the others.
+   * - DR12
+     - Link resistance of the drawn string is invisible to capacitance-only
+       extraction.
+     - moderate
+     - Equal links, printed squares and vias, a checked tap-error script.
+     - Nothing yet, because the string is not drawn (open).
+   * - DR13
+     - No CPU budget for CI.
+     - moderate
+     - A transfer run takes at most 40 s of CPU; CI wall time recorded.
+     - The transfer run takes 131 s of CPU at tt, so the budget is missed
+       (open). ``.ci/run`` prints its wall time.
+   * - DR14
+     - SOA values of 3.0 and 1.6 V in the hv model cards.
+     - no fault
+     - None needed; the checks are off in the cards and no terminal pair
+       sees more than vdd.
+     - No automated check. The level shifter's inner nodes were read from
+       its block runs (21 mV above vdd and 80 mV below vss at most).
+   * - R2.1
+     - Mid code: the string and tree resistance into the pair's gate
+       capacitance adds a pole that could cost 10 to 14 degrees.
+     - moderate
+     - loop_out drives the follower through the real string and tree at
+       codes 1, 16, 32, 48 and 63 and reports the lowest margin.
+     - Row ``pm_out``. At tt code 32 gives 74.7 degrees and code 63 gives
+       73.2 degrees, so the case did not hold for this follower.
