@@ -7,14 +7,7 @@
 
 source [file join [file dirname [info script]] measure.tcl]
 
-set folder [lindex $argv 0]
-if {$folder eq {}} {
-    if {![info exists ::env(SIGNOFF_DIR)]} {
-        puts stderr "loop: no folder given and SIGNOFF_DIR is not set"
-        exit 1
-    }
-    set folder $::env(SIGNOFF_DIR)
-}
+set folder [measure::run_folder loop $argv]
 
 if {[catch {
     set log [measure::read_file [file join $folder run.log]]

@@ -369,3 +369,16 @@ proc measure::read_loop {path} {
     }
     return $rows
 }
+
+# Folder of a run: the first argument, else the sign-off run folder
+proc measure::run_folder {script argv} {
+    set folder [lindex $argv 0]
+    if {$folder ne {}} {
+        return $folder
+    }
+    if {![info exists ::env(SIGNOFF_DIR)]} {
+        puts stderr "$script: no folder given and SIGNOFF_DIR is not set"
+        exit 1
+    }
+    return $::env(SIGNOFF_DIR)
+}

@@ -6,14 +6,7 @@
 
 source [file join [file dirname [info script]] measure.tcl]
 
-set folder [lindex $argv 0]
-if {$folder eq {}} {
-    if {![info exists ::env(SIGNOFF_DIR)]} {
-        puts stderr "transfer: no folder given and SIGNOFF_DIR is not set"
-        exit 1
-    }
-    set folder $::env(SIGNOFF_DIR)
-}
+set folder [measure::run_folder transfer $argv]
 
 if {[catch {
     # check the log and read the levels in code order
