@@ -4,7 +4,7 @@ CORNER ?= tt
 BUILD := build
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all codes test check signoff pending clean
+.PHONY: all codes test check signoff pending crossings clean
 
 all: check
 
@@ -36,3 +36,7 @@ check: test signoff pending
 
 clean:
 	rm -rf $(BUILD)
+
+# each block's shortest bench at the crossings, outside CI
+crossings:
+	tclsh scripts/crossings.tcl $(BUILD)/crossings

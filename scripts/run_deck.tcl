@@ -2,11 +2,12 @@
 #
 # usage: tclsh scripts/run_deck.tcl DECK CORNER FOLDER
 # Writes FOLDER/run.sp with the corner's models and parameters after the
-# title line, runs ngspice there and leaves FOLDER/run.log.
+# title line, runs ngspice there and leaves FOLDER/run.log. CORNER is a
+# locked corner or one of the crossings in bench/crossings.toml.
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 
-# Read the corners of the locked limits
+# Read the corners of a limits file
 proc corners {path} {
     set channel [open $path r]
     set text [read $channel]
@@ -35,7 +36,9 @@ if {$folder eq {}} {
     puts stderr "usage: tclsh scripts/run_deck.tcl DECK CORNER FOLDER"
     exit 2
 }
-set table [corners [file join $root signoff aitstep.limits.toml]]
+set table [dict merge \
+    [corners [file join $root signoff aitstep.limits.toml]] \
+    [corners [file join $root bench crossings.toml]]]
 if {![dict exists $table $corner_name]} {
     puts stderr "unknown corner '$corner_name'"
     exit 2

@@ -1,0 +1,47 @@
+Crossings
+=========
+
+The locked corners leave out three crossings of the specification's ranges.
+Each block's shortest bench was run once at each of them with
+``make crossings`` on the schematic (the figures below are from that run).
+The corners are defined in ``bench/crossings.toml``, and the run writes every
+figure to ``build/crossings/crossings.csv``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Bench
+     - Figure
+     - Value
+   * - sf, -40 C, vdd 3.6 V, vcore 1.08 V
+     - level_shifter_flip
+     - slowest edge (qn rising), overlap, static current
+     - 8.3 ns, 13 uV, 3.3 pA
+   * - sf, -40 C, vdd 3.0 V, bcs passives
+     - loop_ref
+     - phase margin, unity-gain frequency
+     - 69.7 degrees, 4.93 MHz
+   * - sf, -40 C, vdd 3.0 V, bcs passives
+     - loop_out
+     - lowest phase margin (code 63), code 32, code 1
+     - 66.7, 69.3, 89.2 degrees
+   * - ff, 105 C, vdd 3.0 V
+     - out_amp_floor
+     - vout less vin at 0, 18.75, 37.5, 56.25 mV
+     - 2.45, -0.49, -0.65, -0.70 mV
+   * - ff, 105 C, vdd 3.0 V
+     - out_amp_floor
+     - pair saturation margin at 0 V input
+     - -4.9 mV
+
+The ss, -40 C case with bcs passives is the locked corner ss_cold, and sf at
+105 C with vdd 3.0 V is the locked corner sf_hot, so neither was run again
+here. The level shifter's pull-down margin at sf, -40 C, vdd 3.6 V was taken
+from its block runs by narrowing both pull-downs until the latch stopped
+flipping: it flips down to 1/5.3 of its width. That search is not part of
+``make crossings``.
+
+At ff, 105 C and vdd 3.0 V the input pair sits 4.9 mV inside triode at code 0,
+as it does at the hot locked corners. The code-0 output still stays at
+2.45 mV, and codes 1 to 3 are within 0.7 mV.
