@@ -19,14 +19,14 @@ puts $channel [join [list \
     "set terminal pngcairo size 720,480 font ',10'" \
     "set output '$png'" \
     "set datafile separator ','" \
-    "set key top right" \
+    "set key bottom right" \
     "set grid" \
     "set xlabel 'code'" \
     "set ylabel 'LSB'" \
     "set xrange \[0:63\]" \
     "set title '$title'" \
     "plot '$table' using 1:4 every ::1 with linespoints pt 7 ps 0.5 title 'INL, endpoint fit', \\" \
-    "     '' using 1:5 every ::1 with linespoints pt 5 ps 0.5 title 'DNL'"] \n]
+    "     '' using 1:5 every ::2 with linespoints pt 5 ps 0.5 title 'DNL'"] \n]
 close $channel
 
 puts "plotting $table to $png"

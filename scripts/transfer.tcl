@@ -38,8 +38,8 @@ if {[catch {
 set channel [open [file join $folder codes.csv] w]
 puts $channel "code,vout_mv,ideal_mv,inl_lsb,dnl_lsb"
 for {set code 0} {$code < 64} {incr code} {
-    set inl [expr {$code >= 1 ? [format %.4f [lindex [dict get $figures inl] [expr {$code - 1}]]] : ""}]
-    set dnl [expr {$code >= 2 ? [format %.4f [lindex [dict get $figures dnl] [expr {$code - 2}]]] : ""}]
+    set inl [expr {$code >= 1 ? [format %.6f [lindex [dict get $figures inl] [expr {$code - 1}]]] : ""}]
+    set dnl [expr {$code >= 2 ? [format %.6f [lindex [dict get $figures dnl] [expr {$code - 2}]]] : ""}]
     puts $channel [format "%d,%.4f,%.4f,%s,%s" $code [expr {1000.0 * [lindex $levels $code]}] \
         [expr {1000.0 * $code * 1.2 / 64}] $inl $dnl]
 }
