@@ -68,8 +68,9 @@ Transfer run CPU time
 Every operating point of the whole DAC needs dynamic gmin stepping from its
 initial guess (about 470 Newton iterations), whatever the previous code was.
 Solving each code after a netlist reset took 3 s of CPU, and after altering
-the bit sources 2 s. With the KLU solver the transfer run takes 131 s of CPU
-at tt against the plan's 40 s. Source stepping, nodesets on the followers,
+the bit sources 2 s. With the KLU solver the transfer run takes 68 s of CPU
+at tt against the plan's 40 s (``time signoff sim signoff/aitstep.toml
+transfer --corner tt``, 2026-12-22). Source stepping, nodesets on the followers,
 a DC sweep of the code and a larger iteration limit did not help. The run
 stays over budget and is listed as open.
 
@@ -83,3 +84,19 @@ conducts again. vtop dips by about 260 mV on the same step, far more than the
 0.25 pC that was estimated for the tree, and returns within 2 mV in 0.8 us.
 The step still settles in 0.9 us at tt. Both are open for the corner work,
 where a clamp on the first-stage output is the first candidate.
+
+Input pair out of saturation at code 0
+--------------------------------------
+
+In ``signoff run signoff/aitstep.toml`` of 2026-12-22 (schematic), bench
+``out_amp_floor`` gives the pair a saturation margin of -11.8 mV at sf_hot and
+-6.6 mV at ss_hot with 0 V at the input, so own row ``pair_saturation`` is
+missed. At code 0 the follower cannot reach its input when its offset is
+negative (-0.49 mV at 18.75 mV input, sf_hot): the first-stage output rises
+until the pair runs out of drain room, and the output rests on the floor that
+the output NMOS sets, 2.8 mV at sf_hot. The margin at code 0 therefore follows
+the sign of the offset rather than the input common mode; with 18.75 mV at
+the input the same run gives 483 mV at sf_hot and 538 mV at ss_hot. Rows
+``code0`` and ``floor`` are met at every corner. No fix is made yet; a larger
+output NMOS lowers the first-stage output that the floor needs, and the row
+stays open in ``signoff/pending``.

@@ -28,7 +28,8 @@ own.
        gave 3.5 mV once the pair was sized for offset).
      - Bench ``out_amp_floor`` at every corner (inputs 0, 18.75, 37.5,
        56.25 mV) with own rows ``floor`` and ``pair_saturation``; rows
-       ``code0``, ``inl``, ``dnl``.
+       ``code0``, ``inl``, ``dnl``. ``pair_saturation`` is missed at ss_hot
+       and sf_hot (open, see the design notes).
    * - DR2
      - Code 0 to 63 at ss_hot: a Miller follower with a weak-inversion pair
        slews at I_tail/Cc of 0.8 to 1.5 V/us and misses 1.5 us.
@@ -46,8 +47,9 @@ own.
        10 % of its rail.
      - Row ``settle``; the bit check of ``scripts/transfer.tcl`` and its tests
        (``bits-stuck``, ``bits-inverted``, ``step-stuck``). The planted fault
-       that narrows the pull-downs is not built yet, and the crossing run is
-       not made yet (both open).
+       that narrows the pull-downs is not built yet (open). The crossing
+       sf, -40 C, vdd 3.6 V, vcore 1.08 V was run once with ``make
+       crossings`` on bench ``level_shifter_flip`` (doc/crossings.rst).
    * - DR4
      - 31 to 32: make-before-break at every tree level shunts the string,
        vtop falls and vout glitches for hundreds of ns.
@@ -72,8 +74,10 @@ own.
        margin with cap_bcs; the first corners had neither.
      - moderate
      - Corners locked as sf_hot and ss_cold with bcs passives.
-     - Every locked row at the locked corners. The three crossings outside
-       CI are not run yet (open).
+     - Every locked row at the locked corners. The crossings outside CI
+       were run once with ``make crossings`` (doc/crossings.rst); there the
+       pair sits 4.9 mV inside triode at code 0 at ff, 105 C, vdd 3.0 V,
+       which is open under own row ``pair_saturation``.
    * - DR7
      - The same 30 seeds at five corners must all pass, so a 3 sigma budget
        fails one change in thirteen.
@@ -127,7 +131,8 @@ own.
      - No CPU budget for CI.
      - moderate
      - A transfer run takes at most 40 s of CPU; CI wall time recorded.
-     - The transfer run takes 131 s of CPU at tt, so the budget is missed
+     - The transfer run takes 68 s of CPU at tt (``time signoff sim
+       signoff/aitstep.toml transfer --corner tt``), so the budget is missed
        (open). ``.ci/run`` prints its wall time.
    * - DR14
      - SOA values of 3.0 and 1.6 V in the hv model cards.

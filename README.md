@@ -56,7 +56,50 @@ carries the estimated wire loads as the kit's cparasitic elements.
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from one run, `signoff run signoff/aitstep.toml` of
+2026-12-22, on the schematic of every cell (nothing is drawn or extracted
+yet). Each is the worst over the locked corners tt, ss_cold, ss_hot, ff_hot
+and sf_hot, and over 30 fixed-seed mismatch samples a corner where the row
+asks for them. That run ended SIGNOFF FAIL because `pair_saturation` was not
+yet on the open list; it now stands in `signoff/pending` with `model_inl`.
+
+| Row | Limit | Figure | Where | Source |
+|---|---|---|---|---|
+| inl_typical | at most 0.5 LSB | 0.0065 LSB | tt | schematic |
+| inl_corners | at most 0.5 LSB | 0.0124 LSB | ff_hot | schematic |
+| inl | at most 0.5 LSB | 0.0424 LSB | ff_hot, sample 4 | schematic |
+| dnl | at most 0.5 LSB | 0.0120 LSB | ff_hot, sample 16 | schematic |
+| code0 | at most 10 mV | 2.81 mV | sf_hot | schematic |
+| offset_mid | -8 to 8 mV | -3.40 mV | ff_hot, sample 12 | schematic |
+| inl_stretch (stretch) | at most 0.25 LSB | 0.0424 LSB | ff_hot, sample 4 | schematic |
+| settle | at most 1.5 us | 0.959 us | ss_hot, vdd 3.6 V | schematic |
+| pm_ref | at least 50 deg | 67.9 deg | ff_hot | schematic |
+| pm_out | at least 50 deg | 63.8 deg | ff_hot | schematic |
+| idd | at most 200 uA | 88.8 uA | tt | schematic |
+| model_inl | at most 0.1 LSB | not measured, no model yet | | open |
+| sfdr (stretch) | at least 40 dBc | not measured, no model yet | | open |
+| floor (own) | at most 3 mV | 2.82 mV | sf_hot | schematic |
+| pair_saturation (own) | at least 0 mV | -11.8 mV, missed | sf_hot | schematic, open |
+| vtop_recovery (own) | at most 0.45 us | 0.191 us | ss_hot | schematic |
+| shifter_rise (own) | at most 50 ns | 15.2 ns | ss_hot | schematic |
+| shifter_rise_n (own) | at most 50 ns | 16.4 ns | ss_hot | schematic |
+| shifter_overlap (own) | at most 1.5 V | 28 uV | ff_hot | schematic |
+| powerup_code0 (own) | at least 2.7 V | 3.00 V | ss_hot | schematic |
+| break_before_make (own) | at most 0.5 of vdd | 0.0022 | ff_hot | schematic |
+
+Both planted faults were caught in the same run: `small_miller_cap` by
+`pm_out` (-19.4 deg at ss_cold) and `swapped_taps` by `inl_typical`
+(1.00 LSB at tt). One transfer run takes 68 s of CPU at tt, against the
+plan's 40 s (open).
+
+The INL and DNL of all 64 codes at tt, on the schematic, from `make codes`
+(the plot is written by `scripts/plot_codes.tcl` and copied to `doc/img/`):
+
+![INL and DNL at tt, schematic](doc/img/inl_dnl_tt.png)
+
+`signoff/pending` lists every row that is missed and every part of the
+specification that is not built yet: the drawn string, the real-number model,
+the datasheet and three planted faults among them.
 
 ## Use
 
