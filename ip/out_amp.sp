@@ -8,7 +8,10 @@ XMS out ib vdd vdd sg13_hv_pmos w=32u l=4u ng=8 as=7.28p ad=6.08p ps=43.64u pd=3
 
 * input pair
 * Bulks are tied to vdd, not to tail. The reverse body bias lifts the pair threshold
-* above the mirror under it, so the pair stays saturated with its gates at vss.
+* above the mirror under it, so the pair stays saturated with its gates near vss.
+* At code 0 the output rests on its floor and, with a negative offset, the first
+* stage runs the pair out of drain room (-12 mV margin at sf_hot); from code 1 up
+* the margin is near 0.5 V.
 XMP1 x inp tail vdd sg13_hv_pmos w=40u l=5u as=13.6p ad=13.6p ps=80.68u pd=80.68u ; 200 um2 for 0.45 mV offset sigma, gm/Id near 7 at ss_hot
 XMP2 mirror inn tail vdd sg13_hv_pmos w=40u l=5u as=13.6p ad=13.6p ps=80.68u pd=80.68u ; same as XMP1
 
