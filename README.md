@@ -62,6 +62,9 @@ yet). Each is the worst over the locked corners tt, ss_cold, ss_hot, ff_hot
 and sf_hot, and over 30 fixed-seed mismatch samples a corner where the row
 asks for them. That run ended SIGNOFF FAIL because `pair_saturation` was not
 yet on the open list; it now stands in `signoff/pending` with `model_inl`.
+Then `.ci/run` on a fresh clone, whose only cell change since was a comment,
+ended SIGNOFF OPEN in 1672 s of wall time on 8 cores, with the same
+`pair_saturation` figure.
 
 | Row | Limit | Figure | Where | Source |
 |---|---|---|---|---|
