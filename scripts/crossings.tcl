@@ -5,6 +5,7 @@
 # and writes FOLDER/crossings.csv with every figure.
 
 set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root scripts measure.tcl]
 set folder [file normalize [lindex $argv 0]]
 if {$folder eq {}} {
     puts stderr "usage: tclsh scripts/crossings.tcl FOLDER"
@@ -41,9 +42,7 @@ foreach {bench corner post} $runs {
             continue
         }
     } else {
-        set channel [open [file join $run run.log] r]
-        set text [read $channel]
-        close $channel
+        set text [measure::read_file [file join $run run.log]]
     }
     foreach line [split $text \n] {
         if {[regexp {^(\w+) = (\S+)\s*$} $line -> name value]} {
