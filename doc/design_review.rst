@@ -133,8 +133,8 @@ own.
      - A transfer run takes at most 40 s of CPU; CI wall time recorded.
      - The transfer run takes 68 s of CPU at tt (``time signoff sim
        signoff/aitstep.toml transfer --corner tt``), so the budget is missed
-       (open). ``.ci/run`` prints its wall time: 1672 s on 8 cores on 2026-12-22,
-       inside the specification's aim of 30 minutes with little to spare.
+       (open). ``.ci/run`` prints its wall time: 1672 s and 1801 s in two runs on
+       8 cores on 2026-12-22, at the specification's aim of 30 minutes.
    * - DR14
      - SOA values of 3.0 and 1.6 V in the hv model cards.
      - no fault

@@ -64,7 +64,8 @@ asks for them. That run ended SIGNOFF FAIL because `pair_saturation` was not
 yet on the open list; it now stands in `signoff/pending` with `model_inl`.
 Then `.ci/run` on a fresh clone, whose only cell change since was a comment,
 ended SIGNOFF OPEN in 1672 s of wall time on 8 cores, with the same
-`pair_saturation` figure.
+`pair_saturation` figure, and a second `.ci/run` after a script change
+outside CI's path ended the same way in 1801 s.
 
 | Row | Limit | Figure | Where | Source |
 |---|---|---|---|---|
