@@ -11,13 +11,38 @@ Rref vref_source vref 10k
 Ibias vdd ibias 10u
 Rbias vdd ibias 10meg
 
-* code bits through 2 kOhm, set by the control loop
-Vd0 d0_source 0 0
-Vd1 d1_source 0 0
-Vd2 d2_source 0 0
-Vd3 d3_source 0 0
-Vd4 d4_source 0 0
-Vd5 d5_source 0 0
+* pin load
+Cload vout 0 10p
+Rload vout 0 100k
+
+Xdut vdd vcore 0 d5 d4 d3 d2 d1 d0 vref ibias vout aitstep
+
+* Warm start. A cold operating point of the whole DAC needs dynamic gmin
+* stepping (about 470 Newton iterations), and Newton cannot flip a level
+* shifter from the previous code's solution. One DC sweep therefore walks
+* the codes in Gray order, so that each move flips one shifter, and takes
+* nine points for each move (seven were too coarse at ss_cold). On points
+* 1 to 8 of a move the code bit ramps and hint sources pull every node of
+* the flipping shifter along the same ramp. Point 0 of each move is the code itself with every hint at exactly
+* zero current, so the level read there is the plain DAC's operating point.
+.param points=9
+.func slot(s) {floor((s + 0.25) / points)}
+.func phase(s) {floor(s + 0.25) - points * slot(s)}
+.func hold(s) {min(phase(s), 1)}
+.func gray(n, half) {floor((n + half) / (2 * half)) - 2 * floor((n + half) / (4 * half))}
+.func share(s, half) {gray(slot(s), half) + (gray(slot(s) + 1, half) - gray(slot(s), half)) * phase(s) / points}
+Vsweep sweep 0 0
+
+* carries the points of a move into the control block
+Vpoints points 0 {points}
+
+* code bits through 2 kOhm
+Bd0 d0_source 0 v = {vcore} * share(v(sweep), 1)
+Bd1 d1_source 0 v = {vcore} * share(v(sweep), 2)
+Bd2 d2_source 0 v = {vcore} * share(v(sweep), 4)
+Bd3 d3_source 0 v = {vcore} * share(v(sweep), 8)
+Bd4 d4_source 0 v = {vcore} * share(v(sweep), 16)
+Bd5 d5_source 0 v = {vcore} * share(v(sweep), 32)
 Rd0 d0_source d0 2k
 Rd1 d1_source d1 2k
 Rd2 d2_source d2 2k
@@ -25,54 +50,105 @@ Rd3 d3_source d3 2k
 Rd4 d4_source d4 2k
 Rd5 d5_source d5 2k
 
-* pin load
-Cload vout 0 10p
-Rload vout 0 100k
-
-Xdut vdd vcore 0 d5 d4 d3 d2 d1 d0 vref ibias vout aitstep
-
+* hints, 10 Ohm from each node of a flipping shifter to its ramp
+Bh0dn xdut.xcore.xshift0.dn 0 i = 0.1 * hold(v(sweep)) * (v(xdut.xcore.xshift0.dn) - {vcore} * (1 - share(v(sweep), 1)))
+Bh0da xdut.xcore.xshift0.da 0 i = 0.1 * hold(v(sweep)) * (v(xdut.xcore.xshift0.da) - {vcore} * (1 - share(v(sweep), 1)))
+Bh0dd xdut.xcore.xshift0.dd 0 i = 0.1 * hold(v(sweep)) * (v(xdut.xcore.xshift0.dd) - {vcore} * share(v(sweep), 1))
+Bh0x xdut.xcore.xshift0.x 0 i = 0.1 * hold(v(sweep)) * (v(xdut.xcore.xshift0.x) - {vdd} * (1 - share(v(sweep), 1)))
+Bh0y xdut.xcore.xshift0.y 0 i = 0.1 * hold(v(sweep)) * (v(xdut.xcore.xshift0.y) - {vdd} * share(v(sweep), 1))
+Bh0xb xdut.xcore.xshift0.xb 0 i = 0.1 * hold(v(sweep)) * (v(xdut.xcore.xshift0.xb) - {vdd} * share(v(sweep), 1))
+Bh0yb xdut.xcore.xshift0.yb 0 i = 0.1 * hold(v(sweep)) * (v(xdut.xcore.xshift0.yb) - {vdd} * (1 - share(v(sweep), 1)))
+Bh0b xdut.xcore.b0 0 i = 0.1 * hold(v(sweep)) * (v(xdut.xcore.b0) - {vdd} * share(v(sweep), 1))
+Bh0bn xdut.xcore.bn0 0 i = 0.1 * hold(v(sweep)) * (v(xdut.xcore.bn0) - {vdd} * (1 - share(v(sweep), 1)))
+Bh1dn xdut.xcore.xshift1.dn 0 i = 0.1 * hold(v(sweep)) * (v(xdut.xcore.xshift1.dn) - {vcore} * (1 - share(v(sweep), 2)))
+Bh1da xdut.xcore.xshift1.da 0 i = 0.1 * hold(v(sweep)) * (v(xdut.xcore.xshift1.da) - {vcore} * (1 - share(v(sweep), 2)))
+Bh1dd xdut.xcore.xshift1.dd 0 i = 0.1 * hold(v(sweep)) * (v(xdut.xcore.xshift1.dd) - {vcore} * share(v(sweep), 2))
+Bh1x xdut.xcore.xshift1.x 0 i = 0.1 * hold(v(sweep)) * (v(xdut.xcore.xshift1.x) - {vdd} * (1 - share(v(sweep), 2)))
+Bh1y xdut.xcore.xshift1.y 0 i = 0.1 * hold(v(sweep)) * (v(xdut.xcore.xshift1.y) - {vdd} * share(v(sweep), 2))
+Bh1xb xdut.xcore.xshift1.xb 0 i = 0.1 * hold(v(sweep)) * (v(xdut.xcore.xshift1.xb) - {vdd} * share(v(sweep), 2))
+Bh1yb xdut.xcore.xshift1.yb 0 i = 0.1 * hold(v(sweep)) * (v(xdut.xcore.xshift1.yb) - {vdd} * (1 - share(v(sweep), 2)))
+Bh1b xdut.xcore.b1 0 i = 0.1 * hold(v(sweep)) * (v(xdut.xcore.b1) - {vdd} * share(v(sweep), 2))
+Bh1bn xdut.xcore.bn1 0 i = 0.1 * hold(v(sweep)) * (v(xdut.xcore.bn1) - {vdd} * (1 - share(v(sweep), 2)))
+Bh2dn xdut.xcore.xshift2.dn 0 i = 0.1 * hold(v(sweep)) * (v(xdut.xcore.xshift2.dn) - {vcore} * (1 - share(v(sweep), 4)))
+Bh2da xdut.xcore.xshift2.da 0 i = 0.1 * hold(v(sweep)) * (v(xdut.xcore.xshift2.da) - {vcore} * (1 - share(v(sweep), 4)))
+Bh2dd xdut.xcore.xshift2.dd 0 i = 0.1 * hold(v(sweep)) * (v(xdut.xcore.xshift2.dd) - {vcore} * share(v(sweep), 4))
+Bh2x xdut.xcore.xshift2.x 0 i = 0.1 * hold(v(sweep)) * (v(xdut.xcore.xshift2.x) - {vdd} * (1 - share(v(sweep), 4)))
+Bh2y xdut.xcore.xshift2.y 0 i = 0.1 * hold(v(sweep)) * (v(xdut.xcore.xshift2.y) - {vdd} * share(v(sweep), 4))
+Bh2xb xdut.xcore.xshift2.xb 0 i = 0.1 * hold(v(sweep)) * (v(xdut.xcore.xshift2.xb) - {vdd} * share(v(sweep), 4))
+Bh2yb xdut.xcore.xshift2.yb 0 i = 0.1 * hold(v(sweep)) * (v(xdut.xcore.xshift2.yb) - {vdd} * (1 - share(v(sweep), 4)))
+Bh2b xdut.xcore.b2 0 i = 0.1 * hold(v(sweep)) * (v(xdut.xcore.b2) - {vdd} * share(v(sweep), 4))
+Bh2bn xdut.xcore.bn2 0 i = 0.1 * hold(v(sweep)) * (v(xdut.xcore.bn2) - {vdd} * (1 - share(v(sweep), 4)))
+Bh3dn xdut.xcore.xshift3.dn 0 i = 0.1 * hold(v(sweep)) * (v(xdut.xcore.xshift3.dn) - {vcore} * (1 - share(v(sweep), 8)))
+Bh3da xdut.xcore.xshift3.da 0 i = 0.1 * hold(v(sweep)) * (v(xdut.xcore.xshift3.da) - {vcore} * (1 - share(v(sweep), 8)))
+Bh3dd xdut.xcore.xshift3.dd 0 i = 0.1 * hold(v(sweep)) * (v(xdut.xcore.xshift3.dd) - {vcore} * share(v(sweep), 8))
+Bh3x xdut.xcore.xshift3.x 0 i = 0.1 * hold(v(sweep)) * (v(xdut.xcore.xshift3.x) - {vdd} * (1 - share(v(sweep), 8)))
+Bh3y xdut.xcore.xshift3.y 0 i = 0.1 * hold(v(sweep)) * (v(xdut.xcore.xshift3.y) - {vdd} * share(v(sweep), 8))
+Bh3xb xdut.xcore.xshift3.xb 0 i = 0.1 * hold(v(sweep)) * (v(xdut.xcore.xshift3.xb) - {vdd} * share(v(sweep), 8))
+Bh3yb xdut.xcore.xshift3.yb 0 i = 0.1 * hold(v(sweep)) * (v(xdut.xcore.xshift3.yb) - {vdd} * (1 - share(v(sweep), 8)))
+Bh3b xdut.xcore.b3 0 i = 0.1 * hold(v(sweep)) * (v(xdut.xcore.b3) - {vdd} * share(v(sweep), 8))
+Bh3bn xdut.xcore.bn3 0 i = 0.1 * hold(v(sweep)) * (v(xdut.xcore.bn3) - {vdd} * (1 - share(v(sweep), 8)))
+Bh4dn xdut.xcore.xshift4.dn 0 i = 0.1 * hold(v(sweep)) * (v(xdut.xcore.xshift4.dn) - {vcore} * (1 - share(v(sweep), 16)))
+Bh4da xdut.xcore.xshift4.da 0 i = 0.1 * hold(v(sweep)) * (v(xdut.xcore.xshift4.da) - {vcore} * (1 - share(v(sweep), 16)))
+Bh4dd xdut.xcore.xshift4.dd 0 i = 0.1 * hold(v(sweep)) * (v(xdut.xcore.xshift4.dd) - {vcore} * share(v(sweep), 16))
+Bh4x xdut.xcore.xshift4.x 0 i = 0.1 * hold(v(sweep)) * (v(xdut.xcore.xshift4.x) - {vdd} * (1 - share(v(sweep), 16)))
+Bh4y xdut.xcore.xshift4.y 0 i = 0.1 * hold(v(sweep)) * (v(xdut.xcore.xshift4.y) - {vdd} * share(v(sweep), 16))
+Bh4xb xdut.xcore.xshift4.xb 0 i = 0.1 * hold(v(sweep)) * (v(xdut.xcore.xshift4.xb) - {vdd} * share(v(sweep), 16))
+Bh4yb xdut.xcore.xshift4.yb 0 i = 0.1 * hold(v(sweep)) * (v(xdut.xcore.xshift4.yb) - {vdd} * (1 - share(v(sweep), 16)))
+Bh4b xdut.xcore.b4 0 i = 0.1 * hold(v(sweep)) * (v(xdut.xcore.b4) - {vdd} * share(v(sweep), 16))
+Bh4bn xdut.xcore.bn4 0 i = 0.1 * hold(v(sweep)) * (v(xdut.xcore.bn4) - {vdd} * (1 - share(v(sweep), 16)))
+Bh5dn xdut.xcore.xshift5.dn 0 i = 0.1 * hold(v(sweep)) * (v(xdut.xcore.xshift5.dn) - {vcore} * (1 - share(v(sweep), 32)))
+Bh5da xdut.xcore.xshift5.da 0 i = 0.1 * hold(v(sweep)) * (v(xdut.xcore.xshift5.da) - {vcore} * (1 - share(v(sweep), 32)))
+Bh5dd xdut.xcore.xshift5.dd 0 i = 0.1 * hold(v(sweep)) * (v(xdut.xcore.xshift5.dd) - {vcore} * share(v(sweep), 32))
+Bh5x xdut.xcore.xshift5.x 0 i = 0.1 * hold(v(sweep)) * (v(xdut.xcore.xshift5.x) - {vdd} * (1 - share(v(sweep), 32)))
+Bh5y xdut.xcore.xshift5.y 0 i = 0.1 * hold(v(sweep)) * (v(xdut.xcore.xshift5.y) - {vdd} * share(v(sweep), 32))
+Bh5xb xdut.xcore.xshift5.xb 0 i = 0.1 * hold(v(sweep)) * (v(xdut.xcore.xshift5.xb) - {vdd} * share(v(sweep), 32))
+Bh5yb xdut.xcore.xshift5.yb 0 i = 0.1 * hold(v(sweep)) * (v(xdut.xcore.xshift5.yb) - {vdd} * (1 - share(v(sweep), 32)))
+Bh5b xdut.xcore.b5 0 i = 0.1 * hold(v(sweep)) * (v(xdut.xcore.b5) - {vdd} * share(v(sweep), 32))
+Bh5bn xdut.xcore.bn5 0 i = 0.1 * hold(v(sweep)) * (v(xdut.xcore.bn5) - {vdd} * (1 - share(v(sweep), 32)))
 .control
 set numdgt=10
-option klu
+option klu itl2=100
+save v(vout) v(vdd)
++ v(xdut.xcore.b0) v(xdut.xcore.b1) v(xdut.xcore.b2) v(xdut.xcore.b3) v(xdut.xcore.b4) v(xdut.xcore.b5)
++ v(xdut.xcore.bn0) v(xdut.xcore.bn1) v(xdut.xcore.bn2) v(xdut.xcore.bn3) v(xdut.xcore.bn4) v(xdut.xcore.bn5)
+let points = @vpoints[dc]
+let last = 63 * points
+dc vsweep 0 $&last 1
 
-* Take vcore from a first solution, then solve each code after altering
-* the bit sources. Destroy each plot, so that a failed point cannot reuse
-* the last result.
+* Read each code at point 0 of its move. The move index of a code is its
+* inverse Gray code: bit k is the parity of the code's bits k to 5.
+let vcore_level = @vvcore[dc]
 let code_index = 0
-let vcore_level = 0
-op
-let vcore_level = op1.v(vcore)
-destroy all
-
 while code_index < 64
-  let bit_value = code_index
-  let bit = 0
-  while bit < 6
-    let level = vcore_level * (bit_value - 2 * floor(bit_value / 2))
-    alter vd$&bit dc = $&level
-    let bit_value = floor(bit_value / 2)
-    let bit = bit + 1
+  let move = 0
+  let parity = 0
+  let weight = 32
+  while weight >= 1
+    let code_bit = floor(code_index / weight) - 2 * floor(code_index / (2 * weight))
+    let parity = parity + code_bit - 2 * parity * code_bit
+    let move = move + parity * weight
+    let weight = weight / 2
   end
-  op
-  let level_vout = v(vout)
-  let level_vdd = v(vdd)
-  let level_b0 = v(xdut.xcore.b0)
-  let level_b1 = v(xdut.xcore.b1)
-  let level_b2 = v(xdut.xcore.b2)
-  let level_b3 = v(xdut.xcore.b3)
-  let level_b4 = v(xdut.xcore.b4)
-  let level_b5 = v(xdut.xcore.b5)
-  let level_bn0 = v(xdut.xcore.bn0)
-  let level_bn1 = v(xdut.xcore.bn1)
-  let level_bn2 = v(xdut.xcore.bn2)
-  let level_bn3 = v(xdut.xcore.bn3)
-  let level_bn4 = v(xdut.xcore.bn4)
-  let level_bn5 = v(xdut.xcore.bn5)
+  let point = points * move
+  let level_vout = v(vout)[point]
+  let level_vdd = v(vdd)[point]
+  let level_b0 = v(xdut.xcore.b0)[point]
+  let level_b1 = v(xdut.xcore.b1)[point]
+  let level_b2 = v(xdut.xcore.b2)[point]
+  let level_b3 = v(xdut.xcore.b3)[point]
+  let level_b4 = v(xdut.xcore.b4)[point]
+  let level_b5 = v(xdut.xcore.b5)[point]
+  let level_bn0 = v(xdut.xcore.bn0)[point]
+  let level_bn1 = v(xdut.xcore.bn1)[point]
+  let level_bn2 = v(xdut.xcore.bn2)[point]
+  let level_bn3 = v(xdut.xcore.bn3)[point]
+  let level_bn4 = v(xdut.xcore.bn4)[point]
+  let level_bn5 = v(xdut.xcore.bn5)[point]
   echo "level $&code_index $&level_vout"
   echo "bits $&code_index $&level_vdd $&level_b0 $&level_b1 $&level_b2 $&level_b3 $&level_b4 $&level_b5 $&level_bn0 $&level_bn1 $&level_bn2 $&level_bn3 $&level_bn4 $&level_bn5"
-  destroy all
   let code_index = code_index + 1
 end
+rusage totiter
 .endc
 
 .end
