@@ -1,28 +1,45 @@
 # Aitstep DAC
 
 CORNER ?= tt
+BENCH ?= step
 BUILD := build
+PYTHON_EXE ?= python3
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+SIM := $(BUILD)/signoff/aitstep.sim
 
-.PHONY: all codes test check signoff pending crossings clean
+.PHONY: all codes bench test check signoff pending crossings layout clean
 
 all: check
 
-# sweep all 64 codes on transistors at one corner
-codes:
-	tclsh scripts/run_deck.tcl bench/transfer.sp $(CORNER) $(BUILD)/codes/$(CORNER)
-	tclsh scripts/transfer.tcl $(BUILD)/codes/$(CORNER)
+# the drawn string, its GDS with the EXTBlock marker, and its link report
+layout:
+	mkdir -p $(BUILD)/layout
+	cd $(BUILD)/layout && magic -dnull -noconsole -rcfile $(MAGICRC) \
+		$(CURDIR)/layout/string64.tcl < /dev/null > magic.log
+	$(PYTHON_EXE) layout/extblock.py $(BUILD)/layout/string64.gds
+	@echo "link report: $(BUILD)/layout/string64.links"
+
+# sweep all 64 codes on transistors with the extracted string at one corner
+codes: layout
+	signoff sim signoff/aitstep.toml transfer --corner $(CORNER) --samples 0
+	mkdir -p $(BUILD)/codes/$(CORNER)
+	cp $(SIM).transfer/spec/transfer/$(CORNER)/codes.csv $(BUILD)/codes/$(CORNER)/
 	tclsh scripts/plot_codes.tcl $(BUILD)/codes/$(CORNER)/codes.csv \
-		$(BUILD)/codes/$(CORNER)/inl_dnl.png "Aitstep transfer, schematic, $(CORNER)"
+		$(BUILD)/codes/$(CORNER)/inl_dnl.png "Aitstep transfer, extracted string, $(CORNER)"
 	@echo "table: $(BUILD)/codes/$(CORNER)/codes.csv"
 	@echo "plot: $(BUILD)/codes/$(CORNER)/inl_dnl.png"
+
+# one bench at one corner with its post script, for example BENCH=step CORNER=ss_hot
+bench: layout
+	signoff sim signoff/aitstep.toml $(BENCH) --corner $(CORNER) --samples 0
 
 # measurement script tests
 test:
 	tclsh tests/all.tcl
 
 # every sign-off configuration, then the open items
-signoff:
+signoff: layout
 	@for config in $(SIGNOFF_CONFIGS); do \
 		echo "signoff run $$config"; \
 		signoff run $$config || exit 1; \

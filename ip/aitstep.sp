@@ -38,7 +38,7 @@ Xshift5 d5 b5 bn5 vcore vdd vss level_shifter
 Xout vsel vout_fb vout ib_out vdd vss out_amp
 
 * estimated wire loads
-* Taps run from the string to the tree leaves, about 40 um each.
+* The drawn string brings its own tap wiring from its extraction.
 XCvref vref vss cparasitic c=20f
 XCvtop vtop vss cparasitic c=200f
 XCvtop_fb vtop_fb vss cparasitic c=20f
@@ -65,69 +65,6 @@ XCbn4 bn4 vss cparasitic c=50f
 XCd5 d5 vss cparasitic c=20f
 XCb5 b5 vss cparasitic c=50f
 XCbn5 bn5 vss cparasitic c=50f
-XCt1 t1 vss cparasitic c=10f
-XCt2 t2 vss cparasitic c=10f
-XCt3 t3 vss cparasitic c=10f
-XCt4 t4 vss cparasitic c=10f
-XCt5 t5 vss cparasitic c=10f
-XCt6 t6 vss cparasitic c=10f
-XCt7 t7 vss cparasitic c=10f
-XCt8 t8 vss cparasitic c=10f
-XCt9 t9 vss cparasitic c=10f
-XCt10 t10 vss cparasitic c=10f
-XCt11 t11 vss cparasitic c=10f
-XCt12 t12 vss cparasitic c=10f
-XCt13 t13 vss cparasitic c=10f
-XCt14 t14 vss cparasitic c=10f
-XCt15 t15 vss cparasitic c=10f
-XCt16 t16 vss cparasitic c=10f
-XCt17 t17 vss cparasitic c=10f
-XCt18 t18 vss cparasitic c=10f
-XCt19 t19 vss cparasitic c=10f
-XCt20 t20 vss cparasitic c=10f
-XCt21 t21 vss cparasitic c=10f
-XCt22 t22 vss cparasitic c=10f
-XCt23 t23 vss cparasitic c=10f
-XCt24 t24 vss cparasitic c=10f
-XCt25 t25 vss cparasitic c=10f
-XCt26 t26 vss cparasitic c=10f
-XCt27 t27 vss cparasitic c=10f
-XCt28 t28 vss cparasitic c=10f
-XCt29 t29 vss cparasitic c=10f
-XCt30 t30 vss cparasitic c=10f
-XCt31 t31 vss cparasitic c=10f
-XCt32 t32 vss cparasitic c=10f
-XCt33 t33 vss cparasitic c=10f
-XCt34 t34 vss cparasitic c=10f
-XCt35 t35 vss cparasitic c=10f
-XCt36 t36 vss cparasitic c=10f
-XCt37 t37 vss cparasitic c=10f
-XCt38 t38 vss cparasitic c=10f
-XCt39 t39 vss cparasitic c=10f
-XCt40 t40 vss cparasitic c=10f
-XCt41 t41 vss cparasitic c=10f
-XCt42 t42 vss cparasitic c=10f
-XCt43 t43 vss cparasitic c=10f
-XCt44 t44 vss cparasitic c=10f
-XCt45 t45 vss cparasitic c=10f
-XCt46 t46 vss cparasitic c=10f
-XCt47 t47 vss cparasitic c=10f
-XCt48 t48 vss cparasitic c=10f
-XCt49 t49 vss cparasitic c=10f
-XCt50 t50 vss cparasitic c=10f
-XCt51 t51 vss cparasitic c=10f
-XCt52 t52 vss cparasitic c=10f
-XCt53 t53 vss cparasitic c=10f
-XCt54 t54 vss cparasitic c=10f
-XCt55 t55 vss cparasitic c=10f
-XCt56 t56 vss cparasitic c=10f
-XCt57 t57 vss cparasitic c=10f
-XCt58 t58 vss cparasitic c=10f
-XCt59 t59 vss cparasitic c=10f
-XCt60 t60 vss cparasitic c=10f
-XCt61 t61 vss cparasitic c=10f
-XCt62 t62 vss cparasitic c=10f
-XCt63 t63 vss cparasitic c=10f
 
 .ends aitstep_core
 

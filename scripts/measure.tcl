@@ -54,6 +54,21 @@ proc measure::tagged {text tag} {
     return $rows
 }
 
+# Values of 'level INDEX VALUE' rows, checked to run 0, 1, 2 .. in order
+proc measure::levels {rows} {
+    set levels {}
+    set expected 0
+    foreach row $rows {
+        lassign $row index value
+        if {[llength $row] != 2 || $index != $expected} {
+            error "level line for index $index out of order or malformed"
+        }
+        lappend levels $value
+        incr expected
+    }
+    return $levels
+}
+
 # Endpoint fit over codes 1 to 63
 # levels holds vout for codes 0 to 63, in volts.
 proc measure::transfer {levels} {
@@ -381,4 +396,100 @@ proc measure::run_folder {script argv} {
         exit 1
     }
     return $::env(SIGNOFF_DIR)
+}
+
+# Read a link report of lines 'link TAP LENGTH WIDTH SQUARES CORNERS CUTS'
+# in tap order t1 to t63
+proc measure::read_links {text} {
+    set links {}
+    set expected 1
+    foreach line [split $text \n] {
+        set words [regexp -all -inline {\S+} $line]
+        if {[lindex $words 0] ne "link"} {
+            continue
+        }
+        if {[llength $words] != 7} {
+            error "link line has [llength $words] fields, expected 7: '$line'"
+        }
+        lassign $words - name length width squares corners cuts
+        if {$name ne "t$expected"} {
+            error "link $name out of order, expected t$expected"
+        }
+        foreach {value what} [list $length length $width width $squares squares $corners corners $cuts cuts] {
+            number $value "$what of link $name"
+        }
+        if {$cuts <= 0 || $corners < 0} {
+            error "link $name has $corners corners of $cuts cuts"
+        }
+        lappend links [list $squares $corners $cuts]
+        incr expected
+    }
+    if {[llength $links] != 63} {
+        error "the report gives [llength $links] links, expected 63"
+    }
+    return $links
+}
+
+# Largest tap error that the link resistances cause, endpoint fit
+# Units and links alternate from vss: unit 1, link t1, unit 2 .. unit 64.
+# Each tap is read at the middle of its link.
+proc measure::link_error {links unit_ohm sheet_ohm cut_ohm} {
+    set position 0.0
+    set taps [list 0.0]
+    foreach link $links {
+        lassign $link squares corners cuts
+        set ohm [expr {$squares * $sheet_ohm + $corners * $cut_ohm / $cuts}]
+        set position [expr {$position + $unit_ohm}]
+        lappend taps [expr {$position + $ohm / 2.0}]
+        set position [expr {$position + $ohm}]
+    }
+    set total [expr {$position + $unit_ohm}]
+    set levels {}
+    foreach tap $taps {
+        lappend levels [expr {1.2 * $tap / $total}]
+    }
+    return [dict get [transfer $levels] inl_max_lsb]
+}
+
+# Check that a netlist's string64 is one chain of rppd units from vss
+# through t1 to t63 to top, one unit between each pair of neighbours.
+# Units with both ends on vss are dummies. Returns the number of units.
+proc measure::check_chain {text} {
+    set inside 0
+    set units {}
+    foreach line [split $text \n] {
+        set words [regexp -all -inline {\S+} $line]
+        if {[string tolower [lindex $words 0]] eq ".subckt" && [lindex $words 1] eq "string64"} {
+            set inside 1
+            continue
+        }
+        if {$inside && [string tolower [lindex $words 0]] eq ".ends"} {
+            set inside 0
+            continue
+        }
+        if {!$inside || [lsearch -exact $words rppd] != 4} {
+            continue
+        }
+        lassign $words - first second
+        if {$first eq "vss" && $second eq "vss"} {
+            continue
+        }
+        lappend units [lsort [list $first $second]]
+    }
+    if {[llength $units] != 64} {
+        error "the string has [llength $units] units, expected 64"
+    }
+    set nodes [list vss]
+    for {set tap 1} {$tap < 64} {incr tap} {
+        lappend nodes t$tap
+    }
+    lappend nodes top
+    for {set index 0} {$index < 64} {incr index} {
+        set pair [lsort [lrange $nodes $index [expr {$index + 1}]]]
+        set found [llength [lsearch -all -exact $units $pair]]
+        if {$found != 1} {
+            error "$found units join [join $pair { and }], expected 1"
+        }
+    }
+    return [llength $units]
 }

@@ -12,17 +12,7 @@ if {[catch {
     # check the log and read the levels in code order
     set log [measure::read_file [file join $folder run.log]]
     measure::check_log $log
-    set rows [measure::tagged $log level]
-    set levels {}
-    set expected 0
-    foreach row $rows {
-        lassign $row code vout
-        if {[llength $row] != 2 || $code != $expected} {
-            error "level line for code $code out of order or malformed"
-        }
-        lappend levels $vout
-        incr expected
-    }
+    set levels [measure::levels [measure::tagged $log level]]
     measure::check_bits [measure::tagged $log bits]
     if {[llength [measure::tagged $log bits]] != 64} {
         error "expected 64 bit lines"

@@ -290,4 +290,92 @@ test table-garbled {a step table with a short line is refused} -setup {
     removeFile garbled_table
 } -returnCodes error -match glob -result {*expected 2*}
 
+# links of the drawn string
+
+# 63 links of the given squares, two corners of 16 cuts each
+proc links {squares} {
+    set links {}
+    foreach value $squares {
+        lappend links [list $value 2 16]
+    }
+    return $links
+}
+
+test link-equal {equal links leave no tap error} -body {
+    expr {[measure::link_error [links [lrepeat 63 84.0]] 1976.0 0.103 20.0] < 1e-9}
+} -result 1
+
+test link-growing {links that grow from 0 to 25 Ohm bow the string by 0.096 LSB} -body {
+    set squares {}
+    for {set tap 1} {$tap <= 63} {incr tap} {
+        lappend squares [expr {25.0 * $tap / 63 / 0.103}]
+    }
+    near [measure::link_error [links $squares] 1976.0 0.103 0.0] 0.096 0.005
+} -result 1
+
+test link-one-long {a link 2000 squares longer at tap 20 or tap 44 errs the same} -body {
+    set first [lrepeat 63 84.0]
+    lset first 19 2084.0
+    set second [lrepeat 63 84.0]
+    lset second 43 2084.0
+    set a [measure::link_error [links $first] 1976.0 0.103 20.0]
+    set b [measure::link_error [links $second] 1976.0 0.103 20.0]
+    list [expr {$a > 0.02}] [near $a $b 1e-6]
+} -result {1 1}
+
+test link-report-order {a report with two taps swapped is refused} -body {
+    set text {}
+    for {set tap 1} {$tap <= 63} {incr tap} {
+        set name [expr {$tap == 5 ? "t6" : ($tap == 6 ? "t5" : "t$tap")}]
+        append text "link $name 167.8 2.0 83.9 2 16\n"
+    }
+    measure::read_links $text
+} -returnCodes error -match glob -result {*out of order*}
+
+test link-report-short {a report of 62 links is refused} -body {
+    set text {}
+    for {set tap 1} {$tap <= 62} {incr tap} {
+        append text "link t$tap 167.8 2.0 83.9 2 16\n"
+    }
+    measure::read_links $text
+} -returnCodes error -match glob -result {*62 links*}
+
+test link-report-garbled {a link line with a word for its squares is refused} -body {
+    measure::read_links "link t1 167.8 2.0 many 2 16\n"
+} -returnCodes error -match glob -result {*not a number*}
+
+# Netlist of a string whose unit k joins nodes of the given list
+proc chain {nodes} {
+    set text ".subckt string64 top t1 vss\n"
+    for {set index 0} {$index < [llength $nodes] - 1} {incr index} {
+        append text "X$index [lindex $nodes $index] [lindex $nodes [expr {$index + 1}]] vss rppd l=15.2u w=2u\n"
+    }
+    append text "Xd vss vss vss rppd l=15.2u w=2u\n.ends\n"
+    return $text
+}
+
+proc string_nodes {} {
+    set nodes [list vss]
+    for {set tap 1} {$tap < 64} {incr tap} {
+        lappend nodes t$tap
+    }
+    lappend nodes top
+    return $nodes
+}
+
+test chain-good {a chain of 64 units with one dummy passes} -body {
+    measure::check_chain [chain [string_nodes]]
+} -result 64
+
+test chain-swapped {a chain with taps 31 and 32 swapped is refused} -body {
+    set nodes [string_nodes]
+    lset nodes 31 t32
+    lset nodes 32 t31
+    measure::check_chain [chain $nodes]
+} -returnCodes error -match glob -result {*units join*}
+
+test chain-short {a chain that stops at t63 is refused} -body {
+    measure::check_chain [chain [lrange [string_nodes] 0 63]]
+} -returnCodes error -match glob -result {*63 units*}
+
 cleanupTests

@@ -7,9 +7,9 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 set cases [file join $root tests cases]
 
 # Run a post script on a folder and return its exit code and output
-proc post {script folder} {
+proc post {script arguments} {
     global root
-    set code [catch {exec tclsh [file join $root scripts $script.tcl] $folder 2>@1} output]
+    set code [catch {exec tclsh [file join $root scripts $script.tcl] {*}$arguments 2>@1} output]
     return [list $code $output]
 }
 
@@ -64,6 +64,53 @@ test loop-script-missing-table {a loop log whose table is missing fails} -body {
 
 test step-script-no-log {a step folder without a log fails} -body {
     lindex [post step [file join [temporaryDirectory] no_such_run]] 0
+} -result 1
+
+# Write a link report and a chain netlist, with one link of the given squares
+proc link_case {folder long_tap long_squares} {
+    file mkdir $folder
+    set channel [open [file join $folder string64.links] w]
+    for {set tap 1} {$tap <= 63} {incr tap} {
+        set squares [expr {$tap == $long_tap ? $long_squares : 83.9}]
+        puts $channel [format "link t%d %.3f 2.000 %.4f 2 16" $tap [expr {2.0 * $squares}] $squares]
+    }
+    close $channel
+    set channel [open [file join $folder string64.spice] w]
+    puts $channel ".subckt string64 top t1 vss"
+    set previous vss
+    for {set unit 1} {$unit <= 64} {incr unit} {
+        set next [expr {$unit == 64 ? "top" : "t$unit"}]
+        puts $channel "X$unit $previous $next vss rppd l=15.2u w=2u"
+        set previous $next
+    }
+    puts $channel ".ends"
+    close $channel
+}
+
+test links-script-equal {equal links give no error} -setup {
+    set folder [file join [temporaryDirectory] links_equal]
+    link_case $folder 0 0
+} -body {
+    lassign [post links "[file join $folder string64.links] [file join $folder string64.spice]"] code output
+    regexp {link_error_lsb = (\S+)} $output -> error
+    list $code [expr {$error < 1e-9}]
+} -cleanup {
+    file delete -force $folder
+} -result {0 1}
+
+test links-script-one-long {one link 2000 squares long fails the 0.02 LSB row} -setup {
+    set folder [file join [temporaryDirectory] links_long]
+    link_case $folder 32 2000.0
+} -body {
+    lassign [post links "[file join $folder string64.links] [file join $folder string64.spice]"] code output
+    regexp {link_error_lsb = (\S+)} $output -> error
+    list $code [expr {$error > 0.02}]
+} -cleanup {
+    file delete -force $folder
+} -result {0 1}
+
+test links-script-no-report {a missing link report fails} -body {
+    lindex [post links "[file join [temporaryDirectory] no_such.links] [file join [temporaryDirectory] no_such.spice]"] 0
 } -result 1
 
 cleanupTests

@@ -1,0 +1,30 @@
+# Tap error from the drawn links of the string
+#
+# usage: tclsh scripts/links.tcl REPORT [NETLIST]
+# REPORT is the link report that the layout script writes, and NETLIST
+# (default: $SIGNOFF_NETLIST) the extracted string, which must be the chain
+# of units that the report describes. The unit is the rppd of 2 by 15.2 um.
+# Metal3 and via2 take the high end of the kit's extraction values,
+# 103 mOhm a square and 20 Ohm a cut.
+
+source [file join [file dirname [info script]] measure.tcl]
+
+lassign $argv report netlist
+if {$netlist eq {} && [info exists ::env(SIGNOFF_NETLIST)]} {
+    set netlist $::env(SIGNOFF_NETLIST)
+}
+if {$report eq {} || $netlist eq {}} {
+    puts stderr "usage: tclsh scripts/links.tcl REPORT NETLIST"
+    exit 2
+}
+
+if {[catch {
+    set units [measure::check_chain [measure::read_file $netlist]]
+    set links [measure::read_links [measure::read_file $report]]
+    set error [measure::link_error $links 1976.0 0.103 20.0]
+} message]} {
+    puts stderr "links: $message"
+    exit 1
+}
+puts "links: $units units in $netlist, [llength $links] links in $report"
+puts [format "link_error_lsb = %.5g" $error]

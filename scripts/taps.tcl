@@ -1,0 +1,22 @@
+# Tap error of a string run
+#
+# usage: tclsh scripts/taps.tcl [FOLDER]
+# FOLDER holds run.log (default: $SIGNOFF_DIR), whose lines 'level TAP VOLTS'
+# give taps 0 to 63 in order.
+
+source [file join [file dirname [info script]] measure.tcl]
+
+set folder [measure::run_folder taps $argv]
+
+if {[catch {
+    set log [measure::read_file [file join $folder run.log]]
+    measure::check_log $log
+    set levels [measure::levels [measure::tagged $log level]]
+    set figures [measure::transfer $levels]
+} message]} {
+    puts stderr "taps: $message"
+    exit 1
+}
+
+puts [format "tap_error_lsb = %.5g" [dict get $figures inl_max_lsb]]
+puts [format "tap_step_error_lsb = %.5g" [dict get $figures dnl_max_lsb]]
