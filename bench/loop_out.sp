@@ -1,33 +1,14 @@
 * Aitstep output follower loop gain
 .include ../ip/aitstep.sp
+.include fixture.inc
 
-* supplies
-Vvdd vdd 0 {vdd}
-Vvcore vcore 0 {vcore}
-
-* reference through 10 kOhm, bias current with its source resistance
-Vref vref_source 0 1.2
-Rref vref_source vref 10k
-Ibias vdd ibias 10u
-Rbias vdd ibias 10meg
-
-* code bits through 2 kOhm, set by the control loop
+* code bits, set by the control loop
 Vd0 d0_source 0 0
 Vd1 d1_source 0 0
 Vd2 d2_source 0 0
 Vd3 d3_source 0 0
 Vd4 d4_source 0 0
 Vd5 d5_source 0 0
-Rd0 d0_source d0 2k
-Rd1 d1_source d1 2k
-Rd2 d2_source d2 2k
-Rd3 d3_source d3 2k
-Rd4 d4_source d4 2k
-Rd5 d5_source d5 2k
-
-* pin load
-Cload vout 0 10p
-Rload vout 0 100k
 
 * Tian probe in the feedback wire from vout to the inverting input
 Xdut vdd vcore 0 d5 d4 d3 d2 d1 d0 vref ibias vout vtop vtop vout_fb aitstep_core

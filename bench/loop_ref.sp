@@ -1,27 +1,14 @@
 * Aitstep reference follower loop gain
 .include ../ip/aitstep.sp
-
-* supplies
-Vvdd vdd 0 {vdd}
-Vvcore vcore 0 {vcore}
-
-* reference through 10 kOhm, bias current with its source resistance
-Vref vref_source 0 1.2
-Rref vref_source vref 10k
-Ibias vdd ibias 10u
-Rbias vdd ibias 10meg
+.include fixture.inc
 
 * code 63, so that the whole string hangs on the loop through the tree
-Vd0 d0 0 {vcore}
-Vd1 d1 0 {vcore}
-Vd2 d2 0 {vcore}
-Vd3 d3 0 {vcore}
-Vd4 d4 0 {vcore}
-Vd5 d5 0 {vcore}
-
-* pin load
-Cload vout 0 10p
-Rload vout 0 100k
+Vd0 d0_source 0 {vcore}
+Vd1 d1_source 0 {vcore}
+Vd2 d2_source 0 {vcore}
+Vd3 d3_source 0 {vcore}
+Vd4 d4_source 0 {vcore}
+Vd5 d5_source 0 {vcore}
 
 * Tian probe in the feedback wire from vtop to the inverting input
 Xdut vdd vcore 0 d5 d4 d3 d2 d1 d0 vref ibias vout vtop vtop_fb vout aitstep_core

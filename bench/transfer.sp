@@ -1,19 +1,6 @@
 * Aitstep transfer, codes 0 to 63
 .include ../ip/aitstep.sp
-
-* supplies
-Vvdd vdd 0 {vdd}
-Vvcore vcore 0 {vcore}
-
-* reference through 10 kOhm, bias current with its source resistance
-Vref vref_source 0 1.2
-Rref vref_source vref 10k
-Ibias vdd ibias 10u
-Rbias vdd ibias 10meg
-
-* pin load
-Cload vout 0 10p
-Rload vout 0 100k
+.include fixture.inc
 
 Xdut vdd vcore 0 d5 d4 d3 d2 d1 d0 vref ibias vout aitstep
 
@@ -23,8 +10,9 @@ Xdut vdd vcore 0 d5 d4 d3 d2 d1 d0 vref ibias vout aitstep
 * the codes in Gray order, so that each move flips one shifter, and takes
 * nine points for each move (seven were too coarse at ss_cold). On points
 * 1 to 8 of a move the code bit ramps and hint sources pull every node of
-* the flipping shifter along the same ramp. Point 0 of each move is the code itself with every hint at exactly
-* zero current, so the level read there is the plain DAC's operating point.
+* the flipping shifter along the same ramp. Point 0 of each move is the code
+* itself with every hint at exactly zero current, so the level read there
+* is the plain DAC's operating point.
 .param points=9
 .func slot(s) {floor((s + 0.25) / points)}
 .func phase(s) {floor(s + 0.25) - points * slot(s)}
@@ -36,19 +24,13 @@ Vsweep sweep 0 0
 * carries the points of a move into the control block
 Vpoints points 0 {points}
 
-* code bits through 2 kOhm
+* code bits
 Bd0 d0_source 0 v = {vcore} * share(v(sweep), 1)
 Bd1 d1_source 0 v = {vcore} * share(v(sweep), 2)
 Bd2 d2_source 0 v = {vcore} * share(v(sweep), 4)
 Bd3 d3_source 0 v = {vcore} * share(v(sweep), 8)
 Bd4 d4_source 0 v = {vcore} * share(v(sweep), 16)
 Bd5 d5_source 0 v = {vcore} * share(v(sweep), 32)
-Rd0 d0_source d0 2k
-Rd1 d1_source d1 2k
-Rd2 d2_source d2 2k
-Rd3 d3_source d3 2k
-Rd4 d4_source d4 2k
-Rd5 d5_source d5 2k
 
 * hints, 10 Ohm from each node of a flipping shifter to its ramp
 Bh0dn xdut.xcore.xshift0.dn 0 i = 0.1 * hold(v(sweep)) * (v(xdut.xcore.xshift0.dn) - {vcore} * (1 - share(v(sweep), 1)))

@@ -322,15 +322,20 @@ proc measure::step {time vout vtop edge stop from to} {
     # settling to half an LSB of the ideal level
     set settle [expr {[last_exit $time $vout $edge $stop $target [expr {0.5 * $lsb_ideal}]] - $edge}]
 
-    # first move by one LSB, or by half a smaller step, then the 20 to 80 % slew
+    # first move by one LSB, or by half a smaller step
     set move [expr {min($lsb_ideal, 0.5 * abs($end_level - $start_level))}]
     set moved [first_crossing $time $vout $edge $stop \
         [expr {$start_level + $direction * $move}] $direction]
-    set t20 [first_crossing $time $vout $edge $stop \
-        [expr {$start_level + 0.2 * $swing}] $direction]
-    set t80 [first_crossing $time $vout $edge $stop \
-        [expr {$start_level + 0.8 * $swing}] $direction]
-    set slew [expr {abs(0.6 * $swing) / ($t80 - $t20) / 1e6}]
+
+    # 20 to 80 % slew of steps of 8 LSB and more, none for smaller ones
+    set slew {}
+    if {abs($swing) >= 8.0 * $lsb_ideal} {
+        set t20 [first_crossing $time $vout $edge $stop \
+            [expr {$start_level + 0.2 * $swing}] $direction]
+        set t80 [first_crossing $time $vout $edge $stop \
+            [expr {$start_level + 0.8 * $swing}] $direction]
+        set slew [expr {abs(0.6 * $swing) / ($t80 - $t20) / 1e6}]
+    }
 
     # reference dip and its recovery to 2 mV
     set vtop_level [before $time $vtop $edge]
@@ -338,25 +343,40 @@ proc measure::step {time vout vtop edge stop from to} {
     set dip [expr {$vtop_level - $vtop_low}]
     set vtop_back [expr {[last_exit $time $vtop $edge $stop $vtop_level 0.002] - $edge}]
 
-    # excursion of vout beyond both end levels
+    # excursion of vout beyond both end levels, and beyond the final level
+    # in the direction of the step
     lassign [extremes $time $vout $edge $stop] low high
     set upper [expr {max($start_level, $end_level)}]
     set lower [expr {min($start_level, $end_level)}]
     set glitch [expr {max(0.0, $high - $upper, $lower - $low)}]
+    if {$direction > 0} {
+        set overshoot [expr {max(0.0, $high - $end_level)}]
+    } else {
+        set overshoot [expr {max(0.0, $end_level - $low)}]
+    }
 
-    return [dict create \
+    set figures [dict create \
         settle_us [expr {$settle * 1e6}] \
-        slew_v_per_us $slew \
         delay_ns [expr {($moved - $edge) * 1e9}] \
         vtop_dip_mv [expr {1000.0 * $dip}] \
         vtop_recover_us [expr {$vtop_back * 1e6}] \
-        glitch_mv [expr {1000.0 * $glitch}]]
+        glitch_mv [expr {1000.0 * $glitch}] \
+        overshoot_mv [expr {1000.0 * $overshoot}]]
+    if {$slew ne {}} {
+        dict set figures slew_v_per_us $slew
+    }
+    return $figures
 }
 
-# Largest value that a sibling pair of tree gate signals reach together
-proc measure::overlap {first second} {
+# Largest share of vdd by which two sibling switches conduct together
+# A switch conducts as far as its NMOS gate rises or its PMOS gate falls,
+# so its share is the larger of n/vdd and 1 - p/vdd. Each side is a list of
+# NMOS gate and PMOS gate samples; a side without PMOS gives vdd there.
+proc measure::sibling_overlap {vdd a_n a_p b_n b_p} {
     set worst 0.0
-    foreach a $first b $second {
+    foreach an $a_n ap $a_p bn $b_n bp $b_p {
+        set a [expr {max($an / $vdd, 1.0 - $ap / $vdd)}]
+        set b [expr {max($bn / $vdd, 1.0 - $bp / $vdd)}]
         set worst [expr {max($worst, min($a, $b))}]
     }
     return $worst

@@ -40,15 +40,20 @@ if {[catch {
         }
     }
 
-    # sibling gate signals never high together
+    # sibling switches of each tree level never conduct together
     set vdd [lindex [dict get $table v(vdd)] end]
     set worst 0.0
-    for {set bit 0} {$bit < 6} {incr bit} {
-        set high [dict get $table v(xdut.xcore.b$bit)]
-        set low [dict get $table v(xdut.xcore.bn$bit)]
-        set worst [expr {max($worst, [measure::overlap $high $low])}]
+    for {set level 0} {$level < 6} {incr level} {
+        set sides {}
+        foreach name [list a_n$level a_p$level b_n$level b_p$level] {
+            if {![dict exists $table $name]} {
+                error "step.txt has no column $name"
+            }
+            lappend sides [dict get $table $name]
+        }
+        set worst [expr {max($worst, [measure::sibling_overlap $vdd {*}$sides])}]
     }
-    lappend lines [format "overlap_vdd_share = %.4g" [expr {$worst / $vdd}]]
+    lappend lines [format "sibling_overlap = %.4g" $worst]
 } message]} {
     puts stderr "step: $message"
     exit 1

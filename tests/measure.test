@@ -278,9 +278,50 @@ test step-glitch {a 5 mV overshoot on a one-code step reads 5 mV} -body {
     near [dict get [measure::step $time $shaped $vtop 1e-6 3e-6 31 32] glitch_mv] 5.0 0.05
 } -result 1
 
-test overlap-both-orders {overlap is the larger common level in either order} -body {
-    list [measure::overlap {0 1 3 3} {3 2 0 0}] [measure::overlap {3 2 0 0} {0 1 3 3}]
-} -result {1 1}
+test overlap-both-orders {NMOS gates high together read the same in either order} -body {
+    set high {3 3 3 3}
+    list [measure::sibling_overlap 3.0 {0 1 3 3} $high {3 2 0 0} $high] \
+        [measure::sibling_overlap 3.0 {3 2 0 0} $high {0 1 3 3} $high]
+} -result {0.3333333333333333 0.3333333333333333}
+
+test overlap-pmos {PMOS gates both low at 1 V of 3 V read 2/3} -body {
+    set low {0 0 0 0}
+    set p_first {3 1 3 3}
+    set p_second {3 3 1 3}
+    set both {3 1 1 3}
+    list [measure::sibling_overlap 3.0 $low $p_first $low $p_second] \
+        [format %.4f [measure::sibling_overlap 3.0 $low $both $low $both]]
+} -result {0.0 0.6667}
+
+test overlap-mixed {an NMOS side high while the other side's PMOS is low} -body {
+    format %.4f [measure::sibling_overlap 3.0 {0 2.4 2.4 0} {3 3 3 3} {0 0 0 0} {3 0.3 3 3}]
+} -result 0.8000
+
+test step-overshoot {a rising step that peaks 20 mV above its end reads 20 mV} -body {
+    set lsb [expr {1.2 / 64.0}]
+    set time {}
+    set vout {}
+    set vtop {}
+    for {set k 0} {$k <= 3000} {incr k} {
+        set t [expr {$k * 1e-9}]
+        lappend time $t
+        lappend vtop 1.2
+        set final [expr {63 * $lsb}]
+        if {$t < 1e-6} {
+            lappend vout 0.0
+        } elseif {$t < 1.5e-6} {
+            lappend vout [expr {($final + 0.020) * ($t - 1e-6) / 0.5e-6}]
+        } elseif {$t < 1.6e-6} {
+            lappend vout [expr {$final + 0.020}]
+        } elseif {$t < 1.7e-6} {
+            lappend vout [expr {$final + 0.020 * (1.7e-6 - $t) / 0.1e-6}]
+        } else {
+            lappend vout $final
+        }
+    }
+    set figures [measure::step $time $vout $vtop 1e-6 3e-6 0 63]
+    format %.2f [dict get $figures overshoot_mv]
+} -result 20.00
 
 test table-garbled {a step table with a short line is refused} -setup {
     set path [makeFile "time v(vout)\n0 0\n1e-9\n" garbled_table]
