@@ -65,36 +65,9 @@ save v(vout) v(xdut.vtop) v(vdd)
 + v(xdut.xcore.bn0) v(xdut.xcore.bn1) v(xdut.xcore.bn2) v(xdut.xcore.bn3) v(xdut.xcore.bn4) v(xdut.xcore.bn5)
 tran 2n $&finish 0 5n
 
-* Sibling switches of each tree level: side a is selected by bn, side b by
-* b. Each side gives its NMOS gate and its PMOS gate, or vdd where the side
-* has no PMOS, as at level 5.
-let a_n0 = v(xdut.xcore.bn0)
-let a_p0 = v(xdut.xcore.b0)
-let b_n0 = v(xdut.xcore.b0)
-let b_p0 = v(xdut.xcore.bn0)
-let a_n1 = v(xdut.xcore.bn1)
-let a_p1 = v(xdut.xcore.b1)
-let b_n1 = v(xdut.xcore.b1)
-let b_p1 = v(xdut.xcore.bn1)
-let a_n2 = v(xdut.xcore.bn2)
-let a_p2 = v(xdut.xcore.b2)
-let b_n2 = v(xdut.xcore.b2)
-let b_p2 = v(xdut.xcore.bn2)
-let a_n3 = v(xdut.xcore.bn3)
-let a_p3 = v(xdut.xcore.b3)
-let b_n3 = v(xdut.xcore.b3)
-let b_p3 = v(xdut.xcore.bn3)
-let a_n4 = v(xdut.xcore.bn4)
-let a_p4 = v(xdut.xcore.b4)
-let b_n4 = v(xdut.xcore.b4)
-let b_p4 = v(xdut.xcore.bn4)
-let a_n5 = v(xdut.xcore.bn5)
-let a_p5 = v(vdd)
-let b_n5 = v(xdut.xcore.b5)
-let b_p5 = v(xdut.xcore.bn5)
 wrdata step.txt v(vout) v(xdut.vtop) v(vdd)
-+ a_n0 a_p0 b_n0 b_p0 a_n1 a_p1 b_n1 b_p1 a_n2 a_p2 b_n2 b_p2
-+ a_n3 a_p3 b_n3 b_p3 a_n4 a_p4 b_n4 b_p4 a_n5 a_p5 b_n5 b_p5
++ v(xdut.xcore.b0) v(xdut.xcore.b1) v(xdut.xcore.b2) v(xdut.xcore.b3) v(xdut.xcore.b4) v(xdut.xcore.b5)
++ v(xdut.xcore.bn0) v(xdut.xcore.bn1) v(xdut.xcore.bn2) v(xdut.xcore.bn3) v(xdut.xcore.bn4) v(xdut.xcore.bn5)
 
 * schedule for the measurement script: time, from code, to code, end
 let index = 0

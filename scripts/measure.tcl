@@ -372,12 +372,43 @@ proc measure::step {time vout vtop edge stop from to} {
 # A switch conducts as far as its NMOS gate rises or its PMOS gate falls,
 # so its share is the larger of n/vdd and 1 - p/vdd. Each side is a list of
 # NMOS gate and PMOS gate samples; a side without PMOS gives vdd there.
+# vdd is one value, or a list with a sample for each gate sample.
 proc measure::sibling_overlap {vdd a_n a_p b_n b_p} {
+    if {[llength $vdd] == 1} {
+        set vdd [lrepeat [llength $a_n] $vdd]
+    }
     set worst 0.0
-    foreach an $a_n ap $a_p bn $b_n bp $b_p {
-        set a [expr {max($an / $vdd, 1.0 - $ap / $vdd)}]
-        set b [expr {max($bn / $vdd, 1.0 - $bp / $vdd)}]
+    foreach supply $vdd an $a_n ap $a_p bn $b_n bp $b_p {
+        set a [expr {max($an / $supply, 1.0 - $ap / $supply)}]
+        set b [expr {max($bn / $supply, 1.0 - $bp / $supply)}]
         set worst [expr {max($worst, min($a, $b))}]
+    }
+    return $worst
+}
+
+# Largest sibling overlap of the tree's six levels in a table of gate
+# signals, whose columns are v(PREFIXb0) .. v(PREFIXbn5) and the supply,
+# over the samples from index first to last.
+# On each level side a is selected by bn and side b by b. Every side that
+# carries upper taps is a transmission gate whose PMOS takes the other
+# line, except side a of level 5, which is an NMOS switch alone.
+proc measure::tree_overlap {table prefix {supply_column v(vdd)} {first 0} {last end}} {
+    set columns [list $supply_column]
+    for {set level 0} {$level < 6} {incr level} {
+        lappend columns "v(${prefix}b$level)" "v(${prefix}bn$level)"
+    }
+    foreach name $columns {
+        if {![dict exists $table $name]} {
+            error "the table has no column $name"
+        }
+    }
+    set supply [lrange [dict get $table $supply_column] $first $last]
+    set worst 0.0
+    for {set level 0} {$level < 6} {incr level} {
+        set b [lrange [dict get $table "v(${prefix}b$level)"] $first $last]
+        set bn [lrange [dict get $table "v(${prefix}bn$level)"] $first $last]
+        set a_pmos [expr {$level == 5 ? $supply : $b}]
+        set worst [expr {max($worst, [sibling_overlap $supply $bn $a_pmos $b $bn])}]
     }
     return $worst
 }

@@ -41,19 +41,7 @@ if {[catch {
     }
 
     # sibling switches of each tree level never conduct together
-    set vdd [lindex [dict get $table v(vdd)] end]
-    set worst 0.0
-    for {set level 0} {$level < 6} {incr level} {
-        set sides {}
-        foreach name [list a_n$level a_p$level b_n$level b_p$level] {
-            if {![dict exists $table $name]} {
-                error "step.txt has no column $name"
-            }
-            lappend sides [dict get $table $name]
-        }
-        set worst [expr {max($worst, [measure::sibling_overlap $vdd {*}$sides])}]
-    }
-    lappend lines [format "sibling_overlap = %.4g" $worst]
+    lappend lines [format "sibling_overlap = %.4g" [measure::tree_overlap $table xdut.xcore.]]
 } message]} {
     puts stderr "step: $message"
     exit 1

@@ -419,4 +419,32 @@ test chain-short {a chain that stops at t63 is refused} -body {
     measure::check_chain [chain [lrange [string_nodes] 0 63]]
 } -returnCodes error -match glob -result {*63 units*}
 
+# Gate table of six tree levels, all at rest at code 0 but for one level
+proc gate_table {level b bn} {
+    set table [dict create v(vdd) {3.0 3.0 3.0}]
+    for {set k 0} {$k < 6} {incr k} {
+        dict set table v(x.b$k) [expr {$k == $level ? $b : {0 0 0}}]
+        dict set table v(x.bn$k) [expr {$k == $level ? $bn : {3 3 3}}]
+    }
+    return $table
+}
+
+test tree-overlap-rest {a tree at rest conducts on one side of each level} -body {
+    measure::tree_overlap [gate_table 0 {0 0 0} {3 3 3}] x.
+} -result 0.0
+
+test tree-overlap-low {both lines low on level 2 turn both PMOS halves on} -body {
+    measure::tree_overlap [gate_table 2 {0 0 3} {3 0 0}] x.
+} -result 1.0
+
+test tree-overlap-level5 {both lines low on level 5 leave its NMOS-only side off} -body {
+    measure::tree_overlap [gate_table 5 {0 0 3} {3 0 0}] x.
+} -result 0.0
+
+test tree-overlap-missing {a table without bn3 is refused} -body {
+    set table [gate_table 0 {0 0 0} {3 3 3}]
+    dict unset table v(x.bn3)
+    measure::tree_overlap $table x.
+} -returnCodes error -match glob -result {*no column v(x.bn3)*}
+
 cleanupTests

@@ -1,0 +1,53 @@
+# Power-up figures of a powerup run
+#
+# usage: tclsh scripts/powerup.tcl [FOLDER]
+# FOLDER holds run.log and powerup.txt (default: $SIGNOFF_DIR). The log's
+# lines 'order NAME VDD_UP VCORE_ON END' give each DAC's windows: vout is
+# judged from vdd settled to the end, and the tree from vdd settled on.
+
+source [file join [file dirname [info script]] measure.tcl]
+
+set folder [measure::run_folder powerup $argv]
+
+if {[catch {
+    set log [measure::read_file [file join $folder run.log]]
+    measure::check_log $log
+    set table [measure::read_table [file join $folder powerup.txt]]
+    set time [dict get $table time]
+    set lines {}
+    set vout_worst 0.0
+    set overlap_worst 0.0
+    set orders 0
+    foreach line [split $log \n] {
+        if {![regexp {^order (\w+) (\S+) (\S+) (\S+)\s*$} $line -> name up on stop]} {
+            continue
+        }
+        incr orders
+        foreach column [list v(vout_$name) v(vdd_$name)] {
+            if {![dict exists $table $column]} {
+                error "powerup.txt has no column $column"
+            }
+        }
+        lassign [measure::window $time $up $stop] first last
+
+        # vout at the code-0 level once vdd is up
+        lassign [measure::extremes $time [dict get $table v(vout_$name)] $up $stop] low high
+        set vout [expr {1000.0 * max(abs($low), abs($high))}]
+
+        # no two sibling switches conduct together once vdd is up
+        set overlap [measure::tree_overlap $table x$name.xcore. v(vdd_$name) $first $last]
+        lappend lines [format "vout_mv_%s = %.4g" $name $vout]
+        lappend lines [format "overlap_%s = %.4g" $name $overlap]
+        set vout_worst [expr {max($vout_worst, $vout)}]
+        set overlap_worst [expr {max($overlap_worst, $overlap)}]
+    }
+    if {$orders != 2} {
+        error "the log gives $orders supply orders, expected 2"
+    }
+} message]} {
+    puts stderr "powerup: $message"
+    exit 1
+}
+puts [join $lines \n]
+puts [format "powerup_vout_mv = %.4g" $vout_worst]
+puts [format "powerup_overlap = %.4g" $overlap_worst]
