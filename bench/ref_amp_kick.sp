@@ -1,19 +1,23 @@
-* ref_amp kick testbench
+* ref_amp block testbench
 .include ../ip/ref_amp.sp
 
 * supplies and bias
 Vvdd vdd 0 {vdd}
 Vvss vss 0 0
-Vref ref 0 1.2
-Rref ref inp 10k
 Ibias ib vss 5u
 Rbias ib vss 10Meg
+
+* reference with its source resistance
+Vref ref 0 1.2
+Rref ref inp 10k
 
 * follower under test
 Xamp inp vtop vtop ib vdd vss ref_amp
 
-* string of 64 units and its wiring
-Xwire vtop vss cparasitic c=1p
+* load vtop as the top cell does: decoupling, wires and the 64-unit string
+XCdec vtop vss cap_cmim w=57.7u l=57.7u
+XCwire vtop vss cparasitic c=200f
+XCwire_fb vtop vss cparasitic c=20f
 XR1 vtop s1 vss rppd w=2u l=15.2u b=0
 XR2 s1 s2 vss rppd w=2u l=15.2u b=0
 XR3 s2 s3 vss rppd w=2u l=15.2u b=0
@@ -79,33 +83,75 @@ XR62 s61 s62 vss rppd w=2u l=15.2u b=0
 XR63 s62 s63 vss rppd w=2u l=15.2u b=0
 XR64 s63 vss vss rppd w=2u l=15.2u b=0
 
-* pull 0.25 pC out of vtop at 200 ns
-Ikick vtop vss pulse(0 25u 200n 1n 1n 9n 10u)
+* draw 0.6 pC from vtop at 200 ns, the charge of the code step 0 to 63
+Ikick vtop vss pulse(0 60u 200n 1n 1n 9n 10u)
 
 .control
 save v(vtop)
 
-* check the operating point
+* solve the operating point and void the run if it failed
+set previous = $curplot
 op
+strcmp same $curplot $previous
+if $same = 1
+  echo "ERROR: operating point failed"
+  quit 1
+end
 let vdc = v(vtop)
 let offset_mv = (vdc - 1.2)*1000
 if abs(offset_mv) > 20
-  echo "Error: operating point did not settle, vtop off by $&offset_mv mV"
+  echo "ERROR: operating point off, vtop at $&offset_mv mV from the reference"
   quit 1
 end
 set vdc = "$&vdc"
 echo "offset_mv = $&offset_mv"
 
-* kick and recover
-tran 0.5n 1.2u 0 1n
+* read Vds less Vdsat of every signal-path device from the operating point
+let headroom = 1e9
+foreach device xmt xmp1 xmp2 xmo
+  let drain = -999
+  let drain = @n.xamp.{$device}.nsg13_hv_pmos[vds] - @n.xamp.{$device}.nsg13_hv_pmos[vdss]
+  if drain = -999
+    echo "ERROR: no operating point for $device"
+    quit 1
+  end
+  let margin_mv = 1000*drain
+  echo "headroom_{$device}_mv = $&margin_mv"
+  if margin_mv < headroom
+    let headroom = margin_mv
+  end
+end
+foreach device xmm1 xmm2 xmn
+  let drain = -999
+  let drain = @n.xamp.{$device}.nsg13_hv_nmos[vds] - @n.xamp.{$device}.nsg13_hv_nmos[vdss]
+  if drain = -999
+    echo "ERROR: no operating point for $device"
+    quit 1
+  end
+  let margin_mv = 1000*drain
+  echo "headroom_{$device}_mv = $&margin_mv"
+  if margin_mv < headroom
+    let headroom = margin_mv
+  end
+end
+echo "ref_amp_headroom_mv = $&headroom"
+
+* kick vtop and time its return within 2 mV
+tran 0.5n 1.5u 0 1n
 let err = abs(v(vtop) - $vdc)
+let vstart = -1
 let vmin = -1
 let tback = -1
-meas tran vmin min v(vtop) from=200n to=1.2u
+meas tran vstart avg v(vtop) from=100n to=200n
+meas tran vmin min v(vtop) from=200n to=1.5u
 meas tran tback when err=2m fall=last
 let errend = err[length(err)-1]
+if abs(vstart - $vdc) > 0.5m
+  echo "ERROR: transient did not start from the operating point"
+  quit 1
+end
 if vmin < 0 or tback < 200n or errend > 2m
-  echo "Error: kick measure failed"
+  echo "ERROR: kick measure failed"
   quit 1
 end
 let dip_mv = ($vdc - vmin)*1000

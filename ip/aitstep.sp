@@ -37,6 +37,9 @@ Xshift5 d5 b5 bn5 vcore vdd vss level_shifter
 * output follower
 Xout vsel vout_fb vout ib_out vdd vss out_amp
 
+* vtop decoupling, 5 pF
+XCvtop_dec vtop vss cap_cmim w=57.7u l=57.7u
+
 * estimated wire loads
 * The drawn string brings its own tap wiring from its extraction.
 XCvref vref vss cparasitic c=20f
