@@ -100,3 +100,40 @@ the input the same run gives 483 mV at sf_hot and 538 mV at ss_hot. Rows
 ``code0`` and ``floor`` are met at every corner. No fix is made yet; a larger
 output NMOS lowers the first-stage output that the floor needs, and the row
 stays open in ``signoff/pending``.
+
+Reference dip on the code step
+------------------------------
+
+On the code 0 to 63 step the tree and the out_amp pair's gate draw about
+0.6 pC from vtop, which carried only its 0.2 pF of wiring in the top cell.
+vtop dipped by 215 to 287 mV and took 0.77 to 0.83 us to come back within
+2 mV (Design review of the Aitstep plan, DR17). The ``ref_amp_kick`` bench
+had hidden this with 1 pF on vtop and a 0.25 pC kick. A 5 pF cap_cmim now
+decouples vtop in the top cell, and the ``ref_amp`` output source is 40 uA
+with a 64/2 um output NMOS (about 300 uS), so the output pole stays beyond
+four times the crossover with the new load. With Cc 2.2 pF and a 15.5 kOhm
+nulling resistor the bench, which now draws 0.6 pC from the real load, gives
+a dip of 86.5 to 100.4 mV and a return within 2 mV in 0.161 to 0.250 us over
+the five corners (``signoff sim signoff/aitstep.toml ref_amp_kick``,
+schematic).
+
+Reference follower mirror near triode
+-------------------------------------
+
+The output-side device of the 3/16 um NMOS mirror in ``ref_amp`` had only
+99 mV between Vds and Vdsat at ff_hot (Design review of the Aitstep plan,
+DR19), because its drain sits at the gate of the output NMOS, which is
+lowest there. A 10/10 um mirror (W/L 1) has a Vdsat near 0.2 V and keeps
+358 mV at ff_hot, the least of every device in the signal path at every
+corner (own row ``ref_amp_headroom``, bench ``ref_amp_kick``, schematic).
+
+Reference follower offset with an 8/8 um mirror
+-----------------------------------------------
+
+With an 8/8 um mirror the random offset sigma of ``ref_amp`` was 0.94 mV at
+tt over the 30 fixed seeds (vtop less 1.2 V in bench ``ref_amp_kick``), too
+close to the 1.0 mV budget. A 10/10 um mirror brings it to 0.80 mV at tt and
+0.83 mV at ff_hot and ss_hot. Its larger gate lowered the mirror pole, and
+``pm_ref`` fell from 66.8 to 63.4 degrees at ss_cold with an 11 kOhm nulling
+resistor. A 15.5 kOhm resistor places the left-half-plane zero under the
+output pole and restores 69.5 degrees there.

@@ -84,7 +84,7 @@ own.
      - moderate
      - Random terms at 3.6 sigma; out_amp pair 200 um2 and mirror 100 um2
        a device (0.92 mV sigma at tt over 30 seeds); ref_amp pair 240 um2
-       (0.66 mV).
+       and mirror 100 um2 a device (0.80 mV).
      - Row ``offset_mid`` with 30 seeds at every corner. The 300-sample run
        at tt is not made yet (open).
    * - DR8

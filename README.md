@@ -48,7 +48,7 @@ carries the estimated wire loads as the kit's cparasitic elements.
 | Cell | Function |
 |---|---|
 | bias | NMOS mirror, 10 uA in, 5 uA to each follower |
-| ref_amp | two-stage Miller follower for vtop, 20 uA output source |
+| ref_amp | two-stage Miller follower for vtop, 40 uA output source, 5 pF decoupling on vtop in the top cell |
 | string64 | 64 rppd units of 2 kOhm (2 um by 15.2 um) |
 | tree | six-level binary tree, NMOS switches for taps 0 to 31, transmission gates above |
 | level_shifter | vcore to vdd latch with break-before-make outputs and a code-0 state while vcore is absent |
