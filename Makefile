@@ -8,7 +8,7 @@ SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 SIM := $(BUILD)/signoff/aitstep.sim
 
-.PHONY: all codes bench test check signoff pending crossings layout clean
+.PHONY: all codes bench test check signoff pending crossings offset300 layout clean
 
 all: check
 
@@ -57,3 +57,8 @@ clean:
 # each block's shortest bench at the crossings, outside CI
 crossings:
 	tclsh scripts/crossings.tcl $(BUILD)/crossings
+
+# mid-code offset over 300 seeds at tt, outside CI
+offset300: layout
+	signoff sim signoff/aitstep.toml transfer --corner tt --samples 300
+	tclsh scripts/offset300.tcl $(SIM).transfer/spec/values.csv

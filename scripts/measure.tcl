@@ -544,3 +544,47 @@ proc measure::check_chain {text} {
     }
     return [llength $units]
 }
+
+# Values of one row in a signoff values.csv, as pairs of place and value
+proc measure::sample_values {text row} {
+    set lines [split [string trim $text] \n]
+    if {[lindex $lines 0] ne "row,where,value,unit,netlist"} {
+        error "not a values table: '[lindex $lines 0]'"
+    }
+    set samples {}
+    foreach line [lrange $lines 1 end] {
+        set fields [split $line ,]
+        if {[llength $fields] != 5} {
+            error "values line has [llength $fields] fields: '$line'"
+        }
+        if {[lindex $fields 0] eq $row} {
+            lappend samples [list [lindex $fields 1] [number [lindex $fields 2] "value of '$line'"]]
+        }
+    }
+    return $samples
+}
+
+# Mean, sample standard deviation and the value farthest from zero
+proc measure::statistics {samples} {
+    if {[llength $samples] < 2} {
+        error "statistics need at least 2 samples"
+    }
+    set sum 0.0
+    foreach sample $samples {
+        set sum [expr {$sum + [lindex $sample 1]}]
+    }
+    set mean [expr {$sum / [llength $samples]}]
+    set squares 0.0
+    set worst 0.0
+    set where {}
+    foreach sample $samples {
+        lassign $sample place value
+        set squares [expr {$squares + ($value - $mean) ** 2}]
+        if {$where eq {} || abs($value) > abs($worst)} {
+            set worst $value
+            set where $place
+        }
+    }
+    set sigma [expr {sqrt($squares / ([llength $samples] - 1))}]
+    return [dict create mean $mean sigma $sigma worst $worst where $where]
+}

@@ -447,4 +447,29 @@ test tree-overlap-missing {a table without bn3 is refused} -body {
     measure::tree_overlap $table x.
 } -returnCodes error -match glob -result {*no column v(x.bn3)*}
 
+# values tables
+
+test values-pick-row {only the named row is read, with its places} -body {
+    measure::sample_values "row,where,value,unit,netlist\noffset_mid,tt sample 1,1.5,mV,schematic\ninl,tt sample 1,0.1,LSB,schematic\noffset_mid,tt sample 2,-2.5,mV,schematic" offset_mid
+} -result {{{tt sample 1} 1.5} {{tt sample 2} -2.5}}
+
+test values-garbled {a values line with a word for its value is refused} -body {
+    measure::sample_values "row,where,value,unit,netlist\noffset_mid,tt sample 1,lots,mV,schematic" offset_mid
+} -returnCodes error -match glob -result {*not a number*}
+
+test values-header {a file that is no values table is refused} -body {
+    measure::sample_values "code,vout\n1,2" offset_mid
+} -returnCodes error -match glob -result {*not a values table*}
+
+test statistics-known {mean 1, sigma 2 and the worst of either sign} -body {
+    set first [measure::statistics {{a -1.0} {b 1.0} {c 3.0}}]
+    set second [measure::statistics {{a 3.0} {b 1.0} {c -1.0}}]
+    list [dict get $first mean] [dict get $first sigma] [dict get $first worst] [dict get $first where] \
+        [dict get $second worst] [dict get $second where]
+} -result {1.0 2.0 3.0 c 3.0 a}
+
+test statistics-negative-worst {a negative value farthest from zero is the worst} -body {
+    dict get [measure::statistics {{a 2.0} {b -5.0} {c 1.0}}] worst
+} -result -5.0
+
 cleanupTests
