@@ -113,4 +113,49 @@ test links-script-no-report {a missing link report fails} -body {
     lindex [post links "[file join [temporaryDirectory] no_such.links] [file join [temporaryDirectory] no_such.spice]"] 0
 } -result 1
 
+test taps-script-clean {an even string has no tap error} -setup {
+    set folder [file join [temporaryDirectory] taps_clean]
+    file mkdir $folder
+    set channel [open [file join $folder run.log] w]
+    for {set tap 0} {$tap < 64} {incr tap} {
+        puts $channel [format "level %d %.8f" $tap [expr {1.2 * $tap / 64.0}]]
+    }
+    close $channel
+} -body {
+    lassign [post taps $folder] code output
+    regexp {tap_error_lsb = (\S+)} $output -> error
+    list $code [expr {$error < 1e-6}]
+} -cleanup {
+    file delete -force $folder
+} -result {0 1}
+
+test taps-script-no-log {a taps folder without a log fails} -body {
+    lindex [post taps [file join [temporaryDirectory] no_such_run]] 0
+} -result 1
+
+test powerup-script-one-order {a power-up log with one supply order fails} -setup {
+    set folder [file join [temporaryDirectory] powerup_one]
+    file mkdir $folder
+    set channel [open [file join $folder run.log] w]
+    puts $channel "order a 1.1e-05 1.6e-05 2e-05"
+    close $channel
+    set channel [open [file join $folder powerup.txt] w]
+    set names {time v(vout_a) v(vdd_a)}
+    set rest {0.002 3.3}
+    for {set level 0} {$level < 6} {incr level} {
+        lappend names "v(xa.xcore.b$level)" "v(xa.xcore.bn$level)"
+        lappend rest 0 3.3
+    }
+    puts $channel $names
+    for {set k 0} {$k <= 20} {incr k} {
+        puts $channel "[expr {$k * 1e-6}] $rest"
+    }
+    close $channel
+} -body {
+    lassign [post powerup $folder] code output
+    list $code [string match "*expected 2*" $output]
+} -cleanup {
+    file delete -force $folder
+} -result {1 1}
+
 cleanupTests
