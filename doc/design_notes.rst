@@ -65,14 +65,65 @@ The undershoot is 80 mV at most.
 Transfer run CPU time
 ---------------------
 
-Every operating point of the whole DAC needs dynamic gmin stepping from its
-initial guess (about 470 Newton iterations), whatever the previous code was.
-Solving each code after a netlist reset took 3 s of CPU, and after altering
-the bit sources 2 s. With the KLU solver the transfer run takes 68 s of CPU
-at tt against the plan's 40 s (``time signoff sim signoff/aitstep.toml
-transfer --corner tt``, 2026-12-22). Source stepping, nodesets on the followers,
-a DC sweep of the code and a larger iteration limit did not help. The run
-stays over budget and is listed as open.
+Every operating point of the whole DAC needed dynamic gmin stepping from its
+initial guess, and the transfer run took 68 s of CPU at tt against the
+plan's 40 s. With ``rusage totiter`` after each code, codes 0 to 30 took 442
+to 630 Newton iterations each and codes 31 to 63, where transmission gates
+switch, 650 to 1,390 (49,594 in all at tt). Block by block, a cold operating
+point took 178 iterations for the six level shifters, 176 for ``out_amp``,
+256 for ``ref_amp`` with the string, and 6 for the string and tree with
+ideal code lines, so every block needed gmin stepping of its own. Three attempts missed the target:
+tuning the gmin stepping (gminfactor 300 and itl2 15 gave 261 iterations a
+point, 37 s), nodesets from a solved code (12 iterations, but the netlist
+reset that changes them costs 0.46 s a code), and a transient through the
+codes (11,000 iterations for 16 codes).
+
+A warm start needs a DC sweep, because ``op`` always starts cold, and Newton
+could not follow a level shifter through its flip from the previous code's
+solution: even the core inverter alone failed in one step of 1.2 V. The
+transfer bench therefore sweeps one source through the codes in Gray order,
+so that each move flips one shifter, and ramps the flipping bit over nine
+points while hint sources pull every node of that shifter along the ramp.
+The hints carry exactly zero current at the measured points. Seven points a
+move fell back to gmin stepping at every move at ss_cold, and an even count
+puts a point at exactly half way, where both latch nodes sit at vdd/2 and
+Newton fell back once. With nine points one transfer run at tt takes 3,729
+iterations and 6 to 9 s of CPU, and every corner needs gmin stepping only for
+the first point (``signoff sim signoff/aitstep.toml transfer``, schematic
+with the extracted string). The levels agree with the old per-code operating
+points within their printed precision.
+
+Transients with the extracted string
+------------------------------------
+
+With the extracted string the step bench took about 10 minutes a run, where
+the schematic string took 21 s. The 2,533 coupling capacitors of the
+extraction made the Sparse 1.3 factorization fill in (82 s of factor time
+in a 3 us run). Every simulation now uses KLU, set once in the sign-off
+configuration, and the same 3 us take 6 s.
+
+Power-up transient stall
+------------------------
+
+The whole-DAC power-up bench stopped with 'timestep too small' at the
+reference follower's input while vdd passed 0.75 V at tt and 0.93 V at
+ss_cold, with the reference ramped with vdd, held at 1.2 V or held at 0 V,
+and with trap as well as gear integration. A 1 pF pin capacitance on the
+reference cured tt only. A charge tolerance of 0.1 fC (chgtol 1e-16, a
+hundred times tighter than the default) lets every corner run, in 21 to 38 s
+of CPU.
+
+String layout
+-------------
+
+Magic writes the rppd units without the EXTBlock layer (111/0), so the first
+GDS held no resistor and LVS found none. A short KLayout script now adds
+EXTBlock around each unit's poly, 0.18 um beyond it (Rppd.d). The units sit
+on a 2.6 um pitch, which leaves 0.24 um between their EXTBlock shapes against
+the 0.31 um of EXTB.b, so the script also closes those gaps, as the kit's own
+GDS rules merge EXTBlock across neighbouring resistors. Magic goes on after an
+error in a script, so the layout script catches its own errors and exits
+with an error code.
 
 Step overshoot and reference dip
 --------------------------------
