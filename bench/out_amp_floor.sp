@@ -1,4 +1,4 @@
-* Output follower code-0 floor
+* Output follower code-0 floor, clamp and headroom
 .include ../ip/out_amp.sp
 
 * supply and bias sink
@@ -15,18 +15,26 @@ rpin out 0 100k
 
 .control
 set previous = none
-let levels = vector(5)
-let levels[0] = 0.6
-let levels[1] = 0
-let levels[2] = 18.75m
-let levels[3] = 37.5m
-let levels[4] = 56.25m
+
+* mid-scale rest level, then codes 0 to 3 and the headroom codes
+let codes = vector(9)
+let codes[0] = 32
+let codes[1] = 0
+let codes[2] = 1
+let codes[3] = 2
+let codes[4] = 3
+let codes[5] = 16
+let codes[6] = 32
+let codes[7] = 48
+let codes[8] = 63
 let rest = 0
+let clamp_leak = 0
+let headroom = 1e3
 let index = 0
 
-* step the input through the rest level and the first three codes
-while index < 5
-  let level = levels[index]
+while index < 9
+  let code = codes[index]
+  let level = code*18.75m
   alter vin dc = $&level
   op
 
@@ -38,7 +46,8 @@ while index < 5
   end
   set previous = $curplot
   let source_residual = @n.xdut.xms.nsg13_hv_pmos[ide] - @n.xdut.xmo.nsg13_hv_nmos[ide] - v(out)/100k
-  let first_residual = @n.xdut.xmp1.nsg13_hv_pmos[ide] - @n.xdut.xmn2.nsg13_hv_nmos[ide]
+  let clamp = @n.xdut.xnk.nsg13_hv_nmos[ide]
+  let first_residual = @n.xdut.xmp1.nsg13_hv_pmos[ide] - @n.xdut.xmn2.nsg13_hv_nmos[ide] - clamp
   if abs(source_residual) > 2n or abs(first_residual) > 1n
     echo "ERROR: operating point not settled at vin = $&level V"
     quit 1
@@ -48,19 +57,45 @@ while index < 5
   let error_mv = 1000*(v(out) - level)
   let first_v = v(xdut.x)
   let margin_mv = 1000*(@n.xdut.xmp1.nsg13_hv_pmos[vds] - @n.xdut.xmp1.nsg13_hv_pmos[vdss])
+  let clamp_na = 1e9*clamp
   if index = 0
     let rest = first_v
-    let code = 0
     echo "rest_first_stage_v = $&first_v"
-  else
-    let code = index - 1
+  end
+  if index > 0 and index < 5
     let rise_mv = 1000*(first_v - rest)
     echo "err{$&code}_mv = $&error_mv"
     echo "rise{$&code}_mv = $&rise_mv"
     echo "satmargin{$&code}_mv = $&margin_mv"
   end
+
+  * clamp current into x at codes 1, 32 and 63
+  if index > 0 and (code = 1 or code = 32 or code = 63)
+    echo "clamp{$&code}_na = $&clamp_na"
+    if abs(clamp_na) > clamp_leak
+      let clamp_leak = abs(clamp_na)
+    end
+  end
+
+  * Vds less Vdsat of the signal path, output NMOS left out
+  if index > 4
+    let tail_mv = 1000*(@n.xdut.xmt.nsg13_hv_pmos[vds] - @n.xdut.xmt.nsg13_hv_pmos[vdss])
+    let pair_mv = 1000*(@n.xdut.xmp2.nsg13_hv_pmos[vds] - @n.xdut.xmp2.nsg13_hv_pmos[vdss])
+    let diode_mv = 1000*(@n.xdut.xmn1.nsg13_hv_nmos[vds] - @n.xdut.xmn1.nsg13_hv_nmos[vdss])
+    let mirror_mv = 1000*(@n.xdut.xmn2.nsg13_hv_nmos[vds] - @n.xdut.xmn2.nsg13_hv_nmos[vdss])
+    let source_mv = 1000*(@n.xdut.xms.nsg13_hv_pmos[vds] - @n.xdut.xms.nsg13_hv_pmos[vdss])
+    compose margins values $&margin_mv $&tail_mv $&pair_mv $&diode_mv $&mirror_mv $&source_mv
+    let smallest = vecmin(margins)
+    echo "headroom{$&code}_mv = $&smallest"
+    if smallest < headroom
+      let headroom = smallest
+    end
+  end
   let index = index + 1
 end
+
+echo "clamp_leak_na = $&clamp_leak"
+echo "out_amp_headroom_mv = $&headroom"
 quit 0
 .endc
 .end

@@ -25,15 +25,16 @@ figure to ``build/crossings/crossings.csv``.
    * - sf, -40 C, vdd 3.0 V, bcs passives
      - loop_out
      - lowest phase margin (code 63), code 32, code 1
-     - 66.7, 69.3, 89.2 degrees
+     - 75.4, 79.3, 93.4 degrees
    * - ff, 105 C, vdd 3.0 V
      - out_amp_floor
      - vout less vin at 0, 18.75, 37.5, 56.25 mV
-     - 2.45, -0.49, -0.65, -0.70 mV
+     - 2.19, -0.39, -0.48, -0.52 mV
    * - ff, 105 C, vdd 3.0 V
      - out_amp_floor
-     - pair saturation margin at 0 V input
-     - -4.9 mV
+     - pair saturation margin at 0 V input, smallest headroom at codes 16
+       to 63, clamp current at codes 1, 32 and 63
+     - 399 mV, 185 mV, 0.031 nA at most
 
 The ss, -40 C case with bcs passives is the locked corner ss_cold, and sf at
 105 C with vdd 3.0 V is the locked corner sf_hot, so neither was run again
@@ -42,6 +43,8 @@ from its block runs by narrowing both pull-downs until the latch stopped
 flipping: it flips down to 1/5.3 of its width. That search is not part of
 ``make crossings``.
 
-At ff, 105 C and vdd 3.0 V the input pair sits 4.9 mV inside triode at code 0,
-as it does at the hot locked corners. The code-0 output still stays at
-2.45 mV, and codes 1 to 3 are within 0.7 mV.
+The ``loop_out`` and ``out_amp_floor`` rows were run again with ``make
+crossings`` once the output follower's second circuit was in, with the
+extracted string. At ff, 105 C and vdd 3.0 V the upper clamp keeps the input
+pair 399 mV inside saturation at code 0, the code-0 output stays at 2.19 mV,
+and codes 1 to 3 are within 0.6 mV.

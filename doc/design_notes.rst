@@ -97,6 +97,75 @@ until the pair runs out of drain room, and the output rests on the floor that
 the output NMOS sets, 2.8 mV at sf_hot. The margin at code 0 therefore follows
 the sign of the offset rather than the input common mode; with 18.75 mV at
 the input the same run gives 483 mV at sf_hot and 538 mV at ss_hot. Rows
-``code0`` and ``floor`` are met at every corner. No fix is made yet; a larger
-output NMOS lowers the first-stage output that the floor needs, and the row
-stays open in ``signoff/pending``.
+``code0`` and ``floor`` are met at every corner. The upper clamp of the
+second circuit (below) now stops the first-stage output 0.1 to 0.15 V above
+its code-1 level, so the margin at 0 V input is at least 311 mV, the lowest
+being at sf_hot (``signoff sim signoff/aitstep.toml out_amp_floor`` at every
+corner, schematic with the extracted string).
+
+Output follower slow to leave code 0
+------------------------------------
+
+In the first circuit the step from a settled code 0 to code 1 took 2.65 us at
+tt, 2.87 us at ss_hot and 2.99 us at ff_hot (design review, DR15). With a
+negative offset the loop cannot close at code 0, so the first-stage output
+integrated up to 1.2 to 1.35 V and then had to fall about 0.5 V on the
+0.1 to 0.2 uA that a 16 mV input difference gives.
+
+The output NMOS is now 900/0.45 um (W/L 2000), which runs in weak inversion
+from code 1 up, so its gate moves less between the floor and code 1. An upper
+clamp holds the first-stage output near the level that gives a 2 to 2.5 mV
+floor. It is a current comparator: a 0.6/0.45 um copy of an output finger
+works against 1.75 uA from the bias. Only the excess is mirrored and sunk
+from the first-stage output, so nothing flows there from code 1 up. The pair is
+200/1 um at gm/Id near 20 to raise its current for a given input difference.
+The step then takes at most 0.90 us at ss_hot over 30 seeds, where the
+slowest seeds are those with a negative offset (``signoff sim
+signoff/aitstep.toml out_amp_step --corner ss_hot --samples 30``, schematic
+with the extracted string).
+
+Output follower overshoot
+-------------------------
+
+In the first circuit the step 0 to 63 overshot by 278 mV at ss_cold and by
+170 to 220 mV at the other corners (design review, DR16). The first stage
+slewed at 10 uA over 1.95 pF, faster than the output node can follow on
+28 uA into 10 pF, so the mirror pulled the first-stage output almost to vss
+and the output NMOS turned off.
+
+A lower clamp cannot fix this without leaking at code 63, so the first stage
+is made the slew limit instead. The tail is 5 uA and Cc is 2.4 pF, so the
+first stage slews at about 2 V/us, below the output node's
+(40 uA - 11.8 uA)/(10 pF + Cc). In an exploratory run at ff_hot the
+first-stage output stayed within 65 mV of its code-63 level during the step,
+and bench ``out_amp_step`` gives an overshoot of at most 9.1 mV (ff_hot).
+
+Code-0 floor at ff_hot
+----------------------
+
+With 1.5 uA of clamp reference an exploratory run of the follower alone gave
+a floor of 3.06 mV at ff_hot against 2.4 to 2.6 mV at the other corners. A
+cascode under the copy, which keeps its drain well below vdd at every
+supply, moved every corner by about the same factor, so the spread does not come
+from vdd. The reference is now 1.75 uA (XPR 1.4/4 um), which gives 2.52 mV at
+ff_hot and 2.01 mV at ss_hot on bench ``out_amp_floor``.
+
+Follower bench residual with the clamp
+--------------------------------------
+
+Bench ``out_amp_floor`` stopped with "operating point not settled at
+vin = 0 V" at tt once the clamp was in, because its current check at the
+first-stage output left out the clamp, which sinks about 140 nA there at
+code 0. The check now subtracts the clamp's terminal current.
+
+Settling near code 0 against the pair size
+------------------------------------------
+
+Near code 0 the output NMOS is in triode, and the first-stage output must
+move about 0.1 V on the pair's current for a few millivolts of input
+difference, with Cc and the output gate as its load. With a 100/2 um pair
+(gm/Id about 16 at ss_hot) exploratory runs gave 0.87 us for the step 0 to 1
+and 1.17 us for 63 to 0 at ss_hot. The 200/1 um pair raises gm/Id to about
+21 at the same area and tail, which gives 0.71 us and 1.06 us on bench
+``out_amp_step`` at ss_hot. Note that a larger tail would speed both up, but
+it would break the slew limit that holds the overshoot.

@@ -24,17 +24,19 @@ own.
        second pole leaves vout 15 to 50 mV above ground, so code 1 sits on
        the same floor.
      - serious
-     - Output NMOS sized by the floor, W/L 240 at L = 1 um (the plan's 150
-       gave 3.5 mV once the pair was sized for offset).
+     - Output NMOS sized by the floor, now 900/0.45 um (W/L 2000) in weak
+       inversion, with the upper clamp of DR15 setting the first-stage level
+       at code 0.
      - Bench ``out_amp_floor`` at every corner (inputs 0, 18.75, 37.5,
        56.25 mV) with own rows ``floor`` and ``pair_saturation``; rows
-       ``code0``, ``inl``, ``dnl``. ``pair_saturation`` is missed at ss_hot
-       and sf_hot (open, see the design notes).
+       ``code0``, ``inl``, ``dnl``.
    * - DR2
      - Code 0 to 63 at ss_hot: a Miller follower with a weak-inversion pair
        slews at I_tail/Cc of 0.8 to 1.5 V/us and misses 1.5 us.
      - serious
-     - Pair at gm/Id 6.9 per volt at ss_hot, Cc 1.95 pF.
+     - The first stage slews at 5 uA over 2.4 pF, about 2 V/us, just below
+       the output node, and the pair runs at gm/Id near 20 to keep the
+       unity-gain frequency at 3.2 to 6.5 MHz from code 16 up.
      - Row ``settle`` at every corner and both supply ends; bench ``step``
        also prints ``slew_v_per_us_0_63`` and ``delay_ns_0_63``.
    * - DR3
@@ -83,8 +85,8 @@ own.
        fails one change in thirteen.
      - moderate
      - Random terms at 3.6 sigma; out_amp pair 200 um2 and mirror 100 um2
-       a device (0.92 mV sigma at tt over 30 seeds); ref_amp pair 240 um2
-       (0.66 mV).
+       a device (0.68 to 0.77 mV sigma over 30 seeds at each corner, bench
+       ``out_amp_floor`` at code 3); ref_amp pair 240 um2 (0.66 mV).
      - Row ``offset_mid`` with 30 seeds at every corner. The 300-sample run
        at tt is not made yet (open).
    * - DR8
@@ -150,3 +152,25 @@ own.
        codes 1, 16, 32, 48 and 63 and reports the lowest margin.
      - Row ``pm_out``. At tt code 32 gives 74.7 degrees and code 63 gives
        73.2 degrees, so the case did not hold for this follower.
+   * - DR15
+     - Code 0 held, then code 1: with a negative offset the first-stage
+       output climbs to 1.2 to 1.35 V at code 0, and the step to code 1
+       takes 2.0 to 3.0 us.
+     - serious
+     - Output NMOS 900/0.45 um, an upper clamp that compares a copy of an
+       output finger with 1.75 uA and sinks only the excess from the
+       first-stage output, and a 200/1 um pair at gm/Id near 20.
+     - Bench ``out_amp_step`` with own row ``settle_block_0_1`` (30 seeds at
+       every corner) and bench ``out_amp_floor`` with own rows ``floor``,
+       ``pair_saturation`` and ``clamp_leak`` (the clamp's current at codes
+       1, 32 and 63, 30 seeds at every corner).
+   * - DR16
+     - Code 0 to 63 at ss_cold: the first stage slews faster than the output
+       node, the output NMOS turns off and vout overshoots by 278 mV.
+     - serious
+     - No lower clamp. The 5 uA tail over 2.4 pF makes the first stage the
+       slew limit, and the loop keeps at least 73 degrees of phase margin.
+     - Bench ``out_amp_step`` prints ``overshoot_block_0_63_mv`` and
+       ``settle_block_63_0_us``; row ``pm_out``; own row
+       ``out_amp_headroom`` (bench ``out_amp_floor``, codes 16 to 63). The
+       top-level overshoot rows belong to bench ``step``.
