@@ -139,6 +139,10 @@ first stage slews at about 2 V/us, below the output node's
 (40 uA - 11.8 uA)/(10 pF + Cc). In an exploratory run at ff_hot the
 first-stage output stayed within 65 mV of its code-63 level during the step,
 and bench ``out_amp_step`` gives an overshoot of at most 9.1 mV (ff_hot).
+The margin is narrower than it looks, because the same exploratory runs gave
+18 mV with 10 % more tail current and 31 mV with 20 % more at ff_hot. A
+2.65 pF Cc brings ff_hot under 1 mV but slows the step 63 to 0 by 0.1 us at
+ss_hot, so the tail and Cc must be changed together.
 
 Code-0 floor at ff_hot
 ----------------------
