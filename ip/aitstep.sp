@@ -23,16 +23,17 @@ Xtree vss t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15
 + t16 t17 t18 t19 t20 t21 t22 t23 t24 t25 t26 t27 t28 t29 t30 t31
 + t32 t33 t34 t35 t36 t37 t38 t39 t40 t41 t42 t43 t44 t45 t46 t47
 + t48 t49 t50 t51 t52 t53 t54 t55 t56 t57 t58 t59 t60 t61 t62 t63
-+ b0 b1 b2 b3 b4 b5 bn0 bn1 bn2 bn3 bn4 bn5 vsel vdd vss
++ b0 b1 b2 b3 b4 b5 bn0 bn1 bn2 bn3 bn4 bn5
++ pb0 pb1 pb2 pb3 pb4 pb5 pbn0 pbn1 pbn2 pbn3 pbn4 pbn5 vsel vdd vss
 + tree
 
 * code-bit level shifters
-Xshift0 d0 b0 bn0 vcore vdd vss level_shifter
-Xshift1 d1 b1 bn1 vcore vdd vss level_shifter
-Xshift2 d2 b2 bn2 vcore vdd vss level_shifter
-Xshift3 d3 b3 bn3 vcore vdd vss level_shifter
-Xshift4 d4 b4 bn4 vcore vdd vss level_shifter
-Xshift5 d5 b5 bn5 vcore vdd vss level_shifter
+Xshift0 d0 b0 bn0 pb0 pbn0 vcore vdd vss level_shifter
+Xshift1 d1 b1 bn1 pb1 pbn1 vcore vdd vss level_shifter
+Xshift2 d2 b2 bn2 pb2 pbn2 vcore vdd vss level_shifter
+Xshift3 d3 b3 bn3 pb3 pbn3 vcore vdd vss level_shifter
+Xshift4 d4 b4 bn4 pb4 pbn4 vcore vdd vss level_shifter
+Xshift5 d5 b5 bn5 pb5 pbn5 vcore vdd vss level_shifter
 
 * output follower
 Xout vsel vout_fb vout ib_out vdd vss out_amp
@@ -50,21 +51,33 @@ XCib_out ib_out vss cparasitic c=50f
 XCd0 d0 vss cparasitic c=20f
 XCb0 b0 vss cparasitic c=50f
 XCbn0 bn0 vss cparasitic c=50f
+XCpb0 pb0 vss cparasitic c=50f
+XCpbn0 pbn0 vss cparasitic c=50f
 XCd1 d1 vss cparasitic c=20f
 XCb1 b1 vss cparasitic c=50f
 XCbn1 bn1 vss cparasitic c=50f
+XCpb1 pb1 vss cparasitic c=50f
+XCpbn1 pbn1 vss cparasitic c=50f
 XCd2 d2 vss cparasitic c=20f
 XCb2 b2 vss cparasitic c=50f
 XCbn2 bn2 vss cparasitic c=50f
+XCpb2 pb2 vss cparasitic c=50f
+XCpbn2 pbn2 vss cparasitic c=50f
 XCd3 d3 vss cparasitic c=20f
 XCb3 b3 vss cparasitic c=50f
 XCbn3 bn3 vss cparasitic c=50f
+XCpb3 pb3 vss cparasitic c=50f
+XCpbn3 pbn3 vss cparasitic c=50f
 XCd4 d4 vss cparasitic c=20f
 XCb4 b4 vss cparasitic c=50f
 XCbn4 bn4 vss cparasitic c=50f
+XCpb4 pb4 vss cparasitic c=50f
+XCpbn4 pbn4 vss cparasitic c=50f
 XCd5 d5 vss cparasitic c=20f
 XCb5 b5 vss cparasitic c=50f
 XCbn5 bn5 vss cparasitic c=50f
+XCpb5 pb5 vss cparasitic c=50f
+XCpbn5 pbn5 vss cparasitic c=50f
 
 .ends aitstep_core
 

@@ -1,5 +1,5 @@
 * Code-bit level shifter
-.subckt level_shifter d q qn vcore vdd vss
+.subckt level_shifter d q qn pq pqn vcore vdd vss
 
 * core inverters
 * dn and dd rise fast and fall slowly, so a new latch pull-down is on before the old one
@@ -30,22 +30,40 @@ XMN_KEEP y x vss vss sg13_hv_nmos w=0.3u l=4u as=0.102p ad=0.102p ps=1.28u pd=1.
 XC_Y y vss cap_cmim w=2.6u l=2.6u
 XC_X vdd x cap_cmim w=2.6u l=2.6u
 
-* Take qn from x and q from y through two inverters each. The falling output then follows
-* the node a pull-down drives, and the rising output waits for the slow latch PMOS.
+* q and pq follow y and drive the switches selected by a 1, qn and pqn follow x and drive
+* those selected by a 0. pq and pqn are the complements of q and qn for the PMOS halves.
+* A switch turns off on the edge of the latch node that a pull-down drives, and its sibling
+* turns on only after the slow latch PMOS has flipped the other node.
+
+* Keep every stage after the latch fast, so a switch turns on only 3 to 9 ns after its sibling
+* turned off. The string takes up the gate charge of the turn-off and gets it back at the
+* turn-on, and a longer gap leaves the difference on vout as a glitch.
 
 * first buffer stage
-* Strong PMOS and weak NMOS set a high threshold and a slow falling edge.
 XMP_XB xb x vdd vdd sg13_hv_pmos w=2u l=0.4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMN_XB xb x vss vss sg13_hv_nmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMN_XB xb x vss vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMP_YB yb y vdd vdd sg13_hv_pmos w=2u l=0.4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMN_YB yb y vss vss sg13_hv_nmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMN_YB yb y vss vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
-* output stage
-* Wide NMOS opens the switches in about 1 ns on the 0.2 pF tree level.
-* Narrow PMOS closes them only after the sibling output is near vss.
-XMP_QN qn xb vdd vdd sg13_hv_pmos w=1u l=0.4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* NMOS gate outputs
+* Wide NMOS turns the switches off in about 1.5 ns at tt on the tree level.
+XMP_QN qn xb vdd vdd sg13_hv_pmos w=3u l=0.4u as=1.02p ad=1.02p ps=6.68u pd=6.68u
 XMN_QN qn xb vss vss sg13_hv_nmos w=4u l=0.45u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
-XMP_Q q yb vdd vdd sg13_hv_pmos w=1u l=0.4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMP_Q q yb vdd vdd sg13_hv_pmos w=3u l=0.4u as=1.02p ad=1.02p ps=6.68u pd=6.68u
 XMN_Q q yb vss vss sg13_hv_nmos w=4u l=0.45u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
+
+* second buffer stage
+XMN_XC xc xb vss vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMP_XC xc xb vdd vdd sg13_hv_pmos w=1u l=0.4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMN_YC yc yb vss vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMP_YC yc yb vdd vdd sg13_hv_pmos w=1u l=0.4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* PMOS gate outputs
+* Wide PMOS turns the PMOS halves off together with their NMOS, so the gate charge of the
+* two halves cancels on the tap. The NMOS turns them on in step with q and qn.
+XMP_PQN pqn xc vdd vdd sg13_hv_pmos w=4u l=0.4u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
+XMN_PQN pqn xc vss vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMP_PQ pq yc vdd vdd sg13_hv_pmos w=4u l=0.4u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
+XMN_PQ pq yc vss vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 .ends level_shifter
