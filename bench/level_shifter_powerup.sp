@@ -23,79 +23,128 @@ vd_c dsrc_c 0 pwl(0 0 1u {vcore})
 rd_a dsrc_a d_a 2k
 rd_b dsrc_b d_b 2k
 rd_c dsrc_c d_c 2k
-xls_a d_a q_a qn_a vcore_a vdd_a 0 level_shifter
-xls_b d_b q_b qn_b vcore_b vdd_b 0 level_shifter
-xls_c d_c q_c qn_c vcore_c vdd_c 0 level_shifter
+xls_a d_a q_a qn_a pq_a pqn_a vcore_a vdd_a 0 level_shifter
+xls_b d_b q_b qn_b pq_b pqn_b vcore_b vdd_b 0 level_shifter
+xls_c d_c q_c qn_c pq_c pqn_c vcore_c vdd_c 0 level_shifter
 
-* tree level loads
+* level-0 loads
 vtap tap 0 0.6
-xn_q_a tap q_a tap 0 sg13_hv_nmos w=32u l=0.45u ng=32
-xp_q_a tap q_a tap vdd_a sg13_hv_pmos w=16u l=0.4u ng=16
+vtap_p tap_p 0 0.9
+xn_q_a tap q_a tap 0 sg13_hv_nmos w=16u l=0.45u ng=32
 xc_q_a q_a 0 cap_cmim w=5.7u l=5.7u
-xn_qn_a tap qn_a tap 0 sg13_hv_nmos w=32u l=0.45u ng=32
-xp_qn_a tap qn_a tap vdd_a sg13_hv_pmos w=16u l=0.4u ng=16
+xn_qn_a tap qn_a tap 0 sg13_hv_nmos w=16u l=0.45u ng=32
 xc_qn_a qn_a 0 cap_cmim w=5.7u l=5.7u
-xn_q_b tap q_b tap 0 sg13_hv_nmos w=32u l=0.45u ng=32
-xp_q_b tap q_b tap vdd_b sg13_hv_pmos w=16u l=0.4u ng=16
+xp_pq_a tap_p pq_a tap_p vdd_a sg13_hv_pmos w=8u l=0.4u ng=16
+xc_pq_a pq_a 0 cap_cmim w=5.7u l=5.7u
+xp_pqn_a tap_p pqn_a tap_p vdd_a sg13_hv_pmos w=8u l=0.4u ng=16
+xc_pqn_a pqn_a 0 cap_cmim w=5.7u l=5.7u
+xn_q_b tap q_b tap 0 sg13_hv_nmos w=16u l=0.45u ng=32
 xc_q_b q_b 0 cap_cmim w=5.7u l=5.7u
-xn_qn_b tap qn_b tap 0 sg13_hv_nmos w=32u l=0.45u ng=32
-xp_qn_b tap qn_b tap vdd_b sg13_hv_pmos w=16u l=0.4u ng=16
+xn_qn_b tap qn_b tap 0 sg13_hv_nmos w=16u l=0.45u ng=32
 xc_qn_b qn_b 0 cap_cmim w=5.7u l=5.7u
-xn_q_c tap q_c tap 0 sg13_hv_nmos w=32u l=0.45u ng=32
-xp_q_c tap q_c tap vdd_c sg13_hv_pmos w=16u l=0.4u ng=16
+xp_pq_b tap_p pq_b tap_p vdd_b sg13_hv_pmos w=8u l=0.4u ng=16
+xc_pq_b pq_b 0 cap_cmim w=5.7u l=5.7u
+xp_pqn_b tap_p pqn_b tap_p vdd_b sg13_hv_pmos w=8u l=0.4u ng=16
+xc_pqn_b pqn_b 0 cap_cmim w=5.7u l=5.7u
+xn_q_c tap q_c tap 0 sg13_hv_nmos w=16u l=0.45u ng=32
 xc_q_c q_c 0 cap_cmim w=5.7u l=5.7u
-xn_qn_c tap qn_c tap 0 sg13_hv_nmos w=32u l=0.45u ng=32
-xp_qn_c tap qn_c tap vdd_c sg13_hv_pmos w=16u l=0.4u ng=16
+xn_qn_c tap qn_c tap 0 sg13_hv_nmos w=16u l=0.45u ng=32
 xc_qn_c qn_c 0 cap_cmim w=5.7u l=5.7u
+xp_pq_c tap_p pq_c tap_p vdd_c sg13_hv_pmos w=8u l=0.4u ng=16
+xc_pq_c pq_c 0 cap_cmim w=5.7u l=5.7u
+xp_pqn_c tap_p pqn_c tap_p vdd_c sg13_hv_pmos w=8u l=0.4u ng=16
+xc_pqn_c pqn_c 0 cap_cmim w=5.7u l=5.7u
 
-* lower of the two outputs
+* lower of the two NMOS gates, higher of the two PMOS gates, and both switches on
 bover_a over_a 0 v=min(v(q_a), v(qn_a))
+bover_p_a over_p_a 0 v=v(vdd_a) - max(v(pq_a), v(pqn_a))
+bover_switch_a over_switch_a 0 v=min(max(v(q_a), v(vdd_a) - v(pq_a)), max(v(qn_a), v(vdd_a) - v(pqn_a)))
 bover_b over_b 0 v=min(v(q_b), v(qn_b))
+bover_p_b over_p_b 0 v=v(vdd_b) - max(v(pq_b), v(pqn_b))
+bover_switch_b over_switch_b 0 v=min(max(v(q_b), v(vdd_b) - v(pq_b)), max(v(qn_b), v(vdd_b) - v(pqn_b)))
 bover_c over_c 0 v=min(v(q_c), v(qn_c))
+bover_p_c over_p_c 0 v=v(vdd_c) - max(v(pq_c), v(pqn_c))
+bover_switch_c over_switch_c 0 v=min(max(v(q_c), v(vdd_c) - v(pq_c)), max(v(qn_c), v(vdd_c) - v(pqn_c)))
 
 .control
 set num_threads=1
 option seed=1
 tran 5n 30u 0 20n
 
+* The PMOS gate chains follow vdd only above about 0.9 V, where no switch can conduct, so
+* their overlap figures start once vdd is up.
+
 * Preset every figure to a sentinel because a failed meas leaves an older value behind.
 let q_a_final = -99
 let qn_a_final = -99
+let pq_a_final = -99
+let pqn_a_final = -99
 let diff_a_off_min = -99
+let pdiff_a_off_min = -99
 let q_a_off_max = -99
 let overlap_a = -99
+let overlap_p_a = -99
+let overlap_switch_a = -99
 let i_vdd_off = -99
 let q_b_final = -99
 let qn_b_final = -99
+let pq_b_final = -99
+let pqn_b_final = -99
 let diff_b_min = -99
+let pdiff_b_min = -99
 let overlap_b = -99
+let overlap_p_b = -99
+let overlap_switch_b = -99
 let q_c_final = -99
 let qn_c_final = -99
+let pq_c_final = -99
+let pqn_c_final = -99
 let diff_c_min = -99
+let pdiff_c_min = -99
 let overlap_c = -99
+let overlap_p_c = -99
+let overlap_switch_c = -99
 
 * vdd first, vcore off until 20 us
 let diff_a = v(qn_a) - v(q_a)
+let pdiff_a = v(pq_a) - v(pqn_a)
 meas tran q_a_final find v(q_a) at=29.9u
 meas tran qn_a_final find v(qn_a) at=29.9u
+meas tran pq_a_final find v(pq_a) at=29.9u
+meas tran pqn_a_final find v(pqn_a) at=29.9u
 meas tran diff_a_off_min min diff_a from=10u to=20u
+meas tran pdiff_a_off_min min pdiff_a from=10u to=20u
 meas tran q_a_off_max max v(q_a) from=0 to=20u
 meas tran overlap_a max v(over_a) from=0 to=30u
+meas tran overlap_p_a max v(over_p_a) from=10u to=30u
+meas tran overlap_switch_a max v(over_switch_a) from=10u to=30u
 meas tran i_vdd_off avg i(vvdd_a) from=19u to=20u
 
 * vcore first, code 0
 let diff_b = v(qn_b) - v(q_b)
+let pdiff_b = v(pq_b) - v(pqn_b)
 meas tran q_b_final find v(q_b) at=29.9u
 meas tran qn_b_final find v(qn_b) at=29.9u
+meas tran pq_b_final find v(pq_b) at=29.9u
+meas tran pqn_b_final find v(pqn_b) at=29.9u
 meas tran diff_b_min min diff_b from=15u to=30u
+meas tran pdiff_b_min min pdiff_b from=15u to=30u
 meas tran overlap_b max v(over_b) from=0 to=30u
+meas tran overlap_p_b max v(over_p_b) from=15u to=30u
+meas tran overlap_switch_b max v(over_switch_b) from=15u to=30u
 
 * vcore first, code 1
 let diff_c = v(q_c) - v(qn_c)
+let pdiff_c = v(pqn_c) - v(pq_c)
 meas tran q_c_final find v(q_c) at=29.9u
 meas tran qn_c_final find v(qn_c) at=29.9u
+meas tran pq_c_final find v(pq_c) at=29.9u
+meas tran pqn_c_final find v(pqn_c) at=29.9u
 meas tran diff_c_min min diff_c from=15u to=30u
+meas tran pdiff_c_min min pdiff_c from=15u to=30u
 meas tran overlap_c max v(over_c) from=0 to=30u
+meas tran overlap_p_c max v(over_p_c) from=15u to=30u
+meas tran overlap_switch_c max v(over_switch_c) from=15u to=30u
 
 * Void the run if any figure is missing.
 let missing = 0
@@ -105,13 +154,28 @@ end
 if qn_a_final = -99
   let missing = missing + 1
 end
+if pq_a_final = -99
+  let missing = missing + 1
+end
+if pqn_a_final = -99
+  let missing = missing + 1
+end
 if diff_a_off_min = -99
+  let missing = missing + 1
+end
+if pdiff_a_off_min = -99
   let missing = missing + 1
 end
 if q_a_off_max = -99
   let missing = missing + 1
 end
 if overlap_a = -99
+  let missing = missing + 1
+end
+if overlap_p_a = -99
+  let missing = missing + 1
+end
+if overlap_switch_a = -99
   let missing = missing + 1
 end
 if i_vdd_off = -99
@@ -123,10 +187,25 @@ end
 if qn_b_final = -99
   let missing = missing + 1
 end
+if pq_b_final = -99
+  let missing = missing + 1
+end
+if pqn_b_final = -99
+  let missing = missing + 1
+end
 if diff_b_min = -99
   let missing = missing + 1
 end
+if pdiff_b_min = -99
+  let missing = missing + 1
+end
 if overlap_b = -99
+  let missing = missing + 1
+end
+if overlap_p_b = -99
+  let missing = missing + 1
+end
+if overlap_switch_b = -99
   let missing = missing + 1
 end
 if q_c_final = -99
@@ -135,10 +214,25 @@ end
 if qn_c_final = -99
   let missing = missing + 1
 end
+if pq_c_final = -99
+  let missing = missing + 1
+end
+if pqn_c_final = -99
+  let missing = missing + 1
+end
 if diff_c_min = -99
   let missing = missing + 1
 end
+if pdiff_c_min = -99
+  let missing = missing + 1
+end
 if overlap_c = -99
+  let missing = missing + 1
+end
+if overlap_p_c = -99
+  let missing = missing + 1
+end
+if overlap_switch_c = -99
   let missing = missing + 1
 end
 if missing > 0
@@ -150,18 +244,33 @@ end
 let i_vdd_off_na = -i_vdd_off*1e9
 echo "vddfirst_q_final_v = $&q_a_final"
 echo "vddfirst_qn_final_v = $&qn_a_final"
+echo "vddfirst_pq_final_v = $&pq_a_final"
+echo "vddfirst_pqn_final_v = $&pqn_a_final"
 echo "vddfirst_diff_min_v = $&diff_a_off_min"
+echo "vddfirst_pdiff_min_v = $&pdiff_a_off_min"
 echo "vddfirst_q_max_v = $&q_a_off_max"
 echo "vddfirst_overlap_v = $&overlap_a"
+echo "vddfirst_overlap_p_v = $&overlap_p_a"
+echo "vddfirst_overlap_switch_v = $&overlap_switch_a"
 echo "vddfirst_ivdd_na = $&i_vdd_off_na"
 echo "vcorefirst_d0_q_final_v = $&q_b_final"
 echo "vcorefirst_d0_qn_final_v = $&qn_b_final"
+echo "vcorefirst_d0_pq_final_v = $&pq_b_final"
+echo "vcorefirst_d0_pqn_final_v = $&pqn_b_final"
 echo "vcorefirst_d0_diff_min_v = $&diff_b_min"
+echo "vcorefirst_d0_pdiff_min_v = $&pdiff_b_min"
 echo "vcorefirst_d0_overlap_v = $&overlap_b"
+echo "vcorefirst_d0_overlap_p_v = $&overlap_p_b"
+echo "vcorefirst_d0_overlap_switch_v = $&overlap_switch_b"
 echo "vcorefirst_d1_q_final_v = $&q_c_final"
 echo "vcorefirst_d1_qn_final_v = $&qn_c_final"
+echo "vcorefirst_d1_pq_final_v = $&pq_c_final"
+echo "vcorefirst_d1_pqn_final_v = $&pqn_c_final"
 echo "vcorefirst_d1_diff_min_v = $&diff_c_min"
+echo "vcorefirst_d1_pdiff_min_v = $&pdiff_c_min"
 echo "vcorefirst_d1_overlap_v = $&overlap_c"
+echo "vcorefirst_d1_overlap_p_v = $&overlap_p_c"
+echo "vcorefirst_d1_overlap_switch_v = $&overlap_switch_c"
 quit 0
 .endc
 .end
