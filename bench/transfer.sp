@@ -25,12 +25,20 @@ Xdut vdd vcore 0 d5 d4 d3 d2 d1 d0 vref ibias vout aitstep
 * 1 to 8 of a move the code bit ramps and hint sources pull every node of
 * the flipping shifter along the same ramp. Point 0 of each move is the code itself with every hint at exactly
 * zero current, so the level read there is the plain DAC's operating point.
+*
+* The PMOS gate lines pb and pbn are pulled along lead and lag instead, so both
+* PMOS halves of the flipping level are on in the middle of a move. In that
+* range both NMOS halves at the upper taps are in weak inversion, and with
+* nothing else on, their nodes are set by subthreshold current and Newton
+* failed at ss_hot and sf_hot.
 .param points=9
 .func slot(s) {floor((s + 0.25) / points)}
 .func phase(s) {floor(s + 0.25) - points * slot(s)}
 .func hold(s) {min(phase(s), 1)}
 .func gray(n, half) {floor((n + half) / (2 * half)) - 2 * floor((n + half) / (4 * half))}
 .func share(s, half) {gray(slot(s), half) + (gray(slot(s) + 1, half) - gray(slot(s), half)) * phase(s) / points}
+.func lead(s, half) {min(1, 2 * share(s, half))}
+.func lag(s, half) {max(0, 2 * share(s, half) - 1)}
 Vsweep sweep 0 0
 
 * carries the points of a move into the control block
@@ -58,8 +66,12 @@ Bh0x xdut.xcore.xshift0.x 0 i = 0.1 * hold(v(sweep)) * (v(xdut.xcore.xshift0.x) 
 Bh0y xdut.xcore.xshift0.y 0 i = 0.1 * hold(v(sweep)) * (v(xdut.xcore.xshift0.y) - {vdd} * share(v(sweep), 1))
 Bh0xb xdut.xcore.xshift0.xb 0 i = 0.1 * hold(v(sweep)) * (v(xdut.xcore.xshift0.xb) - {vdd} * share(v(sweep), 1))
 Bh0yb xdut.xcore.xshift0.yb 0 i = 0.1 * hold(v(sweep)) * (v(xdut.xcore.xshift0.yb) - {vdd} * (1 - share(v(sweep), 1)))
+Bh0xc xdut.xcore.xshift0.xc 0 i = 0.1 * hold(v(sweep)) * (v(xdut.xcore.xshift0.xc) - {vdd} * (1 - share(v(sweep), 1)))
+Bh0yc xdut.xcore.xshift0.yc 0 i = 0.1 * hold(v(sweep)) * (v(xdut.xcore.xshift0.yc) - {vdd} * share(v(sweep), 1))
 Bh0b xdut.xcore.b0 0 i = 0.1 * hold(v(sweep)) * (v(xdut.xcore.b0) - {vdd} * share(v(sweep), 1))
 Bh0bn xdut.xcore.bn0 0 i = 0.1 * hold(v(sweep)) * (v(xdut.xcore.bn0) - {vdd} * (1 - share(v(sweep), 1)))
+Bh0pb xdut.xcore.pb0 0 i = 0.1 * hold(v(sweep)) * (v(xdut.xcore.pb0) - {vdd} * (1 - lead(v(sweep), 1)))
+Bh0pbn xdut.xcore.pbn0 0 i = 0.1 * hold(v(sweep)) * (v(xdut.xcore.pbn0) - {vdd} * lag(v(sweep), 1))
 Bh1dn xdut.xcore.xshift1.dn 0 i = 0.1 * hold(v(sweep)) * (v(xdut.xcore.xshift1.dn) - {vcore} * (1 - share(v(sweep), 2)))
 Bh1da xdut.xcore.xshift1.da 0 i = 0.1 * hold(v(sweep)) * (v(xdut.xcore.xshift1.da) - {vcore} * (1 - share(v(sweep), 2)))
 Bh1dd xdut.xcore.xshift1.dd 0 i = 0.1 * hold(v(sweep)) * (v(xdut.xcore.xshift1.dd) - {vcore} * share(v(sweep), 2))
@@ -67,8 +79,12 @@ Bh1x xdut.xcore.xshift1.x 0 i = 0.1 * hold(v(sweep)) * (v(xdut.xcore.xshift1.x) 
 Bh1y xdut.xcore.xshift1.y 0 i = 0.1 * hold(v(sweep)) * (v(xdut.xcore.xshift1.y) - {vdd} * share(v(sweep), 2))
 Bh1xb xdut.xcore.xshift1.xb 0 i = 0.1 * hold(v(sweep)) * (v(xdut.xcore.xshift1.xb) - {vdd} * share(v(sweep), 2))
 Bh1yb xdut.xcore.xshift1.yb 0 i = 0.1 * hold(v(sweep)) * (v(xdut.xcore.xshift1.yb) - {vdd} * (1 - share(v(sweep), 2)))
+Bh1xc xdut.xcore.xshift1.xc 0 i = 0.1 * hold(v(sweep)) * (v(xdut.xcore.xshift1.xc) - {vdd} * (1 - share(v(sweep), 2)))
+Bh1yc xdut.xcore.xshift1.yc 0 i = 0.1 * hold(v(sweep)) * (v(xdut.xcore.xshift1.yc) - {vdd} * share(v(sweep), 2))
 Bh1b xdut.xcore.b1 0 i = 0.1 * hold(v(sweep)) * (v(xdut.xcore.b1) - {vdd} * share(v(sweep), 2))
 Bh1bn xdut.xcore.bn1 0 i = 0.1 * hold(v(sweep)) * (v(xdut.xcore.bn1) - {vdd} * (1 - share(v(sweep), 2)))
+Bh1pb xdut.xcore.pb1 0 i = 0.1 * hold(v(sweep)) * (v(xdut.xcore.pb1) - {vdd} * (1 - lead(v(sweep), 2)))
+Bh1pbn xdut.xcore.pbn1 0 i = 0.1 * hold(v(sweep)) * (v(xdut.xcore.pbn1) - {vdd} * lag(v(sweep), 2))
 Bh2dn xdut.xcore.xshift2.dn 0 i = 0.1 * hold(v(sweep)) * (v(xdut.xcore.xshift2.dn) - {vcore} * (1 - share(v(sweep), 4)))
 Bh2da xdut.xcore.xshift2.da 0 i = 0.1 * hold(v(sweep)) * (v(xdut.xcore.xshift2.da) - {vcore} * (1 - share(v(sweep), 4)))
 Bh2dd xdut.xcore.xshift2.dd 0 i = 0.1 * hold(v(sweep)) * (v(xdut.xcore.xshift2.dd) - {vcore} * share(v(sweep), 4))
@@ -76,8 +92,12 @@ Bh2x xdut.xcore.xshift2.x 0 i = 0.1 * hold(v(sweep)) * (v(xdut.xcore.xshift2.x) 
 Bh2y xdut.xcore.xshift2.y 0 i = 0.1 * hold(v(sweep)) * (v(xdut.xcore.xshift2.y) - {vdd} * share(v(sweep), 4))
 Bh2xb xdut.xcore.xshift2.xb 0 i = 0.1 * hold(v(sweep)) * (v(xdut.xcore.xshift2.xb) - {vdd} * share(v(sweep), 4))
 Bh2yb xdut.xcore.xshift2.yb 0 i = 0.1 * hold(v(sweep)) * (v(xdut.xcore.xshift2.yb) - {vdd} * (1 - share(v(sweep), 4)))
+Bh2xc xdut.xcore.xshift2.xc 0 i = 0.1 * hold(v(sweep)) * (v(xdut.xcore.xshift2.xc) - {vdd} * (1 - share(v(sweep), 4)))
+Bh2yc xdut.xcore.xshift2.yc 0 i = 0.1 * hold(v(sweep)) * (v(xdut.xcore.xshift2.yc) - {vdd} * share(v(sweep), 4))
 Bh2b xdut.xcore.b2 0 i = 0.1 * hold(v(sweep)) * (v(xdut.xcore.b2) - {vdd} * share(v(sweep), 4))
 Bh2bn xdut.xcore.bn2 0 i = 0.1 * hold(v(sweep)) * (v(xdut.xcore.bn2) - {vdd} * (1 - share(v(sweep), 4)))
+Bh2pb xdut.xcore.pb2 0 i = 0.1 * hold(v(sweep)) * (v(xdut.xcore.pb2) - {vdd} * (1 - lead(v(sweep), 4)))
+Bh2pbn xdut.xcore.pbn2 0 i = 0.1 * hold(v(sweep)) * (v(xdut.xcore.pbn2) - {vdd} * lag(v(sweep), 4))
 Bh3dn xdut.xcore.xshift3.dn 0 i = 0.1 * hold(v(sweep)) * (v(xdut.xcore.xshift3.dn) - {vcore} * (1 - share(v(sweep), 8)))
 Bh3da xdut.xcore.xshift3.da 0 i = 0.1 * hold(v(sweep)) * (v(xdut.xcore.xshift3.da) - {vcore} * (1 - share(v(sweep), 8)))
 Bh3dd xdut.xcore.xshift3.dd 0 i = 0.1 * hold(v(sweep)) * (v(xdut.xcore.xshift3.dd) - {vcore} * share(v(sweep), 8))
@@ -85,8 +105,12 @@ Bh3x xdut.xcore.xshift3.x 0 i = 0.1 * hold(v(sweep)) * (v(xdut.xcore.xshift3.x) 
 Bh3y xdut.xcore.xshift3.y 0 i = 0.1 * hold(v(sweep)) * (v(xdut.xcore.xshift3.y) - {vdd} * share(v(sweep), 8))
 Bh3xb xdut.xcore.xshift3.xb 0 i = 0.1 * hold(v(sweep)) * (v(xdut.xcore.xshift3.xb) - {vdd} * share(v(sweep), 8))
 Bh3yb xdut.xcore.xshift3.yb 0 i = 0.1 * hold(v(sweep)) * (v(xdut.xcore.xshift3.yb) - {vdd} * (1 - share(v(sweep), 8)))
+Bh3xc xdut.xcore.xshift3.xc 0 i = 0.1 * hold(v(sweep)) * (v(xdut.xcore.xshift3.xc) - {vdd} * (1 - share(v(sweep), 8)))
+Bh3yc xdut.xcore.xshift3.yc 0 i = 0.1 * hold(v(sweep)) * (v(xdut.xcore.xshift3.yc) - {vdd} * share(v(sweep), 8))
 Bh3b xdut.xcore.b3 0 i = 0.1 * hold(v(sweep)) * (v(xdut.xcore.b3) - {vdd} * share(v(sweep), 8))
 Bh3bn xdut.xcore.bn3 0 i = 0.1 * hold(v(sweep)) * (v(xdut.xcore.bn3) - {vdd} * (1 - share(v(sweep), 8)))
+Bh3pb xdut.xcore.pb3 0 i = 0.1 * hold(v(sweep)) * (v(xdut.xcore.pb3) - {vdd} * (1 - lead(v(sweep), 8)))
+Bh3pbn xdut.xcore.pbn3 0 i = 0.1 * hold(v(sweep)) * (v(xdut.xcore.pbn3) - {vdd} * lag(v(sweep), 8))
 Bh4dn xdut.xcore.xshift4.dn 0 i = 0.1 * hold(v(sweep)) * (v(xdut.xcore.xshift4.dn) - {vcore} * (1 - share(v(sweep), 16)))
 Bh4da xdut.xcore.xshift4.da 0 i = 0.1 * hold(v(sweep)) * (v(xdut.xcore.xshift4.da) - {vcore} * (1 - share(v(sweep), 16)))
 Bh4dd xdut.xcore.xshift4.dd 0 i = 0.1 * hold(v(sweep)) * (v(xdut.xcore.xshift4.dd) - {vcore} * share(v(sweep), 16))
@@ -94,8 +118,12 @@ Bh4x xdut.xcore.xshift4.x 0 i = 0.1 * hold(v(sweep)) * (v(xdut.xcore.xshift4.x) 
 Bh4y xdut.xcore.xshift4.y 0 i = 0.1 * hold(v(sweep)) * (v(xdut.xcore.xshift4.y) - {vdd} * share(v(sweep), 16))
 Bh4xb xdut.xcore.xshift4.xb 0 i = 0.1 * hold(v(sweep)) * (v(xdut.xcore.xshift4.xb) - {vdd} * share(v(sweep), 16))
 Bh4yb xdut.xcore.xshift4.yb 0 i = 0.1 * hold(v(sweep)) * (v(xdut.xcore.xshift4.yb) - {vdd} * (1 - share(v(sweep), 16)))
+Bh4xc xdut.xcore.xshift4.xc 0 i = 0.1 * hold(v(sweep)) * (v(xdut.xcore.xshift4.xc) - {vdd} * (1 - share(v(sweep), 16)))
+Bh4yc xdut.xcore.xshift4.yc 0 i = 0.1 * hold(v(sweep)) * (v(xdut.xcore.xshift4.yc) - {vdd} * share(v(sweep), 16))
 Bh4b xdut.xcore.b4 0 i = 0.1 * hold(v(sweep)) * (v(xdut.xcore.b4) - {vdd} * share(v(sweep), 16))
 Bh4bn xdut.xcore.bn4 0 i = 0.1 * hold(v(sweep)) * (v(xdut.xcore.bn4) - {vdd} * (1 - share(v(sweep), 16)))
+Bh4pb xdut.xcore.pb4 0 i = 0.1 * hold(v(sweep)) * (v(xdut.xcore.pb4) - {vdd} * (1 - lead(v(sweep), 16)))
+Bh4pbn xdut.xcore.pbn4 0 i = 0.1 * hold(v(sweep)) * (v(xdut.xcore.pbn4) - {vdd} * lag(v(sweep), 16))
 Bh5dn xdut.xcore.xshift5.dn 0 i = 0.1 * hold(v(sweep)) * (v(xdut.xcore.xshift5.dn) - {vcore} * (1 - share(v(sweep), 32)))
 Bh5da xdut.xcore.xshift5.da 0 i = 0.1 * hold(v(sweep)) * (v(xdut.xcore.xshift5.da) - {vcore} * (1 - share(v(sweep), 32)))
 Bh5dd xdut.xcore.xshift5.dd 0 i = 0.1 * hold(v(sweep)) * (v(xdut.xcore.xshift5.dd) - {vcore} * share(v(sweep), 32))
@@ -103,8 +131,12 @@ Bh5x xdut.xcore.xshift5.x 0 i = 0.1 * hold(v(sweep)) * (v(xdut.xcore.xshift5.x) 
 Bh5y xdut.xcore.xshift5.y 0 i = 0.1 * hold(v(sweep)) * (v(xdut.xcore.xshift5.y) - {vdd} * share(v(sweep), 32))
 Bh5xb xdut.xcore.xshift5.xb 0 i = 0.1 * hold(v(sweep)) * (v(xdut.xcore.xshift5.xb) - {vdd} * share(v(sweep), 32))
 Bh5yb xdut.xcore.xshift5.yb 0 i = 0.1 * hold(v(sweep)) * (v(xdut.xcore.xshift5.yb) - {vdd} * (1 - share(v(sweep), 32)))
+Bh5xc xdut.xcore.xshift5.xc 0 i = 0.1 * hold(v(sweep)) * (v(xdut.xcore.xshift5.xc) - {vdd} * (1 - share(v(sweep), 32)))
+Bh5yc xdut.xcore.xshift5.yc 0 i = 0.1 * hold(v(sweep)) * (v(xdut.xcore.xshift5.yc) - {vdd} * share(v(sweep), 32))
 Bh5b xdut.xcore.b5 0 i = 0.1 * hold(v(sweep)) * (v(xdut.xcore.b5) - {vdd} * share(v(sweep), 32))
 Bh5bn xdut.xcore.bn5 0 i = 0.1 * hold(v(sweep)) * (v(xdut.xcore.bn5) - {vdd} * (1 - share(v(sweep), 32)))
+Bh5pb xdut.xcore.pb5 0 i = 0.1 * hold(v(sweep)) * (v(xdut.xcore.pb5) - {vdd} * (1 - lead(v(sweep), 32)))
+Bh5pbn xdut.xcore.pbn5 0 i = 0.1 * hold(v(sweep)) * (v(xdut.xcore.pbn5) - {vdd} * lag(v(sweep), 32))
 .control
 set numdgt=10
 option klu itl2=100
