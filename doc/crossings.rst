@@ -16,8 +16,9 @@ figure to ``build/crossings/crossings.csv``.
      - Value
    * - sf, -40 C, vdd 3.6 V, vcore 1.08 V
      - level_shifter_flip
-     - slowest edge (qn rising), overlap, static current
-     - 8.3 ns, 13 uV, 3.3 pA
+     - slowest edge (pqn falling), fastest-edge row figure, overlap of
+       sibling switches, static current
+     - 6.0 ns, 2.0 ns, 13 uV, 4.0 pA
    * - sf, -40 C, vdd 3.0 V, bcs passives
      - loop_ref
      - phase margin, unity-gain frequency
@@ -35,12 +36,17 @@ figure to ``build/crossings/crossings.csv``.
      - pair saturation margin at 0 V input
      - -4.9 mV
 
+The level shifter row comes from a later run of the same bench alone
+(``tclsh scripts/run_deck.tcl bench/level_shifter_flip.sp sf_cold_hv``), made
+after the level shifter gained its PMOS gate outputs.
+
 The ss, -40 C case with bcs passives is the locked corner ss_cold, and sf at
 105 C with vdd 3.0 V is the locked corner sf_hot, so neither was run again
 here. The level shifter's pull-down margin at sf, -40 C, vdd 3.6 V was taken
 from its block runs by narrowing both pull-downs until the latch stopped
-flipping: it flips down to 1/5.3 of its width. That search is not part of
-``make crossings``.
+flipping: it flips down to 1/5.3 of its width (0.38 um) and not at 0.37 um,
+with the four-output shifter as with the first one. That search is not part
+of ``make crossings``.
 
 At ff, 105 C and vdd 3.0 V the input pair sits 4.9 mV inside triode at code 0,
 as it does at the hot locked corners. The code-0 output still stays at

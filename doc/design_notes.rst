@@ -100,3 +100,47 @@ the input the same run gives 483 mV at sf_hot and 538 mV at ss_hot. Rows
 ``code0`` and ``floor`` are met at every corner. No fix is made yet; a larger
 output NMOS lowers the first-stage output that the floor needs, and the row
 stays open in ``signoff/pending``.
+
+Tree gate charge on a code change
+---------------------------------
+
+In bench ``step`` (schematic cells, extracted string) the first circuit's
+tree overshot by 20.0 mV on the step 31 to 32 at ff_hot and vdd 3.6 V, and
+vtop dipped by 102.8 mV. Both PMOS halves of a sibling pair also conducted
+together for about 10 ns, because their gates took the slow edges of the
+NMOS gate lines. In a diagnostic transient of the first circuit at tt with
+vtop held by an ideal source, the overshoot fell only from 16.2 mV to
+14.9 mV, so the dip of vtop was not its main cause. Tap 32 itself fell by
+334 mV when the old switches turned off and rose 56 mV above its level once
+the new ones turned on 8.3 ns later. The
+string takes up the gate charge of every switch that turns off and gets it
+back only when the sibling turns on. During that gap its ends refill the
+taps, and the middle of the string then overshoots and relaxes over about
+100 ns.
+
+The level shifter now drives the PMOS halves from their own lines pq and pqn,
+so both halves of a transmission gate switch on the same edge and their
+charge cancels. The turn-on edge follows the latch flip within about 1 ns,
+which shortens the gap at tt from 6.7 ns to 4.5 ns in block runs of the
+level shifter (vdd/2 crossings), and levels 0 and 1 of the
+tree use 0.5 um devices. Bench ``step`` now gives an overshoot of 2.1 to
+3.4 mV on 31 to 32 (ff_hot, 3.6 V), at most 1.1 mV on 32 to 31, and vtop dips
+of 22 to 43 mV on both steps. The narrower switches cost loop_out about
+0.9 degrees at every corner (62.9 degrees at ff_hot).
+
+Transfer sweep falls back to gmin stepping
+------------------------------------------
+
+With the narrower level-0 and level-1 switches, the transfer run at ss_hot
+started dynamic gmin stepping five times, in the middle of the moves 8 to
+24, 30 to 31, 61 to 63 and 63 to 62, and twice at sf_hot. The first circuit
+already did so twice at ss_hot and sf_hot. In the middle of a move both NMOS
+halves of the flipping level sit in weak inversion at the upper taps, so the
+tree nodes there are set by subthreshold current alone. Eleven points a move
+(15 times) and itl2=200 (five times) did not help. The hints now pull pb and
+pbn so that both PMOS halves of the flipping level are on through the middle
+of the move. Every locked corner then starts gmin stepping once, at the first
+operating point, in 3,251 to 3,838 Newton iterations, and every transfer
+figure at tt and ss_cold is unchanged. At the hot corners the figures move by
+at most 2 uV, from the lower leakage of the narrower switches. With the old
+switch widths the new hints give the old figures exactly.

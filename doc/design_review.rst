@@ -2,9 +2,11 @@ Design review
 =============
 
 The plan was reviewed before any circuit was designed, and a second review of
-the plan followed. This table keeps each finding with its failing case, its
-severity, the fix and the test or run that covers it. Where nothing covers a
-finding yet, the table says so, and the item is open in ``signoff/pending``.
+the plan followed. The first circuit and the changes to the plan were
+reviewed later (DR17, DR18 and F8 below). This table keeps each finding with
+its failing case, its severity, the fix and the test or run that covers it.
+Where nothing covers a finding yet, the table says so, and the item is open
+in ``signoff/pending``.
 
 Benches named below are the ``[[bench]]`` entries of
 ``signoff/aitstep.toml``. Rows are locked rows unless marked as the project's
@@ -47,27 +49,35 @@ own.
        10 % of its rail.
      - Row ``settle``; the bit check of ``scripts/transfer.tcl`` and its tests
        (``bits-stuck``, ``bits-inverted``, ``step-stuck``). The planted fault
-       that narrows the pull-downs is not built yet (open). The crossing
-       sf, -40 C, vdd 3.6 V, vcore 1.08 V was run once with ``make
-       crossings`` on bench ``level_shifter_flip`` (doc/crossings.rst).
+       ``narrow_pull_downs`` draws both pull-downs 0.5 um wide, and own row
+       ``shifter_turnoff`` (bench ``level_shifter_flip``) catches it at
+       ss_cold, ss_hot and sf_hot while the latch still flips at every
+       locked corner. The row ``settle`` cannot catch this fault, because a
+       pull-down that still flips leaves the step inside 1.5 us and one that
+       cannot flip voids the step run. The crossing sf, -40 C, vdd 3.6 V,
+       vcore 1.08 V was run on bench ``level_shifter_flip`` (Crossings).
    * - DR4
      - 31 to 32: make-before-break at every tree level shunts the string,
        vtop falls and vout glitches for hundreds of ns.
      - moderate
-     - Level shifter outputs fall in about 1 ns and rise in about 10 ns, so
-       a switch opens on the fast edge.
+     - A switch turns off on the edge of the latch node that a pull-down
+       drives and turns on only after the latch has flipped, 3 to 9 ns
+       later. The PMOS halves have their own gate lines (DR18).
      - Own row ``break_before_make`` (bench ``step``, b and bn of a level
-       never both above vdd/2) and own row ``shifter_overlap``; bench
-       ``step`` prints ``glitch_mv_31_32`` and the vtop dip of that step at
-       every corner.
+       never both above vdd/2) and own rows ``shifter_overlap``,
+       ``shifter_overlap_p`` and ``shifter_overlap_switch``; bench ``step``
+       prints ``glitch_mv_31_32`` and the vtop dip of that step at every
+       corner. The nets that a top-level check of every sibling pair must
+       watch are b0 to b5, bn0 to bn5, pb0 to pb5 and pbn0 to pbn5 in
+       ``aitstep_core``.
    * - DR5
      - vdd up before vcore: both latch nodes rise, every switch opens and
        vsel floats.
      - moderate
      - Weak keeper and two 10 fF capacitors put the latch in the code-0
        state while vcore is absent.
-     - Bench ``level_shifter_powerup`` (both supply orders) with own row
-       ``powerup_code0`` at every corner. The whole-DAC power-up transient at
+     - Bench ``level_shifter_powerup`` (both supply orders) with own rows
+       ``powerup_code0`` and ``powerup_code0_p`` at every corner. The whole-DAC power-up transient at
        ss_cold and ff_hot is not built yet (open).
    * - DR6
      - The technique's margin and the code-0 floor are worst hot, and phase
@@ -150,3 +160,32 @@ own.
        codes 1, 16, 32, 48 and 63 and reports the lowest margin.
      - Row ``pm_out``. At tt code 32 gives 74.7 degrees and code 63 gives
        73.2 degrees, so the case did not hold for this follower.
+   * - DR17
+     - Every code change dips vtop by 32 to 72 mV, and vout glitches by 15
+       to 23 mV on 31 to 32 (tree part; the reference follower has its own
+       fix).
+     - moderate
+     - The two halves of a transmission gate switch on the same edge, so
+       their gate charge cancels on the tap. The switch turns on sooner
+       after its sibling turns off, and levels 0 and 1 use 0.5 um devices.
+     - Bench ``step`` prints ``glitch_mv_31_32``, ``glitch_mv_32_31`` and
+       ``vtop_dip_mv_31_32`` at every corner and both supply ends.
+   * - DR18
+     - On every change of a bit that drives transmission gates, both PMOS
+       halves of a sibling pair conduct for 10 to 12 ns.
+     - moderate
+     - Each level shifter drives pq and pqn for the PMOS gates, which rise
+       fast and fall slowly.
+     - Own rows ``shifter_fall_p``, ``shifter_fall_pn``,
+       ``shifter_overlap_p``, ``shifter_overlap_switch`` and
+       ``powerup_code0_p`` (benches ``level_shifter_flip`` and
+       ``level_shifter_powerup``).
+   * - F8
+     - At level 5 the siblings are an NMOS switch and a transmission gate,
+       and a check of like gate types cannot see that pair.
+     - minor
+     - A switch conducts while its NMOS gate is above vdd/2 or its PMOS
+       gate is below vdd/2, and no two siblings may conduct at once.
+     - Own row ``shifter_overlap_switch`` on the shifter outputs. Row
+       ``break_before_make`` still watches b and bn only (open until the
+       step bench watches every sibling pair).

@@ -17,7 +17,7 @@ Every device is an sg13_hv MOS or a kit passive. The analog supply is 3.0 to
          ^         |                        d5..d0 (vcore)
          +---------+                             |
                    |                     [level_shifter] x6
-             [string64]  t1..t63                 | b5..b0, bn5..bn0 (vdd)
+             [string64]  t1..t63                 | b, bn, pb, pbn 5..0 (vdd)
                    +---------------------->[tree]
                                                  | vsel
                                             [out_amp]--+-- vout
@@ -50,8 +50,8 @@ carries the estimated wire loads as the kit's cparasitic elements.
 | bias | NMOS mirror, 10 uA in, 5 uA to each follower |
 | ref_amp | two-stage Miller follower for vtop, 20 uA output source |
 | string64 | 64 rppd units of 2 kOhm (2 um by 15.2 um) |
-| tree | six-level binary tree, NMOS switches for taps 0 to 31, transmission gates above |
-| level_shifter | vcore to vdd latch with break-before-make outputs and a code-0 state while vcore is absent |
+| tree | six-level binary tree, NMOS switches for taps 0 to 31, transmission gates above, 0.5 um switches at the two levels nearest the taps |
+| level_shifter | vcore to vdd latch with break-before-make outputs for the NMOS (b, bn) and PMOS (pb, pbn) switch gates and a code-0 state while vcore is absent |
 | out_amp | two-stage Miller follower, input pair bulks on vdd, 40 uA output source |
 
 ## Results
