@@ -68,14 +68,22 @@ option chgtol=1e-16
 save v(vout_a) v(vout_b) v(vdd_a) v(vdd_b)
 + v(xa.xcore.b0) v(xa.xcore.b1) v(xa.xcore.b2) v(xa.xcore.b3) v(xa.xcore.b4) v(xa.xcore.b5)
 + v(xa.xcore.bn0) v(xa.xcore.bn1) v(xa.xcore.bn2) v(xa.xcore.bn3) v(xa.xcore.bn4) v(xa.xcore.bn5)
++ v(xa.xcore.pb0) v(xa.xcore.pb1) v(xa.xcore.pb2) v(xa.xcore.pb3) v(xa.xcore.pb4) v(xa.xcore.pb5)
++ v(xa.xcore.pbn0) v(xa.xcore.pbn1) v(xa.xcore.pbn2) v(xa.xcore.pbn3) v(xa.xcore.pbn4) v(xa.xcore.pbn5)
 + v(xb.xcore.b0) v(xb.xcore.b1) v(xb.xcore.b2) v(xb.xcore.b3) v(xb.xcore.b4) v(xb.xcore.b5)
 + v(xb.xcore.bn0) v(xb.xcore.bn1) v(xb.xcore.bn2) v(xb.xcore.bn3) v(xb.xcore.bn4) v(xb.xcore.bn5)
++ v(xb.xcore.pb0) v(xb.xcore.pb1) v(xb.xcore.pb2) v(xb.xcore.pb3) v(xb.xcore.pb4) v(xb.xcore.pb5)
++ v(xb.xcore.pbn0) v(xb.xcore.pbn1) v(xb.xcore.pbn2) v(xb.xcore.pbn3) v(xb.xcore.pbn4) v(xb.xcore.pbn5)
 tran 5n $&finish 0 20n
 wrdata powerup.txt v(vout_a) v(vout_b) v(vdd_a) v(vdd_b)
 + v(xa.xcore.b0) v(xa.xcore.b1) v(xa.xcore.b2) v(xa.xcore.b3) v(xa.xcore.b4) v(xa.xcore.b5)
 + v(xa.xcore.bn0) v(xa.xcore.bn1) v(xa.xcore.bn2) v(xa.xcore.bn3) v(xa.xcore.bn4) v(xa.xcore.bn5)
++ v(xa.xcore.pb0) v(xa.xcore.pb1) v(xa.xcore.pb2) v(xa.xcore.pb3) v(xa.xcore.pb4) v(xa.xcore.pb5)
++ v(xa.xcore.pbn0) v(xa.xcore.pbn1) v(xa.xcore.pbn2) v(xa.xcore.pbn3) v(xa.xcore.pbn4) v(xa.xcore.pbn5)
 + v(xb.xcore.b0) v(xb.xcore.b1) v(xb.xcore.b2) v(xb.xcore.b3) v(xb.xcore.b4) v(xb.xcore.b5)
 + v(xb.xcore.bn0) v(xb.xcore.bn1) v(xb.xcore.bn2) v(xb.xcore.bn3) v(xb.xcore.bn4) v(xb.xcore.bn5)
++ v(xb.xcore.pb0) v(xb.xcore.pb1) v(xb.xcore.pb2) v(xb.xcore.pb3) v(xb.xcore.pb4) v(xb.xcore.pb5)
++ v(xb.xcore.pbn0) v(xb.xcore.pbn1) v(xb.xcore.pbn2) v(xb.xcore.pbn3) v(xb.xcore.pbn4) v(xb.xcore.pbn5)
 
 * windows for the measurement script: order, vdd settled, vcore on, end
 echo "order a $&vdd_up_a $&vcore_on_a $&finish"

@@ -63,11 +63,15 @@ end
 save v(vout) v(xdut.vtop) v(vdd)
 + v(xdut.xcore.b0) v(xdut.xcore.b1) v(xdut.xcore.b2) v(xdut.xcore.b3) v(xdut.xcore.b4) v(xdut.xcore.b5)
 + v(xdut.xcore.bn0) v(xdut.xcore.bn1) v(xdut.xcore.bn2) v(xdut.xcore.bn3) v(xdut.xcore.bn4) v(xdut.xcore.bn5)
++ v(xdut.xcore.pb0) v(xdut.xcore.pb1) v(xdut.xcore.pb2) v(xdut.xcore.pb3) v(xdut.xcore.pb4) v(xdut.xcore.pb5)
++ v(xdut.xcore.pbn0) v(xdut.xcore.pbn1) v(xdut.xcore.pbn2) v(xdut.xcore.pbn3) v(xdut.xcore.pbn4) v(xdut.xcore.pbn5)
 tran 2n $&finish 0 5n
 
 wrdata step.txt v(vout) v(xdut.vtop) v(vdd)
 + v(xdut.xcore.b0) v(xdut.xcore.b1) v(xdut.xcore.b2) v(xdut.xcore.b3) v(xdut.xcore.b4) v(xdut.xcore.b5)
 + v(xdut.xcore.bn0) v(xdut.xcore.bn1) v(xdut.xcore.bn2) v(xdut.xcore.bn3) v(xdut.xcore.bn4) v(xdut.xcore.bn5)
++ v(xdut.xcore.pb0) v(xdut.xcore.pb1) v(xdut.xcore.pb2) v(xdut.xcore.pb3) v(xdut.xcore.pb4) v(xdut.xcore.pb5)
++ v(xdut.xcore.pbn0) v(xdut.xcore.pbn1) v(xdut.xcore.pbn2) v(xdut.xcore.pbn3) v(xdut.xcore.pbn4) v(xdut.xcore.pbn5)
 
 * schedule for the measurement script: time, from code, to code, end
 let index = 0

@@ -125,6 +125,8 @@ option klu itl2=100
 save v(vout) v(vdd)
 + v(xdut.xcore.b0) v(xdut.xcore.b1) v(xdut.xcore.b2) v(xdut.xcore.b3) v(xdut.xcore.b4) v(xdut.xcore.b5)
 + v(xdut.xcore.bn0) v(xdut.xcore.bn1) v(xdut.xcore.bn2) v(xdut.xcore.bn3) v(xdut.xcore.bn4) v(xdut.xcore.bn5)
++ v(xdut.xcore.pb0) v(xdut.xcore.pb1) v(xdut.xcore.pb2) v(xdut.xcore.pb3) v(xdut.xcore.pb4) v(xdut.xcore.pb5)
++ v(xdut.xcore.pbn0) v(xdut.xcore.pbn1) v(xdut.xcore.pbn2) v(xdut.xcore.pbn3) v(xdut.xcore.pbn4) v(xdut.xcore.pbn5)
 let points = @vpoints[dc]
 let last = 63 * points
 dc vsweep 0 $&last 1
@@ -158,8 +160,20 @@ while code_index < 64
   let level_bn3 = v(xdut.xcore.bn3)[point]
   let level_bn4 = v(xdut.xcore.bn4)[point]
   let level_bn5 = v(xdut.xcore.bn5)[point]
+  let level_pb0 = v(xdut.xcore.pb0)[point]
+  let level_pb1 = v(xdut.xcore.pb1)[point]
+  let level_pb2 = v(xdut.xcore.pb2)[point]
+  let level_pb3 = v(xdut.xcore.pb3)[point]
+  let level_pb4 = v(xdut.xcore.pb4)[point]
+  let level_pb5 = v(xdut.xcore.pb5)[point]
+  let level_pbn0 = v(xdut.xcore.pbn0)[point]
+  let level_pbn1 = v(xdut.xcore.pbn1)[point]
+  let level_pbn2 = v(xdut.xcore.pbn2)[point]
+  let level_pbn3 = v(xdut.xcore.pbn3)[point]
+  let level_pbn4 = v(xdut.xcore.pbn4)[point]
+  let level_pbn5 = v(xdut.xcore.pbn5)[point]
   echo "level $&code_index $&level_vout"
-  echo "bits $&code_index $&level_vdd $&level_b0 $&level_b1 $&level_b2 $&level_b3 $&level_b4 $&level_b5 $&level_bn0 $&level_bn1 $&level_bn2 $&level_bn3 $&level_bn4 $&level_bn5"
+  echo "bits $&code_index $&level_vdd $&level_b0 $&level_b1 $&level_b2 $&level_b3 $&level_b4 $&level_b5 $&level_bn0 $&level_bn1 $&level_bn2 $&level_bn3 $&level_bn4 $&level_bn5 $&level_pb0 $&level_pb1 $&level_pb2 $&level_pb3 $&level_pb4 $&level_pb5 $&level_pbn0 $&level_pbn1 $&level_pbn2 $&level_pbn3 $&level_pbn4 $&level_pbn5"
   let code_index = code_index + 1
 end
 rusage totiter

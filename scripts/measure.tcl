@@ -117,20 +117,24 @@ proc measure::transfer {levels} {
         dnl $dnl]
 }
 
-# Check that every b and bn sits near the rail its code asks for
-# Each row is: code vdd b0 .. b5 bn0 .. bn5.
+# Check that every code line sits near the rail its code asks for
+# Each row is: code vdd b0 .. b5 bn0 .. bn5 pb0 .. pb5 pbn0 .. pbn5, where b
+# is high for a 1, bn for a 0, and the PMOS lines pb and pbn are low then.
 proc measure::check_bits {rows} {
     foreach row $rows {
-        if {[llength $row] != 14} {
-            error "bit row has [llength $row] fields, expected 14"
+        if {[llength $row] != 26} {
+            error "bit row has [llength $row] fields, expected 26"
         }
         set code [expr {int([lindex $row 0])}]
         set vdd [lindex $row 1]
         for {set bit 0} {$bit < 6} {incr bit} {
             set want [expr {($code >> $bit) & 1}]
-            set b [lindex $row [expr {2 + $bit}]]
-            set bn [lindex $row [expr {8 + $bit}]]
-            foreach {value level name} [list $b $want b$bit $bn [expr {1 - $want}] bn$bit] {
+            set lines [list \
+                b$bit [lindex $row [expr {2 + $bit}]] $want \
+                bn$bit [lindex $row [expr {8 + $bit}]] [expr {1 - $want}] \
+                pb$bit [lindex $row [expr {14 + $bit}]] [expr {1 - $want}] \
+                pbn$bit [lindex $row [expr {20 + $bit}]] $want]
+            foreach {name value level} $lines {
                 set target [expr {$level * $vdd}]
                 if {abs($value - $target) > 0.1 * $vdd} {
                     error "code $code: $name is $value V, not within 10 % of $target V"
@@ -387,15 +391,17 @@ proc measure::sibling_overlap {vdd a_n a_p b_n b_p} {
 }
 
 # Largest sibling overlap of the tree's six levels in a table of gate
-# signals, whose columns are v(PREFIXb0) .. v(PREFIXbn5) and the supply,
+# signals, whose columns are v(PREFIXb0) .. v(PREFIXpbn5) and the supply,
 # over the samples from index first to last.
 # On each level side a is selected by bn and side b by b. Every side that
-# carries upper taps is a transmission gate whose PMOS takes the other
-# line, except side a of level 5, which is an NMOS switch alone.
+# carries upper taps is a transmission gate whose PMOS takes pbn on side a
+# and pb on side b, except side a of level 5, which is an NMOS switch alone.
 proc measure::tree_overlap {table prefix {supply_column v(vdd)} {first 0} {last end}} {
     set columns [list $supply_column]
     for {set level 0} {$level < 6} {incr level} {
-        lappend columns "v(${prefix}b$level)" "v(${prefix}bn$level)"
+        foreach line {b bn pb pbn} {
+            lappend columns "v(${prefix}$line$level)"
+        }
     }
     foreach name $columns {
         if {![dict exists $table $name]} {
@@ -405,10 +411,11 @@ proc measure::tree_overlap {table prefix {supply_column v(vdd)} {first 0} {last 
     set supply [lrange [dict get $table $supply_column] $first $last]
     set worst 0.0
     for {set level 0} {$level < 6} {incr level} {
-        set b [lrange [dict get $table "v(${prefix}b$level)"] $first $last]
-        set bn [lrange [dict get $table "v(${prefix}bn$level)"] $first $last]
-        set a_pmos [expr {$level == 5 ? $supply : $b}]
-        set worst [expr {max($worst, [sibling_overlap $supply $bn $a_pmos $b $bn])}]
+        foreach line {b bn pb pbn} {
+            set $line [lrange [dict get $table "v(${prefix}$line$level)"] $first $last]
+        }
+        set a_pmos [expr {$level == 5 ? $supply : $pbn}]
+        set worst [expr {max($worst, [sibling_overlap $supply $bn $a_pmos $b $pb])}]
     }
     return $worst
 }

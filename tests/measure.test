@@ -100,6 +100,12 @@ proc bit_row {code vdd} {
     for {set bit 0} {$bit < 6} {incr bit} {
         lappend row [expr {(1 - (($code >> $bit) & 1)) * $vdd}]
     }
+    for {set bit 0} {$bit < 6} {incr bit} {
+        lappend row [expr {(1 - (($code >> $bit) & 1)) * $vdd}]
+    }
+    for {set bit 0} {$bit < 6} {incr bit} {
+        lappend row [expr {(($code >> $bit) & 1) * $vdd}]
+    }
     return $row
 }
 
@@ -118,6 +124,16 @@ test bits-inverted {a complement in the wrong sense voids the run} -body {
     lset row 8 3.3
     measure::check_bits [list $row]
 } -returnCodes error -match glob -result {*bn0*}
+
+test bits-pmos-line {a PMOS line high where its code asks for low voids the run} -body {
+    set row [bit_row 5 3.3]
+    lset row 14 3.3
+    measure::check_bits [list $row]
+} -returnCodes error -match glob -result {*pb0*}
+
+test bits-short-row {a row of the first circuit's 14 fields is refused} -body {
+    measure::check_bits [list [lrange [bit_row 5 3.3] 0 13]]
+} -returnCodes error -match glob -result {*expected 26*}
 
 # phase margin
 
@@ -419,12 +435,19 @@ test chain-short {a chain that stops at t63 is refused} -body {
     measure::check_chain [chain [lrange [string_nodes] 0 63]]
 } -returnCodes error -match glob -result {*63 units*}
 
-# Gate table of six tree levels, all at rest at code 0 but for one level
-proc gate_table {level b bn} {
+# Gate table of six tree levels, all at rest at code 0 but for one level,
+# whose PMOS lines are the complements of its NMOS lines unless given
+proc gate_table {level b bn {pb {}} {pbn {}}} {
     set table [dict create v(vdd) {3.0 3.0 3.0}]
+    if {$pb eq {}} {
+        set pb [lmap value $b {expr {3.0 - $value}}]
+        set pbn [lmap value $bn {expr {3.0 - $value}}]
+    }
     for {set k 0} {$k < 6} {incr k} {
         dict set table v(x.b$k) [expr {$k == $level ? $b : {0 0 0}}]
         dict set table v(x.bn$k) [expr {$k == $level ? $bn : {3 3 3}}]
+        dict set table v(x.pb$k) [expr {$k == $level ? $pb : {3 3 3}}]
+        dict set table v(x.pbn$k) [expr {$k == $level ? $pbn : {0 0 0}}]
     }
     return $table
 }
@@ -433,19 +456,27 @@ test tree-overlap-rest {a tree at rest conducts on one side of each level} -body
     measure::tree_overlap [gate_table 0 {0 0 0} {3 3 3}] x.
 } -result 0.0
 
-test tree-overlap-low {both lines low on level 2 turn both PMOS halves on} -body {
+test tree-overlap-clean {lines that break before they make never overlap} -body {
     measure::tree_overlap [gate_table 2 {0 0 3} {3 0 0}] x.
-} -result 1.0
-
-test tree-overlap-level5 {both lines low on level 5 leave its NMOS-only side off} -body {
-    measure::tree_overlap [gate_table 5 {0 0 3} {3 0 0}] x.
 } -result 0.0
 
-test tree-overlap-missing {a table without bn3 is refused} -body {
+test tree-overlap-pmos-low {both PMOS lines low on level 2 turn both halves on} -body {
+    measure::tree_overlap [gate_table 2 {0 0 3} {3 0 0} {3 0 0} {0 0 3}] x.
+} -result 1.0
+
+test tree-overlap-level5 {both PMOS lines low on level 5 leave its NMOS-only side off} -body {
+    measure::tree_overlap [gate_table 5 {0 0 3} {3 0 0} {3 0 0} {0 0 3}] x.
+} -result 0.0
+
+test tree-overlap-mixed {level 5's NMOS side on while its other side's PMOS is on} -body {
+    measure::tree_overlap [gate_table 5 {0 0 3} {3 3 0} {3 0 0} {0 0 3}] x.
+} -result 1.0
+
+test tree-overlap-missing {a table without pbn3 is refused} -body {
     set table [gate_table 0 {0 0 0} {3 3 3}]
-    dict unset table v(x.bn3)
+    dict unset table v(x.pbn3)
     measure::tree_overlap $table x.
-} -returnCodes error -match glob -result {*no column v(x.bn3)*}
+} -returnCodes error -match glob -result {*no column v(x.pbn3)*}
 
 # values tables
 

@@ -28,6 +28,12 @@ proc clean_transfer {folder} {
         for {set bit 0} {$bit < 6} {incr bit} {
             lappend row [expr {(1 - (($code >> $bit) & 1)) * 3.3}]
         }
+        for {set bit 0} {$bit < 6} {incr bit} {
+            lappend row [expr {(1 - (($code >> $bit) & 1)) * 3.3}]
+        }
+        for {set bit 0} {$bit < 6} {incr bit} {
+            lappend row [expr {(($code >> $bit) & 1) * 3.3}]
+        }
         puts $channel $row
     }
     close $channel
@@ -143,8 +149,9 @@ test powerup-script-one-order {a power-up log with one supply order fails} -setu
     set names {time v(vout_a) v(vdd_a)}
     set rest {0.002 3.3}
     for {set level 0} {$level < 6} {incr level} {
-        lappend names "v(xa.xcore.b$level)" "v(xa.xcore.bn$level)"
-        lappend rest 0 3.3
+        lappend names "v(xa.xcore.b$level)" "v(xa.xcore.bn$level)" \
+            "v(xa.xcore.pb$level)" "v(xa.xcore.pbn$level)"
+        lappend rest 0 3.3 3.3 0
     }
     puts $channel $names
     for {set k 0} {$k <= 20} {incr k} {
