@@ -17,7 +17,9 @@ set runs {
     level_shifter_flip sf_cold_hv {}
     loop_ref sf_cold_bcs loop
     loop_out sf_cold_bcs loop
+    ref_amp_kick sf_cold_bcs {}
     out_amp_floor ff_hot_low {}
+    out_amp_step ff_hot_low {}
 }
 
 set rows {}
