@@ -8,7 +8,7 @@ SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 SIM := $(BUILD)/signoff/aitstep.sim
 
-.PHONY: all codes bench test check signoff pending crossings offset300 layout clean
+.PHONY: all codes bench test check signoff pending crossings offset300 layout images clean
 
 all: check
 
@@ -19,6 +19,12 @@ layout:
 		$(CURDIR)/layout/string64.tcl < /dev/null > magic.log
 	$(PYTHON_EXE) layout/extblock.py $(BUILD)/layout/string64.gds
 	@echo "link report: $(BUILD)/layout/string64.links"
+
+# the committed pictures: the drawn string and the INL and DNL at tt
+images: layout
+	$(PYTHON_EXE) layout/render.py $(BUILD)/layout/string64.gds doc/img/string64.png
+	$(MAKE) codes CORNER=tt
+	cp $(BUILD)/codes/tt/inl_dnl.png doc/img/inl_dnl_tt.png
 
 # sweep all 64 codes on transistors with the extracted string at one corner
 codes: layout
