@@ -91,7 +91,10 @@ Newton fell back once. With nine points one transfer run at tt takes 3,729
 iterations and 6 to 9 s of CPU, and every corner needs gmin stepping only for
 the first point (``signoff sim signoff/aitstep.toml transfer``, schematic
 with the extracted string). The levels agree with the old per-code operating
-points within their printed precision.
+points within their printed precision. With the second circuit's level shifters, whose hints
+also pull xc, yc, pb and pbn, a run at tt takes 4,110 iterations and 13.9 s
+of CPU (``time signoff sim signoff/aitstep.toml transfer --corner tt
+--samples 0``).
 
 Transients with the extracted string
 ------------------------------------
