@@ -2,15 +2,22 @@ Design review
 =============
 
 The plan was reviewed before any circuit was designed, and a second review of
-the plan followed. The first circuit and the changes to the plan were
-reviewed later (DR17, DR18 and F8 below). This table keeps each finding with
-its failing case, its severity, the fix and the test or run that covers it.
-Where nothing covers a finding yet, the table says so, and the item is open
-in ``signoff/pending``.
+the plan followed (R2). The first circuit was then reviewed by reading its
+netlists and the waveforms of its runs (DR15 to DR20). The changes that
+answer those findings alter the output stage, the reference follower's load
+and the level shifter's outputs, so the changed plan was given, with the
+specification, to one reviewer who had no part in it. That review worked
+the change by hand and with short runs of the followers alone at the five
+locked corners, and found the faults R3.1 to R3.8. The plan was changed where
+they held, before the blocks were built.
 
-Benches named below are the ``[[bench]]`` entries of
-``signoff/aitstep.toml``. Rows are locked rows unless marked as the project's
-own.
+This table keeps each finding with its failing case, its severity, the fix
+and the test or run that covers it. Benches named below are the
+``[[bench]]`` entries of ``signoff/aitstep.toml`` and
+``signoff/string64.toml``. Rows are locked rows unless marked as the
+project's own. Figures are from ``signoff run`` of both configurations on
+2026-12-23 (schematic cells with the extracted string) unless a row names
+another run.
 
 .. list-table::
    :header-rows: 1
@@ -39,8 +46,9 @@ own.
      - The first stage slews at 5 uA over 2.4 pF, about 2 V/us, just below
        the output node, and the pair runs at gm/Id near 20 to keep the
        unity-gain frequency at 3.2 to 6.5 MHz from code 16 up.
-     - Row ``settle`` at every corner and both supply ends; bench ``step``
-       also prints ``slew_v_per_us_0_63`` and ``delay_ns_0_63``.
+     - Row ``settle`` at every corner and both supply ends (0.955 us at
+       ss_hot, vdd 3.0 V); bench ``step`` also prints
+       ``slew_v_per_us_0_63`` and ``delay_ns_0_63``.
    * - DR3
      - A level shifter that cannot flip at sf, -40 C, vdd 3.6 V, vcore
        1.08 V passes every DC row and a settle time taken against the final
@@ -65,13 +73,11 @@ own.
      - A switch turns off on the edge of the latch node that a pull-down
        drives and turns on only after the latch has flipped, 3 to 9 ns
        later. The PMOS halves have their own gate lines (DR18).
-     - Own row ``break_before_make`` (bench ``step``, b and bn of a level
-       never both above vdd/2) and own rows ``shifter_overlap``,
-       ``shifter_overlap_p`` and ``shifter_overlap_switch``; bench ``step``
-       prints ``glitch_mv_31_32`` and the vtop dip of that step at every
-       corner. The nets that a top-level check of every sibling pair must
-       watch are b0 to b5, bn0 to bn5, pb0 to pb5 and pbn0 to pbn5 in
-       ``aitstep_core``.
+     - Own row ``break_before_make`` (bench ``step``, no two siblings of any
+       level on together by their NMOS or PMOS gates, 0.0025 of vdd at
+       most) and own rows ``shifter_overlap``, ``shifter_overlap_p`` and
+       ``shifter_overlap_switch``; own rows ``glitch_31_32`` and
+       ``glitch_32_31`` (4.88 and 1.03 mV at most).
    * - DR5
      - vdd up before vcore: both latch nodes rise, every switch opens and
        vsel floats.
@@ -79,17 +85,21 @@ own.
      - Weak keeper and two 10 fF capacitors put the latch in the code-0
        state while vcore is absent.
      - Bench ``level_shifter_powerup`` (both supply orders) with own rows
-       ``powerup_code0`` and ``powerup_code0_p`` at every corner. The whole-DAC power-up transient at
-       ss_cold and ff_hot is not built yet (open).
+       ``powerup_code0`` and ``powerup_code0_p`` at every corner. Bench
+       ``powerup`` runs the whole DAC at every corner in both orders (vdd
+       first with vcore absent for 5 us, and vcore first), with own rows
+       ``powerup_vout`` (2.57 mV at most, ff_hot) and ``powerup_tree``
+       (no two sibling switches on together, 1.1e-05 of vdd at most).
    * - DR6
      - The technique's margin and the code-0 floor are worst hot, and phase
        margin with cap_bcs; the first corners had neither.
      - moderate
      - Corners locked as sf_hot and ss_cold with bcs passives.
      - Every locked row at the locked corners. The crossings outside CI
-       were run once with ``make crossings`` (doc/crossings.rst); there the
-       pair sits 4.9 mV inside triode at code 0 at ff, 105 C, vdd 3.0 V,
-       which is open under own row ``pair_saturation``.
+       were run again with ``make crossings`` after the second circuit
+       (Crossings); every figure there lies inside the limits of its row,
+       and at ff, 105 C, vdd 3.0 V the pair keeps 399 mV of saturation
+       margin at code 0.
    * - DR7
      - The same 30 seeds at five corners must all pass, so a 3 sigma budget
        fails one change in thirteen.
@@ -98,8 +108,10 @@ own.
        a device (0.68 to 0.77 mV sigma over 30 seeds at each corner, bench
        ``out_amp_floor`` at code 3); ref_amp pair 240 um2 and mirror 100 um2
        a device (0.80 mV at tt).
-     - Row ``offset_mid`` with 30 seeds at every corner. The 300-sample run
-       at tt is not made yet (open).
+     - Row ``offset_mid`` with 30 seeds at every corner (-1.98 mV at
+       ff_hot). ``make offset300`` over 300 seeds at tt gave a mean of
+       -0.46 mV, a sigma of 0.91 mV and a worst sample of -3.49 mV
+       (Mid-code offset over 300 seeds).
    * - DR8
      - loop_out named no code; at code 63 the output device carries least
        current, and the mirror pole and zero were not counted.
@@ -113,17 +125,18 @@ own.
        the ref_amp's speed.
      - moderate
      - A recovery line in the settling budget.
-     - Bench ``step`` prints ``vtop_dip_mv_0_63`` and
-       ``vtop_recover_us_0_63``; bench ``ref_amp_kick`` with own row
-       ``vtop_recovery``.
+     - Own row ``vtop_recovery`` on bench ``step`` (0.246 us at ss_hot);
+       bench ``step`` also prints ``vtop_dip_mv_0_63``.
    * - DR10
      - Near code 0 the output NMOS is in triode and the loop slows by 3 to
        5 times.
      - moderate
      - Falling and bottom steps recorded; the model takes three time
        constants.
-     - Bench ``step`` prints ``settle_us_63_0``. The steps 0 to 1 and 1 to 0
-       and the model are not built yet (open).
+     - Own rows ``settle_0_1``, ``settle_1_0`` and ``settle_63_0`` on
+       bench ``step`` at both supply ends (0.708, 0.234 and 1.074 us, all at
+       ss_hot). The model's three time constants are not built yet
+       (open under ``model``).
    * - DR11
      - Figures that pass by sign, by phase wrap or after a failed operating
        point.
@@ -139,15 +152,21 @@ own.
        extraction.
      - moderate
      - Equal links, printed squares and vias, a checked tap-error script.
-     - Nothing yet, because the string is not drawn (open).
+     - ``layout/string64.tcl`` draws every link 2 um wide and 167.8 um
+       long with 16 via2 cuts at each corner and writes them to
+       ``build/layout/string64.links``. ``scripts/links.tcl`` turns them into
+       own row ``link_error`` (6e-14 LSB, bench ``links`` of the string's
+       configuration), after it checks the report against the extracted
+       chain of units. Tests ``link-growing`` (0.096 LSB bow),
+       ``link-one-long`` and ``links-script-one-long`` (a link 2000 squares
+       long fails 0.02 LSB).
    * - DR13
      - No CPU budget for CI.
      - moderate
      - A transfer run takes at most 40 s of CPU; CI wall time recorded.
-     - The transfer run takes 68 s of CPU at tt (``time signoff sim
-       signoff/aitstep.toml transfer --corner tt``), so the budget is missed
-       (open). ``.ci/run`` prints its wall time: 1672 s and 1801 s in two runs on
-       8 cores on 2026-12-22, at the specification's aim of 30 minutes.
+     - The transfer run takes 13.9 s of CPU at tt (``time signoff sim
+       signoff/aitstep.toml transfer --corner tt --samples 0``), see DR20.
+       ``.ci/run`` prints its wall time and its total CPU time.
    * - DR14
      - SOA values of 3.0 and 1.6 V in the hv model cards.
      - no fault
@@ -172,19 +191,22 @@ own.
        output finger with 1.75 uA and sinks only the excess from the
        first-stage output, and a 200/1 um pair at gm/Id near 20.
      - Bench ``out_amp_step`` with own row ``settle_block_0_1`` (30 seeds at
-       every corner) and bench ``out_amp_floor`` with own rows ``floor``,
-       ``pair_saturation`` and ``clamp_leak`` (the clamp's current at codes
-       1, 32 and 63, 30 seeds at every corner).
+       every corner, 0.899 us at ss_hot) and bench ``out_amp_floor`` with
+       own rows ``floor``, ``pair_saturation`` and ``clamp_leak`` (the
+       clamp's current at codes 1, 32 and 63, 30 seeds at every corner);
+       own rows ``settle_0_1``, ``settle_1_0`` and ``settle_63_0`` on bench
+       ``step`` at both supply ends.
    * - DR16
      - Code 0 to 63 at ss_cold: the first stage slews faster than the output
        node, the output NMOS turns off and vout overshoots by 278 mV.
      - serious
      - No lower clamp. The 5 uA tail over 2.4 pF makes the first stage the
        slew limit, and the loop keeps at least 73 degrees of phase margin.
-     - Bench ``out_amp_step`` prints ``overshoot_block_0_63_mv`` and
-       ``settle_block_63_0_us``; row ``pm_out``; own row
-       ``out_amp_headroom`` (bench ``out_amp_floor``, codes 16 to 63). The
-       top-level overshoot rows belong to bench ``step``.
+     - Own rows ``overshoot_0_63`` (11.2 mV at ff_hot, vdd 3.0 V) and
+       ``overshoot_0_31`` on bench ``step``; bench ``out_amp_step`` prints
+       ``overshoot_block_0_63_mv``; row ``pm_out`` (73.6 degrees at
+       ff_hot); own row ``out_amp_headroom`` (bench ``out_amp_floor``, codes
+       16 to 63).
    * - DR17
      - Every code change dips vtop by 32 to 72 mV, and vout glitches by 15
        to 23 mV on 31 to 32 (tree part; the reference follower has its own
@@ -193,8 +215,10 @@ own.
      - The two halves of a transmission gate switch on the same edge, so
        their gate charge cancels on the tap. The switch turns on sooner
        after its sibling turns off, and levels 0 and 1 use 0.5 um devices.
-     - Bench ``step`` prints ``glitch_mv_31_32``, ``glitch_mv_32_31`` and
-       ``vtop_dip_mv_31_32`` at every corner and both supply ends.
+     - Own rows ``glitch_31_32`` and ``glitch_32_31`` (4.88 and 1.03 mV at
+       most, ss_hot, vdd 3.6 V) and ``vtop_recovery`` (0.246 us at ss_hot,
+       with the 5 pF decoupling of the reference follower's part) on bench
+       ``step`` at every corner and both supply ends.
    * - DR18
      - On every change of a bit that drives transmission gates, both PMOS
        halves of a sibling pair conduct for 10 to 12 ns.
@@ -204,13 +228,87 @@ own.
      - Own rows ``shifter_fall_p``, ``shifter_fall_pn``,
        ``shifter_overlap_p``, ``shifter_overlap_switch`` and
        ``powerup_code0_p`` (benches ``level_shifter_flip`` and
-       ``level_shifter_powerup``).
-   * - F8
+       ``level_shifter_powerup``), and ``break_before_make`` on bench
+       ``step``, which judges both senses.
+   * - DR19
+     - ff_hot: the output-side mirror device of ref_amp (3/16 um) has 99 mV
+       between Vds and Vdsat.
+     - moderate
+     - A 10/10 um mirror; the output source doubles to 40 uA with a 64/2 um
+       output NMOS, Cc 2.2 pF and 15.5 kOhm for the 5 pF of DR17.
+     - Own row ``ref_amp_headroom`` on bench ``ref_amp_kick`` (358 mV at
+       ff_hot) and own row ``out_amp_headroom`` on bench ``out_amp_floor``
+       (186 mV at ff_hot, codes 16 to 63, output NMOS left out); row
+       ``pm_ref`` (68.9 degrees at ff_hot).
+   * - DR20
+     - CI needs about 12,900 CPU seconds, 12,340 of them in 155 transfer runs
+       of 80 s, near the two-hour limit on 2 cores.
+     - moderate
+     - One warm DC sweep through the codes in Gray order, nine points a move,
+       with hint sources that pull the flipping level shifter along its ramp
+       and carry no current at the measured points; KLU in every run.
+     - One transfer run takes 4,110 Newton iterations and 13.9 s of CPU at
+       tt. ``.ci/run`` prints its total CPU time (see the closing figures
+       of each landing). Design note "Transfer run CPU time" records the
+       attempts.
+   * - R3.1
+     - Lower clamp 0.2 V below the code-63 level of the first-stage output:
+       the step 0 to 63 still overshoots 40 to 73 mV, and the clamp leaks
+       66 to 68 nA at code 63 at the hot corners.
+     - serious
+     - No lower clamp; the first stage is the slew limit instead (DR16).
+     - Own rows ``overshoot_0_63`` (11.2 mV at ff_hot) and
+       ``overshoot_0_31`` on bench ``step``, ``clamp_leak`` (0.064 nA at
+       most).
+   * - R3.2
+     - The planned upper clamp left a code-0 floor of 3.5 to 5.0 mV against
+       the 3 mV row.
+     - moderate
+     - The clamp sinks only the excess over its reference current.
+     - Own row ``floor`` (2.52 mV at ff_hot).
+   * - R3.3
+     - The planned PMOS upper clamp could not be biased: its gate sat at
+       -46 to -1 mV at ss_cold, tt and ff_hot.
+     - serious
+     - A current comparator: an NMOS copy of an output finger against
+       1.75 uA, whose excess a PMOS and an NMOS mirror sink from the
+       first-stage output.
+     - Own rows ``settle_block_0_1`` (0.899 us), ``settle_0_1`` (0.708 us)
+       and ``pair_saturation`` (311 mV at sf_hot).
+   * - R3.4
+     - A small replica sits 14 to 26 mV below the output device and adds
+       36 mV at 3.6 sigma, so the code-1 leak reaches about 200 nA on a bad
+       seed.
+     - moderate
+     - The comparator clamp carries no current below its threshold; the
+       leak is judged on 30 seeds.
+     - Own row ``clamp_leak`` with 30 seeds at every corner.
+   * - R3.5
+     - ff_hot: the 10/10 um out_amp mirror keeps only 44 mV of saturation
+       margin at code 63.
+     - moderate
+     - A 20/5 um mirror.
+     - Own row ``out_amp_headroom`` (186 mV at ff_hot).
+   * - R3.6
+     - The plan's swing of the first-stage output between codes 63 and 1
+       (35 mV) is 51 to 83 mV in simulation.
+     - minor
+     - Figures corrected in the changed plan.
+     - Bench ``out_amp_floor`` prints ``rise0_mv`` to ``rise3_mv``.
+   * - R3.7
+     - The supply table left out the 10 uA of bias outputs.
+     - minor
+     - Line restored; about 117 uA at tt.
+     - Rows ``idd`` (114.9 uA at tt) and ``idd_corners`` (115.9 uA at
+       ff_hot); the bias input is drawn from vdd in bench ``supply``.
+   * - R3.8
      - At level 5 the siblings are an NMOS switch and a transmission gate,
        and a check of like gate types cannot see that pair.
      - minor
      - A switch conducts while its NMOS gate is above vdd/2 or its PMOS
        gate is below vdd/2, and no two siblings may conduct at once.
-     - Own row ``shifter_overlap_switch`` on the shifter outputs. Row
-       ``break_before_make`` still watches b and bn only (open until the
-       step bench watches every sibling pair).
+     - Own row ``break_before_make`` on bench ``step`` watches b, bn, pb and
+       pbn of every level (0.0025 of vdd at most) and own row
+       ``powerup_tree`` the same during power-up; own row
+       ``shifter_overlap_switch`` on the shifter outputs. Tests
+       ``tree-overlap-mixed`` and ``tree-overlap-level5``.
