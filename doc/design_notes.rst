@@ -1,9 +1,10 @@
 Design notes
 ============
 
-Each note records a design failure that was met while the first circuit was
-built, with its cause and its fix. Figures come from schematic simulations at
-the corner named.
+Each note records a design failure that was met while the first and second
+circuits and the drawn string were built, with its cause and its fix.
+Figures come from schematic simulations at the corner named, with the
+extracted string where the note says so.
 
 Output follower mirror too long
 -------------------------------
@@ -136,8 +137,10 @@ the output-side mirror device pulls the first-stage output almost to vss
 while the pair slews, and that node must recharge before the output NMOS
 conducts again. vtop dips by about 260 mV on the same step, far more than the
 0.25 pC that was estimated for the tree, and returns within 2 mV in 0.8 us.
-The step still settles in 0.9 us at tt. Both are open for the corner work,
-where a clamp on the first-stage output is the first candidate.
+The step still settled in 0.9 us at tt. The second circuit mends both: the
+first stage of ``out_amp`` now sets the slew, so its output device keeps
+conducting (see "Output follower overshoot"), and vtop carries 5 pF with a
+stronger ``ref_amp`` (see "Reference dip on the code step").
 
 Input pair out of saturation at code 0
 --------------------------------------
