@@ -69,6 +69,13 @@ proc measure::levels {rows} {
     return $levels
 }
 
+# Read a run folder's log, check it, and return it with its 'level' values
+proc measure::run_levels {folder} {
+    set log [read_file [file join $folder run.log]]
+    check_log $log
+    return [list $log [levels [tagged $log level]]]
+}
+
 # Endpoint fit over codes 1 to 63
 # levels holds vout for codes 0 to 63, in volts.
 proc measure::transfer {levels} {

@@ -9,9 +9,7 @@ source [file join [file dirname [info script]] measure.tcl]
 set folder [measure::run_folder taps $argv]
 
 if {[catch {
-    set log [measure::read_file [file join $folder run.log]]
-    measure::check_log $log
-    set levels [measure::levels [measure::tagged $log level]]
+    lassign [measure::run_levels $folder] log levels
     set figures [measure::transfer $levels]
 } message]} {
     puts stderr "taps: $message"

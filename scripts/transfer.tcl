@@ -10,9 +10,7 @@ set folder [measure::run_folder transfer $argv]
 
 if {[catch {
     # check the log and read the levels in code order
-    set log [measure::read_file [file join $folder run.log]]
-    measure::check_log $log
-    set levels [measure::levels [measure::tagged $log level]]
+    lassign [measure::run_levels $folder] log levels
     measure::check_bits [measure::tagged $log bits]
     if {[llength [measure::tagged $log bits]] != 64} {
         error "expected 64 bit lines"
