@@ -5,12 +5,12 @@
 Xdut vdd vcore 0 d5 d4 d3 d2 d1 d0 vref ibias vout aitstep
 
 * Warm start. A cold operating point of the whole DAC needs dynamic gmin
-* stepping (about 470 Newton iterations), and Newton cannot flip a level
-* shifter from the previous code's solution. One DC sweep therefore walks
-* the codes in Gray order, so that each move flips one shifter, and takes
-* nine points for each move (seven were too coarse at ss_cold). On points
-* 1 to 8 of a move the code bit ramps and hint sources pull every node of
-* the flipping shifter along the same ramp. Point 0 of each move is the code
+* stepping (450 to 1,400 Newton iterations a code), and Newton cannot flip
+* a level shifter from the previous code's solution. One DC sweep therefore
+* walks the codes in Gray order, so that each move flips one shifter, and
+* takes nine points for each move (seven were too coarse at ss_cold). On
+* points 1 to 8 of a move the code bit ramps and hint sources pull every
+* node of the flipping shifter along the same ramp. Point 0 of each move is the code
 * itself with every hint at exactly zero current, so the level read there
 * is the plain DAC's operating point.
 *
