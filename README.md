@@ -129,7 +129,9 @@ The four planted faults were caught in the same runs: `small_miller_cap` by
 `pm_out` (6.3 deg at ss_cold), `swapped_taps` by `inl_typical` (1.00 LSB at
 tt), `narrow_pull_downs` by `shifter_turnoff` (7.87 ns at ss_hot) and the
 layout fault `shorted_tap` by LVS. One transfer run takes 13.9 s of CPU at tt
-(`time signoff sim signoff/aitstep.toml transfer --corner tt --samples 0`).
+(`time signoff sim signoff/aitstep.toml transfer --corner tt --samples 0`),
+and `.ci/run` on a fresh clone took 590 s of wall time and 3,752 s of CPU on
+8 cores.
 
 The INL and DNL of all 64 codes at tt, with the extracted string, from
 `make codes` (the plot is written by `scripts/plot_codes.tcl` and copied to
