@@ -13,16 +13,19 @@ SIM := $(BUILD)/signoff/aitstep.sim
 all: check
 
 # the drawn string, its GDS with the EXTBlock marker, and its link report
-layout:
+GDS := $(BUILD)/layout/string64.gds
+layout: $(GDS)
+
+$(GDS): layout/string64.tcl layout/extblock.py
 	mkdir -p $(BUILD)/layout
 	cd $(BUILD)/layout && magic -dnull -noconsole -rcfile $(MAGICRC) \
 		$(CURDIR)/layout/string64.tcl < /dev/null > magic.log
-	$(PYTHON_EXE) layout/extblock.py $(BUILD)/layout/string64.gds
+	$(PYTHON_EXE) layout/extblock.py $(GDS)
 	@echo "link report: $(BUILD)/layout/string64.links"
 
 # the committed pictures: the drawn string and the INL and DNL at tt
 images: layout
-	$(PYTHON_EXE) layout/render.py $(BUILD)/layout/string64.gds doc/img/string64.png
+	$(PYTHON_EXE) layout/render.py $(GDS) doc/img/string64.png
 	$(MAKE) codes CORNER=tt
 	cp $(BUILD)/codes/tt/inl_dnl.png doc/img/inl_dnl_tt.png
 
