@@ -130,7 +130,7 @@ The four planted faults were caught in the same runs: `small_miller_cap` by
 tt), `narrow_pull_downs` by `shifter_turnoff` (7.87 ns at ss_hot) and the
 layout fault `shorted_tap` by LVS. One transfer run takes 13.9 s of CPU at tt
 (`time signoff sim signoff/aitstep.toml transfer --corner tt --samples 0`),
-and `.ci/run` on a fresh clone took 590 s of wall time and 3,752 s of CPU on
+and `.ci/run` on a fresh clone took 505 s of wall time and 3,180 s of CPU on
 8 cores.
 
 The INL and DNL of all 64 codes at tt, with the extracted string, from
