@@ -12,7 +12,9 @@ Xstring top t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16
 set numdgt=10
 op
 
-* print every tap as a level, tap 0 at vss
+* print the top, then every tap as a level, tap 0 at vss
+let top = v(top)
+echo "top $&top"
 echo "level 0 0"
 let tap = 1
 while tap < 64

@@ -602,3 +602,52 @@ proc measure::statistics {samples} {
     set sigma [expr {sqrt($squares / ([llength $samples] - 1))}]
     return [dict create mean $mean sigma $sigma worst $worst where $where]
 }
+
+# Settled level of a signal at the end of a window
+# The last tenth of the window must move by less than 1 % of the step.
+proc measure::settled_level {time signal start stop step} {
+    lassign [window $time $start $stop] first last
+    set tail [expr {[lindex $time $last] - 0.1 * ([lindex $time $last] - [lindex $time $first])}]
+    lassign [extremes $time $signal $tail [lindex $time $last]] low high
+    if {$high - $low > 0.01 * abs($step)} {
+        error "signal still moves by [expr {$high - $low}] V at the end of the window"
+    }
+    return [lindex $signal $last]
+}
+
+# Time constant and dead time of a small step
+# An exponential is laid through the points where nine tenths and one half
+# of the step remain. That part of a one-LSB step decides when it enters the
+# half-LSB band, and the slow tails near code 0 do not.
+proc measure::exponential {time signal edge stop} {
+    set start_level [before $time $signal $edge]
+    set swing [expr {[lindex $signal [lindex [window $time $edge $stop] 1]] - $start_level}]
+    if {$swing == 0.0} {
+        error "the signal does not move after the edge"
+    }
+    set final [settled_level $time $signal $edge $stop $swing]
+    set swing [expr {$final - $start_level}]
+    set direction [expr {$swing > 0 ? 1 : -1}]
+    set t90 [first_crossing $time $signal $edge $stop [expr {$final - 0.9 * $swing}] $direction]
+    set t50 [first_crossing $time $signal $edge $stop [expr {$final - 0.5 * $swing}] $direction]
+    set tau [expr {($t50 - $t90) / log(0.9 / 0.5)}]
+    set lag [expr {max(0.0, $t90 - $edge - $tau * log(1.0 / 0.9))}]
+    return [dict create tau $tau lag $lag start $start_level final $final]
+}
+
+# Slew rate and dead time of a large step, from its 20 % and 80 % points
+proc measure::slew {time signal edge stop} {
+    set start_level [before $time $signal $edge]
+    set swing [expr {[lindex $signal [lindex [window $time $edge $stop] 1]] - $start_level}]
+    if {$swing == 0.0} {
+        error "the signal does not move after the edge"
+    }
+    set final [settled_level $time $signal $edge $stop $swing]
+    set swing [expr {$final - $start_level}]
+    set direction [expr {$swing > 0 ? 1 : -1}]
+    set t20 [first_crossing $time $signal $edge $stop [expr {$start_level + 0.2 * $swing}] $direction]
+    set t80 [first_crossing $time $signal $edge $stop [expr {$start_level + 0.8 * $swing}] $direction]
+    set rate [expr {0.6 * abs($swing) / ($t80 - $t20)}]
+    set lag [expr {max(0.0, $t20 - $edge - 0.2 * abs($swing) / $rate)}]
+    return [dict create slew $rate lag $lag start $start_level final $final]
+}

@@ -503,4 +503,69 @@ test statistics-negative-worst {a negative value farthest from zero is the worst
     dict get [measure::statistics {{a 2.0} {b -5.0} {c 1.0}}] worst
 } -result -5.0
 
+# exponential and slew fits
+
+# A step at 100 ns of the given size: a dead time, then a slew-limited
+# approach with one time constant, sampled every nanosecond for 3 us
+proc model_step {size lag tau rate} {
+    set time {}
+    set signal {}
+    set level 0.2
+    for {set index 0} {$index <= 3000} {incr index} {
+        set t [expr {$index * 1e-9}]
+        if {$t > 100e-9 + $lag} {
+            set error [expr {0.2 + $size - $level}]
+            set move [expr {$error * (1.0 - exp(-1e-9 / $tau))}]
+            set limit [expr {$rate * 1e-9}]
+            set level [expr {$level + max(-$limit, min($limit, $move))}]
+        }
+        lappend time $t
+        lappend signal $level
+    }
+    return [list $time $signal]
+}
+
+test exponential-rising {time constant and dead time of a small rising step} -body {
+    lassign [model_step 0.01875 20e-9 50e-9 1e9] time signal
+    set fit [measure::exponential $time $signal 100e-9 3e-6]
+    list [near [dict get $fit tau] 50e-9 0.5e-9] [near [dict get $fit lag] 20e-9 1e-9]
+} -result {1 1}
+
+test exponential-falling {a falling step gives the same fit} -body {
+    lassign [model_step -0.01875 20e-9 50e-9 1e9] time signal
+    set fit [measure::exponential $time $signal 100e-9 3e-6]
+    list [near [dict get $fit tau] 50e-9 0.5e-9] [near [dict get $fit lag] 20e-9 1e-9]
+} -result {1 1}
+
+test exponential-double {twice the time constant reads twice} -body {
+    lassign [model_step 0.01875 0 100e-9 1e9] time signal
+    set fit [measure::exponential $time $signal 100e-9 3e-6]
+    list [near [dict get $fit tau] 100e-9 1e-9] [near [dict get $fit lag] 0 1e-9]
+} -result {1 1}
+
+test exponential-unsettled {a step that has not settled by the end fails} -body {
+    lassign [model_step 0.01875 0 1e-6 1e9] time signal
+    measure::exponential $time $signal 100e-9 3e-6
+} -returnCodes error -match glob -result {*still moves*}
+
+test exponential-flat {a signal that never moves fails} -body {
+    measure::exponential {0 1e-7 2e-7 3e-7} {0.1 0.1 0.1 0.1} 1e-7 3e-7
+} -returnCodes error -match glob -result {*does not move*}
+
+test slew-rising {slew rate and dead time of a large rising step} -body {
+    lassign [model_step 1.0 90e-9 40e-9 2e6] time signal
+    set fit [measure::slew $time $signal 100e-9 3e-6]
+    list [near [dict get $fit slew] 2e6 0.01e6] [near [dict get $fit lag] 90e-9 2e-9]
+} -result {1 1}
+
+test slew-falling {a falling step reads its own rate} -body {
+    lassign [model_step -0.18 0 40e-9 1e6] time signal
+    set fit [measure::slew $time $signal 100e-9 3e-6]
+    near [dict get $fit slew] 1e6 0.01e6
+} -result 1
+
+test slew-empty {an empty record fails} -body {
+    measure::slew {} {} 100e-9 3e-6
+} -returnCodes error -match glob -result {*no sample*}
+
 cleanupTests
