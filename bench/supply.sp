@@ -30,6 +30,17 @@ let idd_ua = -1e6 * (idd_avg + icore_avg)
 let icore_ua = -1e6 * icore_avg
 echo "idd_ua = $&idd_ua"
 echo "icore_ua = $&icore_ua"
+
+* branch currents from vdd at the operating point of code 63
+op
+let diodes_ua = 1e6 * (@n.xdut.xcore.xref.xmd.nsg13_hv_pmos[ide] + @n.xdut.xcore.xout.xmb.nsg13_hv_pmos[ide])
+let ref_ua = 1e6 * (@n.xdut.xcore.xref.xmt.nsg13_hv_pmos[ide] + @n.xdut.xcore.xref.xmo.nsg13_hv_pmos[ide])
+let out_ua = 1e6 * (@n.xdut.xcore.xout.xmt.nsg13_hv_pmos[ide] + @n.xdut.xcore.xout.xms.nsg13_hv_pmos[ide])
+let clamp_ua = 1e6 * (@n.xdut.xcore.xout.xpr.nsg13_hv_pmos[ide] + @n.xdut.xcore.xout.xpe.nsg13_hv_pmos[ide] + @n.xdut.xcore.xout.xpm.nsg13_hv_pmos[ide])
+echo "branch_diodes_ua = $&diodes_ua"
+echo "branch_ref_amp_ua = $&ref_ua"
+echo "branch_out_amp_ua = $&out_ua"
+echo "branch_clamp_ua = $&clamp_ua"
 .endc
 
 .end

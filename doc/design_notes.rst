@@ -2,7 +2,8 @@ Design notes
 ============
 
 Each note records a design failure that was met while the first and second
-circuits and the drawn string were built, with its cause and its fix.
+circuits, the drawn string and the real-number model were built, with its
+cause and its fix.
 Figures come from schematic simulations at the corner named, with the
 extracted string where the note says so.
 
@@ -311,3 +312,43 @@ operating point, in 3,251 to 3,838 Newton iterations, and every transfer
 figure at tt and ss_cold is unchanged. At the hot corners the figures move by
 at most 2 uV, from the lower leakage of the narrower switches. With the old
 switch widths the new hints give the old figures exactly.
+
+Model too fast near code 0
+--------------------------
+
+The first fit laid each exponential through the points where 90 % and 10 %
+of a block step remain. At tt the model then settled 0 to 1 in 0.285 us and
+1 to 0 in 0.062 us, against 0.36 to 0.42 us and 0.13 to 0.14 us on the
+transistors, because both steps start slowly and end in a slow tail that the
+10 % point stretches. A fit through the 10 % and 50 % points overcorrected
+and put the step 63 to 0 at 1.8 us, since a lone code-0 time constant of
+337 ns then took over far above the floor. The fit now uses the 90 % and
+50 % points, the part of a one-LSB step that decides when it enters the
+half-LSB band, and the model takes its own time constant for steps into
+code 0 from a block step 1 to 0. The steps 0 to 63, 0 to 1 and 1 to 0 now
+agree within 10 %, and 63 to 0 reads about 20 % slow.
+
+Model bench stopped by a slow follower
+--------------------------------------
+
+With the planted fault ``long_tail_mirror`` the block step 0 to 1 had not
+settled 3 us after its edge, and the fit stopped the bench instead of
+giving a slow figure, which counts as no catch. The block steps now run 4 us
+(one-LSB steps in a region) and 10 us (steps from and to code 0, full
+scale), and the model run holds each code until its output stops moving,
+so a follower four times slower reads 3.17 us on ``model_settle_0_63``.
+
+Follower table rounded by echo
+------------------------------
+
+ngspice's ``echo`` printed the follower's input levels to six digits, 4 uV
+away from the tap levels fed in, which failed the bench's own 1 uV check.
+The follower bench writes its table with ``wrdata`` at full precision.
+
+Model parameter reader in Icarus
+--------------------------------
+
+A ``string`` key compared in a ``case`` statement stopped Icarus 13 with an
+operand-width error at run time. The model and its testbenches read keys
+into ``reg`` vectors and compare them with ``if`` chains.
+

@@ -135,8 +135,15 @@ another run.
        constants.
      - Own rows ``settle_0_1``, ``settle_1_0`` and ``settle_63_0`` on
        bench ``step`` at both supply ends (0.708, 0.234 and 1.074 us, all at
-       ss_hot). The model's three time constants are not built yet
-       (open under ``model``).
+       ss_hot). Bench ``model`` fits a time constant for codes 1 to 3, 4 to
+       31 and 32 to 63, one for leaving code 0 and one for settling onto it,
+       from block steps of the output follower. At tt the model settles in
+       0.783, 0.380, 0.130 and 1.035 us (0 to 63, 0 to 1, 1 to 0, 63 to 0)
+       against 0.764 to 0.786, 0.362 to 0.421, 0.134 to 0.138 and 0.829 to
+       0.842 us on the transistors (bench ``step`` at tt, both supply ends,
+       ``make datasheet`` of 2026-12-23). Own rows ``model_settle_0_63`` and
+       ``model_settle_0_1`` hold the model to 1.5 us, and the planted fault
+       ``long_tail_mirror`` fails the first through the block runs.
    * - DR11
      - Figures that pass by sign, by phase wrap or after a failed operating
        point.

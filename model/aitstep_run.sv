@@ -17,12 +17,23 @@ module aitstep_run;
 
     aitstep dut (.vdd(vdd), .vcore(vcore), .vref(vref), .d(d), .vout(vout));
 
-    // Hold each code 10 us and print its level.
+    // Hold each code for 1 us and then until vout stops moving, and print
+    // its level.
     task automatic levels;
-        integer code;
+        integer code, waited;
+        real last;
         for (code = 0; code < 64; code = code + 1) begin
             d = code;
-            #10000;
+            #1000;
+            waited = 0;
+            last = -1.0;
+            while (vout != last) begin
+                if (waited == 1000)
+                    $fatal(1, "aitstep_run: code %0d still moves after 1 ms", code);
+                last = vout;
+                #1000;
+                waited = waited + 1;
+            end
             $display("level %0d %.9e", code, vout);
         end
     endtask

@@ -1,8 +1,4 @@
 # Crossing runs outside CI
-#
-# usage: tclsh scripts/crossings.tcl FOLDER
-# Runs each block's shortest bench at the crossings of bench/crossings.toml
-# and writes FOLDER/crossings.csv with every figure.
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root scripts measure.tcl]

@@ -1,11 +1,4 @@
 # Tap error from the drawn links of the string
-#
-# usage: tclsh scripts/links.tcl REPORT [NETLIST]
-# REPORT is the link report that the layout script writes, and NETLIST
-# (default: $SIGNOFF_NETLIST) the extracted string, which must be the chain
-# of units that the report describes. The unit is the rppd of 2 by 15.2 um.
-# Metal3 and via2 take the high end of the kit's extraction values,
-# 103 mOhm a square and 20 Ohm a cut.
 
 source [file join [file dirname [info script]] measure.tcl]
 
@@ -21,6 +14,9 @@ if {$report eq {} || $netlist eq {}} {
 if {[catch {
     set units [measure::check_chain [measure::read_file $netlist]]
     set links [measure::read_links [measure::read_file $report]]
+
+    # Take Metal3 and via2 at the high end of the kit's extraction values,
+    # 103 mOhm a square and 20 Ohm a cut, against the 1976 Ohm unit.
     set error [measure::link_error $links 1976.0 0.103 20.0]
 } message]} {
     puts stderr "links: $message"

@@ -1,9 +1,4 @@
 # Phase margins from a loop-gain run
-#
-# usage: tclsh scripts/loop.tcl [FOLDER]
-# FOLDER holds run.log (default: $SIGNOFF_DIR), whose lines
-# 'loop NAME FILE FLOOR_DB' name each loop-gain table. Prints the margin of
-# each loop and the lowest as pm_deg.
 
 source [file join [file dirname [info script]] measure.tcl]
 

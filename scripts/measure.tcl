@@ -615,11 +615,8 @@ proc measure::settled_level {time signal start stop step} {
     return [lindex $signal $last]
 }
 
-# Time constant and dead time of a small step
-# An exponential is laid through the points where nine tenths and one half
-# of the step remain. That part of a one-LSB step decides when it enters the
-# half-LSB band, and the slow tails near code 0 do not.
-proc measure::exponential {time signal edge stop} {
+# Start level, settled final level, swing and direction of a step
+proc measure::step_ends {time signal edge stop} {
     set start_level [before $time $signal $edge]
     set swing [expr {[lindex $signal [lindex [window $time $edge $stop] 1]] - $start_level}]
     if {$swing == 0.0} {
@@ -627,7 +624,15 @@ proc measure::exponential {time signal edge stop} {
     }
     set final [settled_level $time $signal $edge $stop $swing]
     set swing [expr {$final - $start_level}]
-    set direction [expr {$swing > 0 ? 1 : -1}]
+    return [list $start_level $final $swing [expr {$swing > 0 ? 1 : -1}]]
+}
+
+# Time constant and dead time of a small step
+# An exponential is laid through the points where nine tenths and one half
+# of the step remain. That part of a one-LSB step decides when it enters the
+# half-LSB band, and the slow tails near code 0 do not.
+proc measure::exponential {time signal edge stop} {
+    lassign [step_ends $time $signal $edge $stop] start_level final swing direction
     set t90 [first_crossing $time $signal $edge $stop [expr {$final - 0.9 * $swing}] $direction]
     set t50 [first_crossing $time $signal $edge $stop [expr {$final - 0.5 * $swing}] $direction]
     set tau [expr {($t50 - $t90) / log(0.9 / 0.5)}]
@@ -637,14 +642,7 @@ proc measure::exponential {time signal edge stop} {
 
 # Slew rate and dead time of a large step, from its 20 % and 80 % points
 proc measure::slew {time signal edge stop} {
-    set start_level [before $time $signal $edge]
-    set swing [expr {[lindex $signal [lindex [window $time $edge $stop] 1]] - $start_level}]
-    if {$swing == 0.0} {
-        error "the signal does not move after the edge"
-    }
-    set final [settled_level $time $signal $edge $stop $swing]
-    set swing [expr {$final - $start_level}]
-    set direction [expr {$swing > 0 ? 1 : -1}]
+    lassign [step_ends $time $signal $edge $stop] start_level final swing direction
     set t20 [first_crossing $time $signal $edge $stop [expr {$start_level + 0.2 * $swing}] $direction]
     set t80 [first_crossing $time $signal $edge $stop [expr {$start_level + 0.8 * $swing}] $direction]
     set rate [expr {0.6 * abs($swing) / ($t80 - $t20)}]

@@ -1,8 +1,4 @@
 # Aitstep model bench
-#
-# usage: tclsh scripts/model.tcl
-# Runs from the project root as a sign-off command bench, with SIGNOFF_DIR,
-# SIGNOFF_HEADER and SIGNOFF_NETLIST set.
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root scripts measure.tcl]

@@ -1,8 +1,4 @@
 # Mid-code offset statistics of a 300-sample transfer run
-#
-# usage: tclsh scripts/offset300.tcl VALUES_CSV
-# VALUES_CSV is the spec/values.csv of
-# 'signoff sim signoff/aitstep.toml transfer --corner tt --samples 300'.
 
 source [file join [file dirname [info script]] measure.tcl]
 

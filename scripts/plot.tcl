@@ -1,12 +1,4 @@
 # Aitstep plots
-#
-# usage: tclsh scripts/plot.tcl KIND PNG TITLE INPUT ...
-#   codes  PNG TITLE CODES_CSV            INL and DNL against code
-#   worst  PNG TITLE CODES_CSV ...        the same for the table of largest INL or DNL
-#   model  PNG TITLE MODEL_CODES_CSV      model and transistor INL
-#   steps  PNG TITLE LABEL STEP_TXT ...   steps 0 to 63 and 0 to 1 of step runs
-#   loop   PNG TITLE LOOP_FOLDER          output follower loop gain at each code
-# Writes the gnuplot commands beside the plot, with its data files.
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root scripts measure.tcl]
@@ -20,7 +12,7 @@ proc render {png lines} {
     set commands [file rootname $png].gp
     set channel [open $commands w]
     puts $channel [join [concat [list \
-        "set terminal pngcairo size 720,480 font ',10'" \
+        "set terminal pngcairo size 720,480 font ',10' noenhanced" \
         "set output '$png'" \
         "set grid"] $lines] \n]
     close $channel
@@ -58,7 +50,13 @@ proc cut_steps {table data} {
 lassign $argv kind png title
 set inputs [lrange $argv 3 end]
 if {$kind eq {} || $png eq {} || [llength $inputs] == 0} {
-    puts stderr "usage: tclsh scripts/plot.tcl KIND PNG TITLE INPUT ..."
+    puts stderr [join {
+        "usage: tclsh scripts/plot.tcl KIND PNG TITLE INPUT ..."
+        "  codes  PNG TITLE CODES_CSV            INL and DNL against code"
+        "  worst  PNG TITLE CODES_CSV ...        the same for the table of largest INL or DNL"
+        "  model  PNG TITLE MODEL_CODES_CSV      model and transistor INL"
+        "  steps  PNG TITLE LABEL STEP_TXT ...   steps 0 to 63 and 0 to 1 of step runs"
+        "  loop   PNG TITLE LOOP_FOLDER          output follower loop gain at each code"} \n]
     exit 2
 }
 set folder [file dirname [file normalize $png]]
@@ -134,7 +132,7 @@ switch -- $kind {
             "plot [join $rising {, }], 1181.25 with lines dt 2 lc 'black' title 'ideal'" \
             "set title 'code 0 to 1'" \
             "set key top left" \
-            "plot [join $first {, }], 18.75 with lines dt 2 lc 'black' title 'ideal', 9.375 with lines dt 3 lc 'gray' title 'half-LSB band', 28.125 with lines dt 3 lc 'gray' notitle" \
+            "plot [join $first {, }], 18.75 with lines dt 2 lc 'black' title 'ideal', 9.375 with lines dt 3 lw 1.5 lc 'dark-gray' title 'half-LSB band', 28.125 with lines dt 3 lw 1.5 lc 'dark-gray' notitle" \
             "unset multiplot"]
     }
     loop {

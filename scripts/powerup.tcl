@@ -1,9 +1,4 @@
 # Power-up figures of a powerup run
-#
-# usage: tclsh scripts/powerup.tcl [FOLDER]
-# FOLDER holds run.log and powerup.txt (default: $SIGNOFF_DIR). The log's
-# lines 'order NAME VDD_UP VCORE_ON END' give each DAC's windows: vout is
-# judged from vdd settled to the end, and the tree from vdd settled on.
 
 source [file join [file dirname [info script]] measure.tcl]
 

@@ -1,9 +1,4 @@
 # Standalone ngspice run of a bench deck at one corner
-#
-# usage: tclsh scripts/run_deck.tcl DECK CORNER FOLDER
-# Writes FOLDER/run.sp with the corner's models and parameters after the
-# title line, runs ngspice there and leaves FOLDER/run.log. CORNER is a
-# locked corner or one of the crossings in bench/crossings.toml.
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 

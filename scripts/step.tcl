@@ -1,8 +1,4 @@
 # Step figures from a step run
-#
-# usage: tclsh scripts/step.tcl [FOLDER]
-# FOLDER holds run.log and step.txt (default: $SIGNOFF_DIR). The log's lines
-# 'edge TIME FROM TO STOP' give the code steps.
 
 source [file join [file dirname [info script]] measure.tcl]
 

@@ -1,8 +1,4 @@
 # Tap error of a string run
-#
-# usage: tclsh scripts/taps.tcl [FOLDER]
-# FOLDER holds run.log (default: $SIGNOFF_DIR), whose lines 'level TAP VOLTS'
-# give taps 0 to 63 in order.
 
 source [file join [file dirname [info script]] measure.tcl]
 

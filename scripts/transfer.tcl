@@ -1,8 +1,4 @@
 # Transfer figures from a transfer run
-#
-# usage: tclsh scripts/transfer.tcl [FOLDER]
-# FOLDER holds run.log (default: $SIGNOFF_DIR). Prints the figures and
-# writes FOLDER/codes.csv with one line per code.
 
 source [file join [file dirname [info script]] measure.tcl]
 

@@ -2,7 +2,7 @@
 
 package require tcltest
 namespace import ::tcltest::*
-configure -testdir [file dirname [file normalize [info script]]] -verbose e -singleproc 1
+configure -testdir [file dirname [file normalize [info script]]] -verbose pe -singleproc 1
 proc exit {args} {}
 runAllTests
 rename exit {}

@@ -1,0 +1,592 @@
+Aitstep datasheet
+=================
+
+Aitstep is a 6-bit resistor-string voltage DAC on IHP SG13G2 for a
+general-purpose microcontroller. You use it to set comparator thresholds and
+to drive an output pin. Code k gives k/64 of a 1.2 V reference, so one LSB
+is 18.75 mV and code 63 gives 1.18125 V. The bottom codes stay linear down
+to code 1, because the output follower's PMOS input pair has its bulks on
+vdd. The reverse body bias raises the pair's threshold above that of the
+NMOS mirror under it, so the follower's input common mode reaches ground at
+every corner.
+
+A reference follower copies vref onto the top of a string of 64 rppd units
+of 2 kOhm. Six level shifters take the code from the 1.2 V core domain to
+vdd, a binary tree of switches picks tap k, and an output follower drives
+the pin. The DAC holds no state. Every device is an sg13_hv MOS or a kit
+passive.
+
+::
+
+    vref --[ref_amp]--+-- vtop
+            ^         |                        d5..d0 (vcore)
+            +---------+                             |
+                      |                     [level_shifter] x6
+                [string64]  t1..t63                 | b, bn, pb, pbn 5..0 (vdd)
+                      +---------------------->[tree]
+                                                    | vsel
+                                               [out_amp]--+-- vout
+                                                 ^        |
+                                                 +--------+
+    ibias --[bias]-- ib_ref, ib_out
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Domain
+     - Function
+   * - vdd
+     - supply
+     - 3.0 to 3.6 V
+     - analog supply
+   * - vcore
+     - supply
+     - 1.08 to 1.32 V
+     - supply of the code-bit inverters
+   * - vss
+     - ground
+     -
+     - ground and substrate
+   * - d5 .. d0
+     - input
+     - vcore
+     - code, d5 is the MSB
+   * - vref
+     - input
+     - 1.2 V
+     - reference, drives only a MOS gate
+   * - ibias
+     - input
+     -
+     - 10 uA sunk into the pin
+   * - vout
+     - output
+     - vdd
+     - DAC output, 0 to 1.18 V
+
+Operating conditions
+--------------------
+
+Every figure below holds under these conditions, which are those of the
+testbenches.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Condition
+     - Value
+   * - vdd
+     - 3.0 to 3.6 V
+   * - vcore
+     - 1.08 to 1.32 V
+   * - junction temperature
+     - -40 to 105 C
+   * - vref
+     - 1.2 V through 10 kOhm
+   * - ibias
+     - 10 uA from a source of 10 MOhm
+   * - code bits
+     - vcore levels with 1 ns edges through 2 kOhm
+   * - load on vout
+     - 10 pF in parallel with 100 kOhm to vss
+
+The five locked corners are tt (3.3 V, 27 C), ss_cold (3.0 V, -40 C, bcs
+passives), ss_hot (3.0 V, 105 C, wcs passives), ff_hot (3.6 V, 105 C, bcs
+passives) and sf_hot (3.0 V, 105 C). vcore is 1.08 V with 3.0 V and 1.32 V
+with 3.6 V.
+
+Results
+-------
+
+The table holds every row of ``signoff run signoff/aitstep.toml`` and
+``signoff run signoff/string64.toml`` as .ci/run ran them on 2026-12-23 on
+a clean clone of the commit that adds this datasheet. Each figure is the
+worst over the five locked corners, over both supply ends where the row
+asks for them, and over 30 fixed mismatch seeds a corner where the row asks
+for them. The Source column says what was simulated. "Schematic, extracted
+string" means the schematic of bias, ref_amp, tree, level_shifter and
+out_amp with the drawn string as extracted. "Model" means the real-number
+model run in Icarus, with parameters from block runs of the same kind at
+tt. Rows marked "own" are the project's, the others are the
+specification's, and stretch rows gate nothing.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 30 14 14 12 16
+
+   * - Row
+     - Figure
+     - Limit
+     - Worst
+     - Where
+     - Source
+   * - ``inl_typical``
+     - INL at tt, nominal devices
+     - at most 0.5 LSB
+     - 0.0045 LSB
+     - tt
+     - schematic, extracted string
+   * - ``inl_corners``
+     - INL at every corner, nominal devices
+     - at most 0.5 LSB
+     - 0.0081 LSB
+     - ff_hot
+     - schematic, extracted string
+   * - ``inl``
+     - INL, every corner and seed
+     - at most 0.5 LSB
+     - 0.037 LSB
+     - ss_cold, seed 16
+     - schematic, extracted string
+   * - ``dnl``
+     - DNL, every corner and seed
+     - at most 0.5 LSB
+     - 0.012 LSB
+     - ff_hot, seed 30
+     - schematic, extracted string
+   * - ``code0``
+     - output at code 0
+     - at most 10 mV
+     - 2.52 mV
+     - ff_hot
+     - schematic, extracted string
+   * - ``offset_mid``
+     - mid-code offset, untrimmed
+     - within 8 mV
+     - -1.98 mV
+     - ff_hot, seed 9
+     - schematic, extracted string
+   * - ``inl_stretch`` (stretch)
+     - INL, every corner and seed
+     - at most 0.25 LSB
+     - 0.037 LSB
+     - ss_cold, seed 16
+     - schematic, extracted string
+   * - ``settle``
+     - step 0 to 63 to 0.5 LSB
+     - at most 1.5 us
+     - 0.955 us
+     - ss_hot, 3.0 V
+     - schematic, extracted string
+   * - ``pm_ref``
+     - reference follower phase margin
+     - at least 50 deg
+     - 68.9 deg
+     - ff_hot
+     - schematic, extracted string
+   * - ``pm_out``
+     - output follower phase margin
+     - at least 50 deg
+     - 73.6 deg
+     - ff_hot
+     - schematic, extracted string
+   * - ``idd``
+     - supply current at code 63
+     - at most 200 uA
+     - 114.9 uA
+     - tt
+     - schematic, extracted string
+   * - ``model_inl``
+     - model INL less transistor INL, worst code
+     - at most 0.1 LSB
+     - 0.0003 LSB
+     - tt
+     - model against schematic, extracted string
+   * - ``sfdr`` (stretch)
+     - SFDR of a 10 kHz sine
+     - at least 40 dBc
+     - 51.7 dBc
+     - tt
+     - model
+   * - ``model_own_inl`` (own)
+     - model INL
+     - at most 0.5 LSB
+     - 0.0045 LSB
+     - tt
+     - model
+   * - ``model_settle_0_63`` (own)
+     - model step 0 to 63 to 0.5 LSB
+     - at most 1.5 us
+     - 0.783 us
+     - tt
+     - model
+   * - ``model_settle_0_1`` (own)
+     - model step 0 to 1 to 0.5 LSB
+     - at most 1.5 us
+     - 0.380 us
+     - tt
+     - model
+   * - ``settle_0_1`` (own)
+     - step 0 to 1 to 0.5 LSB
+     - at most 1.5 us
+     - 0.708 us
+     - ss_hot, 3.0 V
+     - schematic, extracted string
+   * - ``settle_1_0`` (own)
+     - step 1 to 0 to 0.5 LSB
+     - at most 1.5 us
+     - 0.234 us
+     - ss_hot, 3.0 V
+     - schematic, extracted string
+   * - ``settle_63_0`` (own)
+     - step 63 to 0 to 0.5 LSB
+     - at most 1.5 us
+     - 1.074 us
+     - ss_hot, 3.0 V
+     - schematic, extracted string
+   * - ``overshoot_0_63`` (own)
+     - overshoot of step 0 to 63
+     - at most 37.5 mV
+     - 11.2 mV
+     - ff_hot, 3.0 V
+     - schematic, extracted string
+   * - ``overshoot_0_31`` (own)
+     - overshoot of step 0 to 31
+     - at most 37.5 mV
+     - 0.011 mV
+     - ff_hot, 3.6 V
+     - schematic, extracted string
+   * - ``glitch_31_32`` (own)
+     - excursion of step 31 to 32
+     - at most 9.375 mV
+     - 4.88 mV
+     - ss_hot, 3.6 V
+     - schematic, extracted string
+   * - ``glitch_32_31`` (own)
+     - excursion of step 32 to 31
+     - at most 9.375 mV
+     - 1.03 mV
+     - ss_hot, 3.6 V
+     - schematic, extracted string
+   * - ``vtop_recovery`` (own)
+     - vtop back within 2 mV after step 0 to 63
+     - at most 0.45 us
+     - 0.246 us
+     - ss_hot, 3.0 V
+     - schematic, extracted string
+   * - ``break_before_make`` (own)
+     - sibling switches on together during steps
+     - at most 0.5 of vdd
+     - 0.0025
+     - ff_hot, 3.6 V
+     - schematic, extracted string
+   * - ``idd_corners`` (own)
+     - supply current at code 63
+     - at most 200 uA
+     - 115.9 uA
+     - ff_hot
+     - schematic, extracted string
+   * - ``powerup_vout`` (own)
+     - vout at code 0 after power-up, both orders
+     - at most 10 mV
+     - 2.57 mV
+     - ff_hot
+     - schematic, extracted string
+   * - ``powerup_tree`` (own)
+     - sibling switches on together during power-up
+     - at most 0.5 of vdd
+     - 1.1e-05
+     - ss_hot
+     - schematic, extracted string
+   * - ``floor`` (own)
+     - out_amp error at 0 V input
+     - at most 3 mV
+     - 2.52 mV
+     - ff_hot
+     - schematic
+   * - ``pair_saturation`` (own)
+     - out_amp pair saturation margin at 0 V input
+     - at least 0 mV
+     - 311 mV
+     - sf_hot
+     - schematic
+   * - ``settle_block_0_1`` (own)
+     - out_amp step 0 to 18.75 mV
+     - at most 1.5 us
+     - 0.899 us
+     - ss_hot, seed 22
+     - schematic
+   * - ``clamp_leak`` (own)
+     - out_amp clamp current at codes 1, 32, 63
+     - at most 50 nA
+     - 0.064 nA
+     - ff_hot, seed 27
+     - schematic
+   * - ``out_amp_headroom`` (own)
+     - out_amp smallest Vds less Vdsat, codes 16 to 63
+     - at least 100 mV
+     - 186 mV
+     - ff_hot
+     - schematic
+   * - ``ref_amp_headroom`` (own)
+     - ref_amp smallest Vds less Vdsat
+     - at least 100 mV
+     - 358 mV
+     - ff_hot
+     - schematic
+   * - ``shifter_rise``, ``shifter_rise_n`` (own)
+     - level shifter slow edges, q and qn
+     - at most 50 ns
+     - 10.7, 11.4 ns
+     - ss_hot
+     - schematic
+   * - ``shifter_fall_p``, ``shifter_fall_pn`` (own)
+     - level shifter slow edges, pq and pqn
+     - at most 50 ns
+     - 10.7, 11.3 ns
+     - ss_hot
+     - schematic
+   * - ``shifter_turnoff`` (own)
+     - level shifter fast edge
+     - at most 5 ns
+     - 2.94 ns
+     - ss_hot
+     - schematic
+   * - ``shifter_overlap``, ``shifter_overlap_p``, ``shifter_overlap_switch`` (own)
+     - level shifter outputs on together
+     - at most 1.5 V
+     - 23 uV, 2 uV, 23 uV
+     - ff_hot
+     - schematic
+   * - ``powerup_code0``, ``powerup_code0_p`` (own)
+     - level shifter outputs while vcore is absent
+     - at least 2.7 V
+     - 3.00 V
+     - ss_hot
+     - schematic
+   * - ``tap_error`` (string)
+     - tap error of the string
+     - at most 0.11 LSB
+     - 0.028 LSB
+     - ss_hot, seed 25
+     - extracted string
+   * - ``link_error`` (string)
+     - tap error from link resistance
+     - at most 0.02 LSB
+     - 6e-14 LSB
+     -
+     - layout geometry
+
+Five planted faults, each a patch applied to a copy of the project, were
+caught in the same runs. ``small_miller_cap`` (Miller capacitor of the
+output follower at a ninth of its area) fails ``pm_out``, ``swapped_taps``
+fails ``inl_typical``, ``narrow_pull_downs`` (level shifter) fails
+``shifter_turnoff``, ``long_tail_mirror`` (the output follower's tail
+device at four times the length of the diode it copies) fails the model's
+own ``model_settle_0_63`` through the block runs, and the layout fault
+``shorted_tap`` fails LVS of the string.
+
+Plots
+-----
+
+.. figure:: img/inl_dnl_tt.png
+
+   INL and DNL of every code at tt with nominal devices and the extracted
+   string, from ``make codes`` (``signoff sim signoff/aitstep.toml transfer
+   --corner tt --samples 0``), run by ``make datasheet`` on 2026-12-23.
+
+.. figure:: img/inl_dnl_worst.png
+
+   INL and DNL at ff_hot, the corner with the largest INL or DNL of the five
+   with nominal devices (0.0081 LSB), picked by ``scripts/plot.tcl`` from
+   the transfer runs of ``make datasheet`` on 2026-12-23. Over 30 mismatch
+   seeds the worst INL is 0.037 LSB (ss_cold, sample 16).
+
+.. figure:: img/steps.png
+
+   The steps 0 to 63 and 0 to 1 at tt and ss_hot with vdd 3.0 V, from
+   ``signoff sim signoff/aitstep.toml step --corner tt`` and ``--corner
+   ss_hot``, run by ``make datasheet`` on 2026-12-23. They settle in 0.786
+   and 0.955 us (0 to 63) and 0.421 and 0.708 us (0 to 1).
+
+.. figure:: img/loop_out.png
+
+   Loop gain of the output follower at codes 63, 32 and 1 at tt, broken at
+   its feedback wire, from ``signoff sim signoff/aitstep.toml loop_out
+   --corner tt``, run by ``make datasheet`` on 2026-12-23. The margin is
+   81.8 degrees at code 63 and 94.2 degrees at code 1, where the output
+   NMOS is in triode and the low-frequency gain falls to 45 dB.
+
+.. figure:: img/model_inl.png
+
+   INL of the model and of the transistors at tt, from ``signoff sim
+   signoff/aitstep.toml model --corner tt``, run by ``make datasheet`` on
+   2026-12-23. They differ by at most 0.0003 LSB.
+
+.. figure:: img/string64.png
+
+   The drawn string, 64 units in one row in common-centroid order between
+   dummy rows, with equal-length links above and below, rendered by
+   ``layout/render.py`` from ``build/layout/string64.gds`` of ``make
+   layout``.
+
+Integration
+-----------
+
+Feed vref from a source of up to 10 kOhm. It drives only the gate of the
+reference follower's input pair, and the follower's output carries the
+string's 9.4 uA and the 5 pF decoupling on vtop. Sink 10 uA into ibias. The
+DAC scales with vref, but every figure here is for 1.2 V.
+
+The output is a class-A follower. It sources up to 40 uA and sinks through
+an NMOS, so it is meant for a comparator input or a pin with the load above.
+At code 0 the output cannot reach its input and rests on the output stage's
+floor, at most 2.5 mV. Codes 1 to 63 follow the string.
+
+The code can change at any time. Each level shifter opens its switches on
+its fast edge and closes them on its slow one, so no two sibling switches
+conduct together. A one-LSB step at mid scale moves at most 4.9 mV beyond
+its end levels, and a full-scale upward step overshoots by at most 11.2 mV.
+After a step from code 0 the output needs a dead time of about 0.1 us (tt)
+before it moves, because the first stage rests on its clamp at code 0.
+
+While vdd is up and vcore is not, the level shifters hold code 0, so vout
+sits at its code-0 level and the tree never floats. You can bring the two
+supplies up in either order.
+
+Using the model
+---------------
+
+``model/aitstep.sv`` is a timed real-number SystemVerilog model of the whole
+DAC for system simulation. It runs in Icarus Verilog with ``-g2012``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Type
+     - Function
+   * - vdd, vcore, vref
+     - input real
+     - supplies and reference in volts
+   * - d
+     - input logic [5:0]
+     - code, d[5] is the MSB
+   * - vout
+     - output real
+     - output in volts
+
+The model reads its parameters from the file that ``+aitstep_params=PATH``
+names, and stops with an error if the file or any parameter is missing.
+Make the file at a corner with::
+
+    make bench BENCH=model CORNER=tt
+
+which leaves it in ``build/signoff/aitstep.sim.model/spec/model/tt/aitstep.params``.
+``make model`` runs the model's self-checking testbench on that file.
+
+The model computes vout from the same block figures that the bench measures.
+The level of code k is the output follower's DC transfer, measured at the 64
+tap levels of the extracted string under the reference follower's output,
+and interpolated at tap k times vtop, with vtop moving one to one with vref.
+After a code change the output waits a dead time, then approaches its level
+at a first-order time constant, limited to the slew rates measured on the
+steps 0 to 63 and 63 to 0. The time constant is that of the new code's
+region: codes 1 to 3, 4 to 31 or 32 to 63. Two cases near code 0 have their
+own: a step away from code 0 waits for the first stage to leave its clamp,
+and a step to code 0 settles onto the floor at the output NMOS's triode
+time constant. The model integrates in 1 ns steps while vout moves and
+waits for an input change once it has settled.
+
+Outside its inputs' ranges the model gives a plain answer. With vcore below
+1.08 V it takes code 0, as the level shifters do. With vdd below 3.0 V it
+gives 0 V. With any code bit unknown it gives NaN, so that the fault
+shows in your waveforms. It has no noise, no supply rejection and no
+glitch on code changes.
+
+At tt the model agrees with the transistors as follows (model bench and
+bench ``step``, ``make datasheet`` of 2026-12-23).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Model, vdd 3.3 V
+     - Transistors, vdd 3.0 and 3.6 V
+   * - INL, worst code
+     - 0.0045 LSB
+     - 0.0045 LSB (difference at most 0.0003 LSB)
+   * - settling, 0 to 63
+     - 0.783 us
+     - 0.786 and 0.764 us
+   * - settling, 0 to 1
+     - 0.380 us
+     - 0.421 and 0.362 us
+   * - settling, 1 to 0
+     - 0.130 us
+     - 0.138 and 0.134 us
+   * - settling, 63 to 0
+     - 1.035 us
+     - 0.842 and 0.829 us
+   * - SFDR, 10 kHz sine
+     - 51.7 dBc
+     - not simulated
+
+The step 63 to 0 is about 20 % slow in the model. On the transistors the
+falling output keeps slewing down to about 20 mV before the triode tail
+begins, while the model hands over from slew to its code-0 time constant
+much higher up.
+
+Views
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - View
+     - Where
+   * - schematic
+     - ``ip/*.sp``, one hand-written subcircuit a cell, top cell ``ip/aitstep.sp``
+   * - layout
+     - the string only, ``layout/string64.tcl``, drawn by ``make layout`` into ``build/layout/``
+   * - extracted
+     - ``build/extracted/string64.spice``, written by the sign-off and simulated in every DAC bench
+   * - real-number model
+     - ``model/aitstep.sv``, with parameters from ``make bench BENCH=model``
+
+The string stands in one row in common-centroid order: units 2j-1 and 2j
+sit at columns mirrored about the centre, so a linear gradient leaves no
+bow. Every link between two units is 2 um wide and 167.8 um long with 16
+via2 cuts at each corner, so the links add no tap error, and the layout
+script writes each link's length, squares and cuts to
+``build/layout/string64.links``.
+
+Make targets
+------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Command
+     - Does
+   * - ``make codes CORNER=ss_hot``
+     - sweeps all 64 codes at one locked corner into ``build/codes/``
+   * - ``make check``
+     - runs the tests, the sign-off of both configurations and prints the open items
+   * - ``make layout``
+     - draws the string into ``build/layout/``
+   * - ``make bench BENCH=step CORNER=ss_hot``
+     - runs one bench at one corner
+   * - ``make model``
+     - runs the model's self-checking testbench on the parameters of a model run at tt
+   * - ``make datasheet``
+     - repeats the runs behind the plots of this datasheet and renders them into ``doc/img/``
+   * - ``make test``
+     - runs the measurement, spectrum and model tests alone
+   * - ``make crossings``
+     - runs each block's shortest bench at the crossings, outside CI
+   * - ``make offset300``
+     - runs the mid-code offset over 300 seeds at tt, outside CI
+
+The cells are in ``ip/``, the string's layout scripts in ``layout/``, the
+testbenches in ``bench/``, the measurement and plot scripts in
+``scripts/``, the model and its testbenches in ``model/``, the sign-off
+configurations and the open items in ``signoff/``, and the tests with their
+planted faults and inputs in ``tests/``. The design review, the design
+notes, the error budget, the crossings and the 300-seed offset run are in
+``doc/``.
