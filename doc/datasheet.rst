@@ -105,7 +105,7 @@ Results
 
 The table holds every row of ``signoff run signoff/aitstep.toml`` and
 ``signoff run signoff/string64.toml`` as .ci/run ran them on 2026-12-23 on
-a clean clone of the commit that adds this datasheet. Each figure is the
+a clean clone of commit 2b0d0de. Both ended SIGNOFF PASS. Each figure is the
 worst over the five locked corners, over both supply ends where the row
 asks for them, and over 30 fixed mismatch seeds a corner where the row asks
 for them. The Source column says what was simulated. "Schematic, extracted
@@ -374,12 +374,16 @@ specification's, and stretch rows gate nothing.
 
 Five planted faults, each a patch applied to a copy of the project, were
 caught in the same runs. ``small_miller_cap`` (Miller capacitor of the
-output follower at a ninth of its area) fails ``pm_out``, ``swapped_taps``
-fails ``inl_typical``, ``narrow_pull_downs`` (level shifter) fails
-``shifter_turnoff``, ``long_tail_mirror`` (the output follower's tail
-device at four times the length of the diode it copies) fails the model's
-own ``model_settle_0_63`` through the block runs, and the layout fault
-``shorted_tap`` fails LVS of the string.
+output follower at a ninth of its area) fails ``pm_out`` with 6.3 degrees
+at ss_cold, ``swapped_taps`` fails ``inl_typical`` with 1.00 LSB,
+``narrow_pull_downs`` (level shifter) fails ``shifter_turnoff`` with
+7.87 ns at ss_hot, ``long_tail_mirror`` (the output follower's tail device
+at four times the length of the diode it copies) fails the model's own
+``model_settle_0_63`` with 3.17 us through the block runs, and the layout
+fault ``shorted_tap`` fails LVS of the string. That .ci/run took 487 s of
+wall time and 3,083 s of CPU on 8 cores, which is about 26 minutes on 2
+cores. One transfer run takes 13.9 s of CPU at tt and one model bench run
+about 20 s.
 
 Plots
 -----

@@ -255,8 +255,9 @@ another run.
        with hint sources that pull the flipping level shifter along its ramp
        and carry no current at the measured points; KLU in every run.
      - One transfer run takes 4,110 Newton iterations and 13.9 s of CPU at
-       tt. ``.ci/run`` prints its wall and total CPU time: 505 s and 3,180 s
-       on 8 cores on 2026-12-23, which is about 27 minutes on 2 cores.
+       tt. ``.ci/run`` prints its wall and total CPU time: 487 s and 3,083 s
+       on 8 cores on 2026-12-23 with the model bench and its fault, which
+       is about 26 minutes on 2 cores.
        Design note "Transfer run CPU time" records the attempts.
    * - R3.1
      - Lower clamp 0.2 V below the code-63 level of the first-stage output:

@@ -52,8 +52,8 @@ project's own is in the datasheet.
 | model_inl | at most 0.1 LSB | 0.0003 LSB | tt | model against the transistors |
 | sfdr (stretch) | at least 40 dBc | 51.7 dBc | tt | model |
 
-The string's own configuration, `signoff/string64.toml`, ends SIGNOFF PASS.
-The DAC's ends SIGNOFF OPEN while `signoff/pending` lists an item.
+Both configurations, `signoff/aitstep.toml` and `signoff/string64.toml`,
+ended SIGNOFF PASS in that run, with nothing in `signoff/pending`.
 
 ## Views
 
