@@ -19,9 +19,11 @@ Rpin out 0 100k
 
 .control
 set numdgt=10
+set wr_singlescale
+set wr_vecnames
 dc vsweep 0 63 1
 
-* code, input and output of every point, at full precision
+* sweep point, input and output, at full precision
 wrdata follower.txt v(inp) v(out)
 rusage totiter
 .endc

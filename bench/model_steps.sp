@@ -15,6 +15,8 @@ Rpin out 0 100k
 
 .control
 set numdgt=10
+set wr_singlescale
+set wr_vecnames
 save v(out)
 
 * leave code 0 for code 1, from the settled code-0 operating point

@@ -151,11 +151,9 @@ proc measure::check_bits {rows} {
     }
 }
 
-# Phase margin of a loop gain given as frequency, real and imaginary part
-proc measure::phase_margin {rows {floor_db 40.0}} {
-    if {[llength $rows] < 10} {
-        error "loop gain has only [llength $rows] points"
-    }
+# Frequency, gain in dB and unwrapped phase in degrees of each point of a
+# loop gain given as frequency, real and imaginary part
+proc measure::loop_points {rows} {
     set pi [expr {acos(-1.0)}]
     set previous_phase {}
     set points {}
@@ -182,6 +180,15 @@ proc measure::phase_margin {rows {floor_db 40.0}} {
         set previous_phase $phase
         lappend points [list $frequency [expr {20.0 * log10($magnitude)}] $phase]
     }
+    return $points
+}
+
+# Phase margin of a loop gain given as frequency, real and imaginary part
+proc measure::phase_margin {rows {floor_db 40.0}} {
+    if {[llength $rows] < 10} {
+        error "loop gain has only [llength $rows] points"
+    }
+    set points [loop_points $rows]
 
     # require a positive loop gain above the floor at low frequency
     lassign [lindex $points 0] frequency gain_db phase
@@ -649,3 +656,46 @@ proc measure::slew {time signal edge stop} {
     set lag [expr {max(0.0, $t20 - $edge - 0.2 * abs($swing) / $rate)}]
     return [dict create slew $rate lag $lag start $start_level final $final]
 }
+
+# Write FOLDER/run.sp from a deck, with header lines after its title, and run
+# ngspice there with the kit's .spiceinit. Includes of the blocks in drop are
+# left out, since the header supplies them, and relative includes that exist
+# beside the deck are resolved against its folder. Files are copied into the
+# folder first. Returns the run's log, unchecked.
+proc measure::run_spice {deck folder header {drop {}} {files {}}} {
+    set deck_folder [file dirname [file normalize $deck]]
+    set lines [split [read_file $deck] \n]
+    set body {}
+    foreach line [lrange $lines 1 end] {
+        if {[regexp -nocase {^\.include\s+(\S+)} $line -> path]} {
+            if {[file rootname [file tail $path]] in $drop} {
+                continue
+            }
+            if {[file pathtype $path] eq "relative" && [file exists [file join $deck_folder $path]]} {
+                set line ".include [file normalize [file join $deck_folder $path]]"
+            }
+        }
+        lappend body $line
+    }
+
+    file mkdir $folder
+    set channel [open [file join $folder run.sp] w]
+    puts $channel [join [concat [list [lindex $lines 0]] $header $body] \n]
+    close $channel
+    foreach file $files {
+        file copy -force $file $folder
+    }
+    file copy -force [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice .spiceinit] \
+        [file join $folder .spiceinit]
+
+    set ::env(PDK) ihp-sg13g2
+    set here [pwd]
+    cd $folder
+    set status [catch {exec ngspice -b run.sp > run.log 2>@1} message]
+    cd $here
+    if {$status} {
+        error "ngspice failed: $message"
+    }
+    return [read_file [file join $folder run.log]]
+}
+

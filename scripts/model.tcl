@@ -23,87 +23,32 @@ set netlist [measure::read_file $::env(SIGNOFF_NETLIST)]
 set supplied [regexp -all -inline -line {^\.subckt\s+(\S+)} $netlist]
 set supplied [dict values [dict create {*}$supplied]]
 
-# Run a bench deck in its own folder under the sign-off header and netlist.
-# The deck's includes of supplied blocks are dropped, its other relative
-# includes are resolved against its own folder, and files lists more files
-# to copy beside it. Returns the run's log.
+# Run a bench deck in its own folder under the sign-off header and netlist,
+# with files copied beside it, and return its checked log
 proc simulate {name deck {files {}}} {
     global folder root supplied
-    set run [file join $folder $name]
-    file mkdir $run
-    set deck [file join $root $deck]
-    set lines [split [measure::read_file $deck] \n]
-    set body [list [lindex $lines 0] \
-        ".include $::env(SIGNOFF_HEADER)" \
-        ".include $::env(SIGNOFF_NETLIST)"]
-    foreach line [lrange $lines 1 end] {
-        if {[regexp -nocase {^\.include\s+(\S+)} $line -> path]} {
-            if {[file rootname [file tail $path]] in $supplied} {
-                continue
-            }
-            if {[file pathtype $path] eq "relative" && [file exists [file join [file dirname $deck] $path]]} {
-                set line ".include [file normalize [file join [file dirname $deck] $path]]"
-            }
-        }
-        lappend body $line
-    }
-    set channel [open [file join $run run.sp] w]
-    puts $channel [join $body \n]
-    close $channel
-    foreach file $files {
-        file copy -force $file $run
-    }
-    file copy -force [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice .spiceinit] $run
-
     puts "model: simulating $name"
-    set ::env(PDK) ihp-sg13g2
-    set here [pwd]
-    cd $run
-    set status [catch {exec ngspice -b run.sp > run.log 2>@1} message]
-    cd $here
-    set log [measure::read_file [file join $run run.log]]
-    if {$status} {
-        fail "ngspice failed on $name: $message"
+    set header [list ".include $::env(SIGNOFF_HEADER)" ".include $::env(SIGNOFF_NETLIST)"]
+    if {[catch {measure::run_spice [file join $root $deck] [file join $folder $name] \
+            $header $supplied $files} log]} {
+        fail "$name: $log"
     }
     measure::check_log $log
     return $log
 }
 
-# Rows of numbers of a wrdata file with the given number of columns
-proc columns {path count} {
-    set rows {}
-    foreach line [split [string trim [measure::read_file $path]] \n] {
-        set words [regexp -all -inline {\S+} $line]
-        if {[llength $words] != $count} {
-            error "$path: malformed line '$line'"
-        }
-        set row {}
-        foreach word $words {
-            lappend row [measure::number $word "field of $path"]
-        }
-        lappend rows $row
-    }
-    return $rows
-}
-
-# Time and value lists of a two-column wrdata file
-proc waveform {path} {
-    set time {}
-    set value {}
-    foreach row [columns $path 2] {
-        lappend time [lindex $row 0]
-        lappend value [lindex $row 1]
-    }
-    return [list $time $value]
-}
-
-# Run the model in Icarus with a top module and plus arguments, and return its output
+# Run the model in Icarus with a top module and plus arguments, and return
+# its output. Each top is compiled once a run.
+set compiled {}
 proc icarus {name top arguments} {
-    global folder root
-    set image [file join $folder $name.vvp]
-    if {[catch {exec iverilog -g2012 -o $image -s $top \
-            [file join $root model aitstep.sv] [file join $root model $top.sv] 2>@1} message]} {
-        fail "iverilog failed on $top: $message"
+    global folder root compiled
+    set image [file join $folder $top.vvp]
+    if {$top ni $compiled} {
+        if {[catch {exec iverilog -g2012 -o $image -s $top \
+                [file join $root model aitstep.sv] [file join $root model $top.sv] 2>@1} message]} {
+            fail "iverilog failed on $top: $message"
+        }
+        lappend compiled $top
     }
     puts "model: running $top $arguments"
     if {[catch {exec vvp -n $image {*}$arguments 2>@1} output]} {
@@ -154,13 +99,13 @@ if {[catch {
     puts $channel "Blevel source 0 v = pwl(v(sweep), [join $points ,])"
     close $channel
     simulate follower bench/model_follower.sp [list $include]
-    set follower [columns [file join $folder follower follower.txt] 4]
-    if {[llength $follower] != 64} {
-        error "the follower run gave [llength $follower] levels, expected 64"
+    set follower [measure::read_table [file join $folder follower follower.txt]]
+    if {[llength [dict get $follower v(out)]] != 64} {
+        error "the follower run gave [llength [dict get $follower v(out)]] levels, expected 64"
     }
     set levels_out {}
-    foreach row $follower level $levels_in {
-        lassign $row code measured - output
+    foreach code [dict get $follower v-sweep] measured [dict get $follower v(inp)] \
+            output [dict get $follower v(out)] level $levels_in {
         if {$code != [llength $levels_out]} {
             error "the follower run is out of order at sweep point $code"
         }
@@ -175,12 +120,14 @@ if {[catch {
     set run [file join $folder steps]
     set fits [dict create]
     foreach {region file} {zero step_0_1 floor step_1_0 low step_2_3 mid step_16_17 high step_48_49} {
-        lassign [waveform [file join $run $file.txt]] time value
-        dict set fits $region [measure::exponential $time $value 100e-9 [lindex $time end]]
+        set table [measure::read_table [file join $run $file.txt]]
+        set time [dict get $table time]
+        dict set fits $region [measure::exponential $time [dict get $table v(out)] 100e-9 [lindex $time end]]
     }
     foreach {direction file} {rise step_0_63 fall step_63_0} {
-        lassign [waveform [file join $run $file.txt]] time value
-        dict set fits $direction [measure::slew $time $value 100e-9 [lindex $time end]]
+        set table [measure::read_table [file join $run $file.txt]]
+        set time [dict get $table time]
+        dict set fits $direction [measure::slew $time [dict get $table v(out)] 100e-9 [lindex $time end]]
     }
 } message]} {
     fail $message

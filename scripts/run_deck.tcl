@@ -1,6 +1,7 @@
 # Standalone ngspice run of a bench deck at one corner
 
 set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root scripts measure.tcl]
 
 # Read the corners of a limits file
 proc corners {path} {
@@ -41,7 +42,6 @@ if {![dict exists $table $corner_name]} {
 set corner [dict get $table $corner_name]
 set models [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice models]
 set deck [file normalize $deck]
-set deck_folder [file dirname $deck]
 
 # Take the simulator options of the sign-off configuration
 set channel [open [file join $root signoff aitstep.toml] r]
@@ -64,29 +64,9 @@ set header [list \
     ".param vdd=[dict get $corner vdd]" \
     ".param vcore=[dict get $corner vcore]"]
 
-# Resolve the deck's relative includes against its own folder
-set channel [open $deck r]
-set lines [split [read $channel] \n]
-close $channel
-set body {}
-foreach line [lrange $lines 1 end] {
-    if {[regexp -nocase {^\.include\s+(\S+)} $line -> path] && [file pathtype $path] eq "relative"} {
-        set line ".include [file join $deck_folder $path]"
-    }
-    lappend body $line
-}
-
-file mkdir $folder
-set channel [open [file join $folder run.sp] w]
-puts $channel [join [concat [list [lindex $lines 0]] $header $body] \n]
-close $channel
-file copy -force [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice .spiceinit] [file join $folder .spiceinit]
-
 # Run ngspice in the folder
 puts "running [file tail $deck] at $corner_name in $folder"
-set ::env(PDK) ihp-sg13g2
-cd $folder
-if {[catch {exec ngspice -b run.sp > run.log 2>@1} message]} {
-    puts stderr "ngspice failed: $message"
+if {[catch {measure::run_spice $deck $folder $header} message]} {
+    puts stderr $message
     exit 1
 }
