@@ -134,6 +134,7 @@ module aitstep (
     // time, or wait for an input once it has settled.
     initial begin : integrate
         integer next;
+        bit moved;
         real rate;
 
         read_parameters();
@@ -158,7 +159,8 @@ module aitstep (
                 next = d;
 
             // new code: time constant and dead time
-            if (next != code) begin
+            moved = next != code;
+            if (moved) begin
                 if (code < 0)
                     level = 0.0;
                 previous = code;
@@ -180,12 +182,10 @@ module aitstep (
                     tau = tau_floor;
                     lag = lag_floor;
                 end
-                if (code >= 0)
-                    target = follow(tap[code] * (vtop + vref - vref_nominal));
             end
 
-            // new reference or supply state: target only
-            if (code >= 0 && (vref != reference || powered != (vdd >= VDD_MIN))) begin
+            // new code, reference or supply state: target
+            if (code >= 0 && (moved || vref != reference || powered != (vdd >= VDD_MIN))) begin
                 reference = vref;
                 powered = vdd >= VDD_MIN;
                 target = follow(tap[code] * (vtop + vref - vref_nominal));

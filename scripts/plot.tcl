@@ -29,6 +29,19 @@ proc readable {path} {
     return $path
 }
 
+# INL and DNL against code of a per-code table
+proc plot_codes {png title table} {
+    render $png [list \
+        "set datafile separator ','" \
+        "set key bottom right" \
+        "set xlabel 'code'" \
+        "set ylabel 'LSB'" \
+        "set xrange \[0:63\]" \
+        "set title '$title'" \
+        "plot '$table' using 1:4 every ::1 with linespoints pt 7 ps 0.5 title 'INL, endpoint fit', \\" \
+        "     '' using 1:5 every ::2 with linespoints pt 5 ps 0.5 title 'DNL'"]
+}
+
 # Cut the steps 0 to 63 (edge at 7 us) and 0 to 1 (edge at 1 us) out of a
 # step run's table into a data file of time after the edge and vout in mV.
 proc cut_steps {table data} {
@@ -63,16 +76,7 @@ set folder [file dirname [file normalize $png]]
 
 switch -- $kind {
     codes {
-        set table [readable [lindex $inputs 0]]
-        render $png [list \
-            "set datafile separator ','" \
-            "set key bottom right" \
-            "set xlabel 'code'" \
-            "set ylabel 'LSB'" \
-            "set xrange \[0:63\]" \
-            "set title '$title'" \
-            "plot '$table' using 1:4 every ::1 with linespoints pt 7 ps 0.5 title 'INL, endpoint fit', \\" \
-            "     '' using 1:5 every ::2 with linespoints pt 5 ps 0.5 title 'DNL'"]
+        plot_codes $png $title [readable [lindex $inputs 0]]
     }
     worst {
         # pick the table of the largest INL or DNL, named by its folder
@@ -95,7 +99,7 @@ switch -- $kind {
         }
         set corner [file tail [file dirname $chosen]]
         puts "plot: largest INL or DNL, [format %.4f $worst] LSB, at $corner"
-        exec [info nameofexecutable] [info script] codes $png "$title, $corner" $chosen >@ stdout 2>@ stderr
+        plot_codes $png "$title, $corner" $chosen
     }
     model {
         set table [readable [lindex $inputs 0]]
@@ -143,22 +147,8 @@ switch -- $kind {
             set rows [measure::read_loop [readable [file join $loops loop_$code]]]
             set data [file join $folder loop_$code.dat]
             set channel [open $data w]
-            set unwrapped 0.0
-            set previous {}
-            foreach row $rows {
-                lassign $row frequency real imaginary
-                set angle [expr {atan2($imaginary, $real) * 180.0 / acos(-1.0)}]
-                if {$previous ne {}} {
-                    while {$angle - $previous > 180.0} {
-                        set angle [expr {$angle - 360.0}]
-                    }
-                    while {$previous - $angle > 180.0} {
-                        set angle [expr {$angle + 360.0}]
-                    }
-                }
-                set previous $angle
-                puts $channel [format "%.6g %.4f %.3f" $frequency \
-                    [expr {20.0 * log10(hypot($real, $imaginary))}] $angle]
+            foreach point [measure::loop_points $rows] {
+                puts $channel [format "%.6g %.4f %.3f" {*}$point]
             }
             close $channel
             lappend magnitude "'$data' using 1:2 with lines lw 2 title 'code $code'"
