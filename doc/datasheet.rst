@@ -440,14 +440,18 @@ DAC scales with vref, but every figure here is for 1.2 V.
 The output is a class-A follower. It sources up to 40 uA and sinks through
 an NMOS, so it is meant for a comparator input or a pin with the load above.
 At code 0 the output cannot reach its input and rests on the output stage's
-floor, at most 2.5 mV. Codes 1 to 63 follow the string.
+floor, at most 2.52 mV (``code0`` in the results above, schematic with the
+extracted string). Codes 1 to 63 follow the string.
 
 The code can change at any time. Each level shifter opens its switches on
 its fast edge and closes them on its slow one, so no two sibling switches
-conduct together. A one-LSB step at mid scale moves at most 4.9 mV beyond
-its end levels, and a full-scale upward step overshoots by at most 11.2 mV.
-After a step from code 0 the output needs a dead time of about 0.1 us (tt)
-before it moves, because the first stage rests on its clamp at code 0.
+conduct together. In the same signoff run, on the schematic with the
+extracted string, a one-LSB step at mid scale moves at most 4.88 mV beyond
+its end levels (``glitch_31_32``), and a full-scale upward step overshoots
+by at most 11.2 mV (``overshoot_0_63``). After a step from code 0 the
+output needs a dead time of about 0.1 us before it moves, because the first
+stage rests on its clamp at code 0 (``delay_ns_0_63`` of bench ``step`` at
+tt, 98.5 ns at vdd 3.0 V, ``make datasheet`` of 2026-12-23).
 
 While vdd is up and vcore is not, the level shifters hold code 0, so vout
 sits at its code-0 level and the tree never floats. You can bring the two
@@ -511,7 +515,7 @@ bench ``step``, ``make datasheet`` of 2026-12-23).
 
    * - Figure
      - Model, vdd 3.3 V
-     - Transistors, vdd 3.0 and 3.6 V
+     - Schematic with extracted string, vdd 3.0 and 3.6 V
    * - INL, worst code
      - 0.0045 LSB
      - 0.0045 LSB (difference at most 0.0003 LSB)
