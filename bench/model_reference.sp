@@ -7,12 +7,16 @@ Vvdd vdd 0 {vdd}
 Ibias ib 0 5u
 Rbias ib 0 10meg
 
+* enable held on
+Ven en 0 {vdd}
+Ven_n en_n 0 0
+
 * reference with its source resistance
 Vref ref 0 1.2
 Rref ref inp 10k
 
 * follower and its load as in the top cell
-Xamp inp vtop vtop ib vdd 0 ref_amp
+Xamp inp vtop vtop ib en en_n vdd 0 ref_amp
 XCdec vtop 0 cap_cmim w=57.7u l=57.7u
 XCwire vtop 0 cparasitic c=200f
 Xstring vtop t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16

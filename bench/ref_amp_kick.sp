@@ -7,12 +7,16 @@ Vvss vss 0 0
 Ibias ib vss 5u
 Rbias ib vss 10Meg
 
+* enable held on
+Ven en 0 {vdd}
+Ven_n en_n 0 0
+
 * reference with its source resistance
 Vref ref 0 1.2
 Rref ref inp 10k
 
 * follower under test
-Xamp inp vtop vtop ib vdd vss ref_amp
+Xamp inp vtop vtop ib en en_n vdd vss ref_amp
 
 * load vtop as the top cell does: decoupling, wires and the 64-unit string
 XCdec vtop vss cap_cmim w=57.7u l=57.7u
