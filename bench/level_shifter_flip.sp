@@ -1,5 +1,6 @@
 * Level shifter flip testbench
 .include ../ip/level_shifter.sp
+.include ../ip/vcore_detect.sp
 
 * supplies
 vvdd vdd 0 {vdd}
@@ -9,7 +10,18 @@ vvcore vcore 0 {vcore}
 vd dsrc 0 pulse(0 {vcore} 100n 1n 1n 299n 1000n)
 rd dsrc d 2k
 
-xls d q qn pq pqn vcore vdd 0 level_shifter
+xls d q qn pq pqn rst vcore vdd 0 level_shifter
+
+* detector, with the reset gates of seven more shifters and the rst wire
+xdet vcore rst vdd 0 vcore_detect
+xrst_load1 0 rst 0 0 sg13_hv_nmos w=0.3u l=0.45u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xrst_load2 0 rst 0 0 sg13_hv_nmos w=0.3u l=0.45u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xrst_load3 0 rst 0 0 sg13_hv_nmos w=0.3u l=0.45u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xrst_load4 0 rst 0 0 sg13_hv_nmos w=0.3u l=0.45u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xrst_load5 0 rst 0 0 sg13_hv_nmos w=0.3u l=0.45u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xrst_load6 0 rst 0 0 sg13_hv_nmos w=0.3u l=0.45u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xrst_load7 0 rst 0 0 sg13_hv_nmos w=0.3u l=0.45u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xcrst rst 0 cparasitic c=50f
 
 * level-0 load on each output, the heaviest tree level
 * q and qn carry 32 NMOS halves, pq and pqn the 16 PMOS halves on the upper taps.
@@ -60,6 +72,7 @@ let i_vdd_d1 = -1
 let i_vdd_d0 = -1
 let i_vcore_d1 = -1
 let i_vcore_d0 = -1
+let rst_max = -99
 
 * delays from the d edge to 90 % of the swing, NMOS gate outputs
 meas tran tq_rise trig v(dsrc) val=vcore_v/2 rise=1 targ v(q) val=0.9*vdd_v rise=1
@@ -81,6 +94,9 @@ meas tran qn_at_q_start find v(qn) when v(q)=0.1*vdd_v rise=1
 meas tran q_at_qn_start find v(q) when v(qn)=0.1*vdd_v rise=1
 meas tran pqn_at_pq_start find v(pqn) when v(pq)=0.9*vdd_v fall=1
 meas tran pq_at_pqn_start find v(pq) when v(pqn)=0.9*vdd_v fall=1
+
+* reset held off while vcore is present
+meas tran rst_max max v(rst) from=0 to=700n
 
 * static supply current with d high and with d low
 meas tran i_vdd_d1 avg i(vvdd) from=380n to=399n
@@ -147,6 +163,9 @@ end
 if pq_at_pqn_start = -1
   let missing = missing + 1
 end
+if rst_max = -99
+  let missing = missing + 1
+end
 if i_vdd_d1 = -1
   let missing = missing + 1
 end
@@ -155,6 +174,10 @@ if i_vdd_d0 = -1
 end
 if missing > 0
   echo "ERROR: $&missing measurement(s) failed"
+  quit 1
+end
+if rst_max > 0.1*vdd_v
+  echo "ERROR: rst rose to $&rst_max V with vcore present"
   quit 1
 end
 
@@ -191,6 +214,7 @@ echo "pq_at_pqn_start_v = $&pq_at_pqn_start"
 echo "istatic_d1_na = $&i_d1"
 echo "istatic_d0_na = $&i_d0"
 echo "istatic_na = $&istatic_na"
+echo "rst_max_v = $&rst_max"
 quit 0
 .endc
 .end

@@ -1,5 +1,6 @@
 * Level shifter power-up testbench
 .include ../ip/level_shifter.sp
+.include ../ip/vcore_detect.sp
 
 * Three copies run side by side, each with its own supplies.
 * a: vdd ramps over 10 us while vcore stays at 0 V until 20 us, d low
@@ -23,9 +24,38 @@ vd_c dsrc_c 0 pwl(0 0 1u {vcore})
 rd_a dsrc_a d_a 2k
 rd_b dsrc_b d_b 2k
 rd_c dsrc_c d_c 2k
-xls_a d_a q_a qn_a pq_a pqn_a vcore_a vdd_a 0 level_shifter
-xls_b d_b q_b qn_b pq_b pqn_b vcore_b vdd_b 0 level_shifter
-xls_c d_c q_c qn_c pq_c pqn_c vcore_c vdd_c 0 level_shifter
+xls_a d_a q_a qn_a pq_a pqn_a rst_a vcore_a vdd_a 0 level_shifter
+xls_b d_b q_b qn_b pq_b pqn_b rst_b vcore_b vdd_b 0 level_shifter
+xls_c d_c q_c qn_c pq_c pqn_c rst_c vcore_c vdd_c 0 level_shifter
+
+* one detector a supply set, with the reset gates of seven more shifters and the rst wire
+xdet_a vcore_a rst_a vdd_a 0 vcore_detect
+xrst_load1_a 0 rst_a 0 0 sg13_hv_nmos w=0.3u l=0.45u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xrst_load2_a 0 rst_a 0 0 sg13_hv_nmos w=0.3u l=0.45u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xrst_load3_a 0 rst_a 0 0 sg13_hv_nmos w=0.3u l=0.45u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xrst_load4_a 0 rst_a 0 0 sg13_hv_nmos w=0.3u l=0.45u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xrst_load5_a 0 rst_a 0 0 sg13_hv_nmos w=0.3u l=0.45u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xrst_load6_a 0 rst_a 0 0 sg13_hv_nmos w=0.3u l=0.45u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xrst_load7_a 0 rst_a 0 0 sg13_hv_nmos w=0.3u l=0.45u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xcrst_a rst_a 0 cparasitic c=50f
+xdet_b vcore_b rst_b vdd_b 0 vcore_detect
+xrst_load1_b 0 rst_b 0 0 sg13_hv_nmos w=0.3u l=0.45u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xrst_load2_b 0 rst_b 0 0 sg13_hv_nmos w=0.3u l=0.45u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xrst_load3_b 0 rst_b 0 0 sg13_hv_nmos w=0.3u l=0.45u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xrst_load4_b 0 rst_b 0 0 sg13_hv_nmos w=0.3u l=0.45u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xrst_load5_b 0 rst_b 0 0 sg13_hv_nmos w=0.3u l=0.45u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xrst_load6_b 0 rst_b 0 0 sg13_hv_nmos w=0.3u l=0.45u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xrst_load7_b 0 rst_b 0 0 sg13_hv_nmos w=0.3u l=0.45u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xcrst_b rst_b 0 cparasitic c=50f
+xdet_c vcore_c rst_c vdd_c 0 vcore_detect
+xrst_load1_c 0 rst_c 0 0 sg13_hv_nmos w=0.3u l=0.45u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xrst_load2_c 0 rst_c 0 0 sg13_hv_nmos w=0.3u l=0.45u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xrst_load3_c 0 rst_c 0 0 sg13_hv_nmos w=0.3u l=0.45u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xrst_load4_c 0 rst_c 0 0 sg13_hv_nmos w=0.3u l=0.45u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xrst_load5_c 0 rst_c 0 0 sg13_hv_nmos w=0.3u l=0.45u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xrst_load6_c 0 rst_c 0 0 sg13_hv_nmos w=0.3u l=0.45u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xrst_load7_c 0 rst_c 0 0 sg13_hv_nmos w=0.3u l=0.45u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xcrst_c rst_c 0 cparasitic c=50f
 
 * level-0 loads
 vtap tap 0 0.6

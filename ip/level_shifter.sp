@@ -1,5 +1,5 @@
 * Code-bit level shifter
-.subckt level_shifter d q qn pq pqn vcore vdd vss
+.subckt level_shifter d q qn pq pqn rst vcore vdd vss
 
 * core inverters
 * dn and dd rise fast and fall slowly, so a new latch pull-down is on before the old one
@@ -29,6 +29,12 @@ XMP_Y y x vdd vdd sg13_hv_pmos w=0.3u l=3u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XMN_KEEP y x vss vss sg13_hv_nmos w=0.3u l=4u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XC_Y y vss cap_cmim w=2.6u l=2.6u
 XC_X vdd x cap_cmim w=2.6u l=2.6u
+
+* reset to code 0
+* The latch holds either state on leakage once vcore is gone, so the shared vcore
+* detector pulls y low through this device. With its gate at vdd a minimum device
+* overcomes XMP_Y many times over, and it adds little load to rst.
+XMN_CLEAR y rst vss vss sg13_hv_nmos w=0.3u l=0.45u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
 * q and pq follow y and drive the switches selected by a 1, qn and pqn follow x and drive
 * those selected by a 0. pq and pqn are the complements of q and qn for the PMOS halves.
