@@ -6,6 +6,12 @@ Vvdd vdd 0 {vdd}
 Ibias ib 0 5u
 Rbias ib 0 10meg
 
+* follower on
+Ven en 0 {vdd}
+Ven_n en_n 0 0
+Voe oe 0 {vdd}
+Voe_n oe_n 0 0
+
 * The model script writes follower_levels.inc beside this deck. It holds
 * Blevel, which puts tap k of the measured string on 'source' at sweep k.
 Vsweep sweep 0 0
@@ -13,7 +19,7 @@ Vsweep sweep 0 0
 Rsource source inp 32k
 
 * follower and pin load
-Xdut inp out out ib vdd 0 out_amp
+Xdut inp out out ib en en_n oe oe_n vdd 0 out_amp
 Cpin out 0 10p
 Rpin out 0 100k
 

@@ -6,10 +6,16 @@ Vvdd vdd 0 {vdd}
 Ibias ib 0 5u
 Rbias ib 0 10meg
 
+* follower on
+Ven en 0 {vdd}
+Ven_n en_n 0 0
+Voe oe 0 {vdd}
+Voe_n oe_n 0 0
+
 * tap source, 40 kOhm as in the out_amp step bench, follower and pin load
 Vin source 0 dc 0 pwl(0 0 100n 0 101n 18.75m)
 Rsource source inp 40k
-Xdut inp out out ib vdd 0 out_amp
+Xdut inp out out ib en en_n oe oe_n vdd 0 out_amp
 Cpin out 0 10p
 Rpin out 0 100k
 

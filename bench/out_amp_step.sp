@@ -6,11 +6,17 @@ vdd vdd 0 {vdd}
 ibias ib 0 5u
 rbias ib 0 10meg
 
+* follower on
+Ven en 0 {vdd}
+Ven_n en_n 0 0
+Voe oe 0 {vdd}
+Voe_n oe_n 0 0
+
 * Take the tap's source as 40 kOhm, the mid-scale string (32 kOhm) plus six
 * tree switches, because that is the slowest source any code can present.
 vin source 0 dc 0 pwl(0 0 100n 0 101n 18.75m)
 rsource source inp 40k
-xdut inp out out ib vdd 0 out_amp
+xdut inp out out ib en en_n oe oe_n vdd 0 out_amp
 cpin out 0 10p
 rpin out 0 100k
 

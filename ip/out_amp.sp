@@ -1,10 +1,17 @@
 * Output follower
-.subckt out_amp inp inn out ib vdd vss
+.subckt out_amp inp inn out ib en en_n oe oe_n vdd vss
 
 * bias mirror
 XMB ib ib vdd vdd sg13_hv_pmos w=4u l=4u as=1.36p ad=1.36p ps=8.68u pd=8.68u ; unit cell for the 5 uA from ib, L 4 for mirror accuracy
-XMT tail ib vdd vdd sg13_hv_pmos w=4u l=4u as=1.36p ad=1.36p ps=8.68u pd=8.68u ; one unit, 5 uA tail keeps the first-stage slew below the output node's
-XMS out ib vdd vdd sg13_hv_pmos w=32u l=4u ng=8 as=7.28p ad=6.08p ps=43.64u pd=35.04u ; eight units for the 40 uA output source
+XMT tail slow_gate vdd vdd sg13_hv_pmos w=4u l=4u as=1.36p ad=1.36p ps=8.68u pd=8.68u ; one unit, 5 uA tail keeps the first-stage slew below the output node's
+XMS out slow_gate vdd vdd sg13_hv_pmos w=32u l=4u ng=8 as=7.28p ad=6.08p ps=43.64u pd=35.04u ; eight units for the 40 uA output source
+
+* mirror gate filter
+* The tail and the output source follow ib through about 0.4 us. The tail then
+* dies slowly when the follower is switched off, and the output source comes up
+* only after the first-stage output has been lifted on wake.
+XRT ib slow_gate vss rppd w=0.5u l=760u b=0 ; 400 kOhm, rppd for a time constant that holds over temperature
+XCT vdd slow_gate cap_cmim w=18u l=18u ; 0.5 pF, with the gates of XMT and XMS
 
 * input pair
 * Bulks are tied to vdd, not to tail. The reverse body bias lifts the pair threshold
@@ -26,11 +33,41 @@ XCC zero out cap_cmim w=40u l=40u ; 2.4 pF, so the 5 uA tail slews at about 2 V/
 * trip level cmp sits near vdd and no current flows at x. Above it the excess
 * is mirrored through XPE to XNK and sunk from x, so at code 0 x rests where
 * the floor is 2 to 2.5 mV instead of running the pair out of drain room.
-XMC cmp x vss vss sg13_hv_nmos w=0.6u l=0.45u as=0.204p ad=0.204p ps=1.88u pd=1.88u ; narrow copy of an XMO finger
-XPR cmp ib vdd vdd sg13_hv_pmos w=1.4u l=4u as=0.476p ad=0.476p ps=3.48u pd=3.48u ; 0.35 of a unit, 1.75 uA sets the trip level
+XMC cmp x vss vss sg13_hv_nmos w=1.2u l=0.9u as=0.408p ad=0.408p ps=3.08u pd=3.08u ; XMO finger's W/L at four times the area, halves the threshold sigma
+XPR cmp ib vdd vdd sg13_hv_pmos w=2.8u l=8u as=0.952p ad=0.952p ps=6.28u pd=6.28u ; 0.35 of a unit at four times the area, 1.75 uA sets the trip level
 XPE cmp cmp vdd vdd sg13_hv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; small diode, only the excess over XPR flows here
 XPM nd cmp vdd vdd sg13_hv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; 1:1, the clamp needs gain only against the pair's 0.2 uA
 XND nd nd vss vss sg13_hv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; same as XNK
 XNK x nd vss vss sg13_hv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; 1:1 sink, L 2 keeps its off leak at x in the pA range
+
+* mirror gate pull-ups
+XUE ib en vdd vdd sg13_hv_pmos w=1u l=0.4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XUO ib oe vdd vdd sg13_hv_pmos w=1u l=0.4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* first-stage pull-downs
+* The gate resistors spread the gate charge of each edge over about 0.1 us, so it
+* does not jump x and kick the input through XMP1.
+XRDE en_n down_en vss rhigh w=0.5u l=600u b=0
+XRDO oe_n down_oe vss rhigh w=0.5u l=600u b=0
+XDE x down_en vss vss sg13_hv_nmos w=0.5u l=40u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; a few uA at most, so x is never dropped in a few ns
+XDO x down_oe vss vss sg13_hv_nmos w=0.5u l=40u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; same as XDE
+
+* wake charge on x
+* A rising en or oe pushes about 1.4 pC into x through an RC of 0.3 us, so XMO is
+* conducting before the output source comes up. Without it the loop holds x at
+* vss until vout passes the tap, and vout then overshoots by 0.1 to 0.4 V. The
+* same path draws x down slowly when en or oe falls.
+XRIE en inject_en vss rppd w=0.5u l=470u b=0 ; 245 kOhm
+XCIE inject_en x cap_cmim w=30u l=30u ; 1.35 pF
+XRIO oe inject_oe vss rppd w=0.5u l=470u b=0 ; same as XRIE
+XCIO inject_oe x cap_cmim w=30u l=30u ; same as XCIE
+
+* balance charge on out
+* x rising couples about 50 mV onto vout through XCC before XMO conducts. The
+* complements take the same charge back from out on the same time constant.
+XRBE en_n balance_en vss rppd w=0.5u l=470u b=0 ; same as XRIE
+XCBE balance_en out cap_cmim w=16u l=16u ; 0.38 pF, about XCC times the rise of x over vdd
+XRBO oe_n balance_oe vss rppd w=0.5u l=470u b=0 ; same as XRIE
+XCBO balance_oe out cap_cmim w=16u l=16u ; same as XCBE
 
 .ends out_amp
