@@ -7,10 +7,10 @@ XMT tail slow_gate vdd vdd sg13_hv_pmos w=4u l=4u as=1.36p ad=1.36p ps=8.68u pd=
 XMS out slow_gate vdd vdd sg13_hv_pmos w=32u l=4u ng=8 as=7.28p ad=6.08p ps=43.64u pd=35.04u ; eight units for the 40 uA output source
 
 * mirror gate filter
-* The tail and the output source follow ib through about 0.4 us. The tail then
+* The tail and the output source follow ib through about 0.25 us. The tail then
 * dies slowly when the follower is switched off, and the output source comes up
 * only after the first-stage output has been lifted on wake.
-XRT ib slow_gate vss rppd w=0.5u l=760u b=0 ; 400 kOhm, rppd for a time constant that holds over temperature
+XRT ib slow_gate vss rppd w=0.5u l=475u b=0 ; 250 kOhm, as fast as the oe kicks allow, rppd for a time constant that holds over temperature
 XCT vdd slow_gate cap_cmim w=18u l=18u ; 0.5 pF, with the gates of XMT and XMS
 
 * input pair
@@ -40,34 +40,37 @@ XPM nd cmp vdd vdd sg13_hv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; 
 XND nd nd vss vss sg13_hv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; same as XNK
 XNK x nd vss vss sg13_hv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; 1:1 sink, L 2 keeps its off leak at x in the pA range
 
-* mirror gate pull-ups
-XUE ib en vdd vdd sg13_hv_pmos w=1u l=0.4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XUO ib oe vdd vdd sg13_hv_pmos w=1u l=0.4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* enable gate
+* One on signal for both controls, so the wake charge below is the same
+* whether en, oe or both rise.
+XNA1 on_n en nand vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XNA2 nand oe vss vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XPA1 on_n en vdd vdd sg13_hv_pmos w=1u l=0.4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XPA2 on_n oe vdd vdd sg13_hv_pmos w=1u l=0.4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XNI on on_n vss vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XPI on on_n vdd vdd sg13_hv_pmos w=2u l=0.4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
-* first-stage pull-downs
-* The gate resistors spread the gate charge of each edge over about 0.1 us, so it
+* mirror gate pull-up
+XUP ib on vdd vdd sg13_hv_pmos w=1u l=0.4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* first-stage pull-down
+* The gate resistor spreads the gate charge of each edge over about 0.1 us, so it
 * does not jump x and kick the input through XMP1.
-XRDE en_n down_en vss rhigh w=0.5u l=600u b=0
-XRDO oe_n down_oe vss rhigh w=0.5u l=600u b=0
-XDE x down_en vss vss sg13_hv_nmos w=0.5u l=40u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; a few uA at most, so x is never dropped in a few ns
-XDO x down_oe vss vss sg13_hv_nmos w=0.5u l=40u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; same as XDE
+XRD on_n down vss rhigh w=0.5u l=600u b=0
+XDN x down vss vss sg13_hv_nmos w=0.5u l=40u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; a few uA at most, so x is never dropped in a few ns
 
 * wake charge on x
-* A rising en or oe pushes about 1.4 pC into x through an RC of 0.3 us, so XMO is
+* A rising on pushes about 1.4 pC into x through an RC of 0.3 us, so XMO is
 * conducting before the output source comes up. Without it the loop holds x at
 * vss until vout passes the tap, and vout then overshoots by 0.1 to 0.4 V. The
-* same path draws x down slowly when en or oe falls.
-XRIE en inject_en vss rppd w=0.5u l=470u b=0 ; 245 kOhm
-XCIE inject_en x cap_cmim w=30u l=30u ; 1.35 pF
-XRIO oe inject_oe vss rppd w=0.5u l=470u b=0 ; same as XRIE
-XCIO inject_oe x cap_cmim w=30u l=30u ; same as XCIE
+* same path draws x down slowly when on falls.
+XRI on inject vss rppd w=0.5u l=470u b=0 ; 245 kOhm
+XCI inject x cap_cmim w=30u l=30u ; 1.35 pF
 
 * balance charge on out
 * x rising couples about 50 mV onto vout through XCC before XMO conducts. The
-* complements take the same charge back from out on the same time constant.
-XRBE en_n balance_en vss rppd w=0.5u l=470u b=0 ; same as XRIE
-XCBE balance_en out cap_cmim w=16u l=16u ; 0.38 pF, about XCC times the rise of x over vdd
-XRBO oe_n balance_oe vss rppd w=0.5u l=470u b=0 ; same as XRIE
-XCBO balance_oe out cap_cmim w=16u l=16u ; same as XCBE
+* complement takes the same charge back from out on the same time constant.
+XRB on_n balance vss rppd w=0.5u l=470u b=0 ; same as XRI
+XCB balance out cap_cmim w=16u l=16u ; 0.38 pF, about XCC times the rise of x over vdd
 
 .ends out_amp

@@ -23,10 +23,11 @@ XMP_LOAD9 load9 vcore load8 vdd sg13_hv_pmos w=0.3u l=10u as=0.102p ad=0.102p ps
 XMP_LOAD10 sense vcore load9 vdd sg13_hv_pmos w=0.3u l=10u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
 * inverter
-* The long PMOS limits the current drawn while sense creeps up to vdd through the load.
-* A hold device on sense would square that edge, but ngspice then stops with a too-small
-* timestep at sense on several corners.
-XMP_INV sense_n sense vdd vdd sg13_hv_pmos w=0.3u l=10u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+* A hold device on sense would square its edge, but ngspice then stops with a
+* too-small timestep at sense on several corners. The PMOS is kept at L 1 um,
+* because with L 10 um the operating point of the whole DAC at code 63 failed
+* every gmin and source stepping at tt.
+XMP_INV sense_n sense vdd vdd sg13_hv_pmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XMN_INV sense_n sense vss vss sg13_hv_nmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
 * reset driver
