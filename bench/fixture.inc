@@ -18,6 +18,12 @@ Rd3 d3_source d3 2k
 Rd4 d4_source d4 2k
 Rd5 d5_source d5 2k
 
+* en and oe held at 1 through 2 kOhm, as the code bits
+Ven en_source 0 {vcore}
+Voe oe_source 0 {vcore}
+Ren en_source en 2k
+Roe oe_source oe 2k
+
 * pin load
 Cload vout 0 10p
 Rload vout 0 100k

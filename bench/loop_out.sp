@@ -11,7 +11,7 @@ Vd4 d4_source 0 0
 Vd5 d5_source 0 0
 
 * Tian probe in the feedback wire from vout to the inverting input
-Xdut vdd vcore 0 d5 d4 d3 d2 d1 d0 vref ibias vout vtop vtop vout_fb aitstep_core
+Xdut vdd vcore 0 d5 d4 d3 d2 d1 d0 en oe vref ibias vout vcmp vtop vtop vout_fb aitstep_core
 Vprobe vout_fb vout dc 0 ac 0
 Iprobe 0 vout_fb dc 0 ac 0
 

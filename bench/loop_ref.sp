@@ -11,7 +11,7 @@ Vd4 d4_source 0 {vcore}
 Vd5 d5_source 0 {vcore}
 
 * Tian probe in the feedback wire from vtop to the inverting input
-Xdut vdd vcore 0 d5 d4 d3 d2 d1 d0 vref ibias vout vtop vtop_fb vout aitstep_core
+Xdut vdd vcore 0 d5 d4 d3 d2 d1 d0 en oe vref ibias vout vcmp vtop vtop_fb vout aitstep_core
 Vprobe vtop_fb vtop dc 0 ac 0
 Iprobe 0 vtop_fb dc 0 ac 0
 

@@ -10,7 +10,7 @@ Vd3 d3_source 0 {vcore}
 Vd4 d4_source 0 {vcore}
 Vd5 d5_source 0 {vcore}
 
-Xdut vdd vcore 0 d5 d4 d3 d2 d1 d0 vref ibias vout aitstep
+Xdut vdd vcore 0 d5 d4 d3 d2 d1 d0 en oe vref ibias vout vcmp aitstep
 
 .control
 save i(vvdd) i(vvcore) v(vout)

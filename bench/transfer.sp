@@ -2,7 +2,7 @@
 .include ../ip/aitstep.sp
 .include fixture.inc
 
-Xdut vdd vcore 0 d5 d4 d3 d2 d1 d0 vref ibias vout aitstep
+Xdut vdd vcore 0 d5 d4 d3 d2 d1 d0 en oe vref ibias vout vcmp aitstep
 
 * Warm start. A cold operating point of the whole DAC needs dynamic gmin
 * stepping (450 to 1,400 Newton iterations a code), and Newton cannot flip
@@ -41,6 +41,9 @@ Bd4 d4_source 0 v = {vcore} * share(v(sweep), 16)
 Bd5 d5_source 0 v = {vcore} * share(v(sweep), 32)
 
 * hints, 10 Ohm from each node of a flipping shifter to its ramp
+* These are ideal elements between blocks. They carry no current at the
+* measured points, and the control block voids the run if their currents
+* there add up to more than 1 pA.
 Bh0dn xdut.xcore.xshift0.dn 0 i = 0.1 * hold(v(sweep)) * (v(xdut.xcore.xshift0.dn) - {vcore} * (1 - share(v(sweep), 1)))
 Bh0da xdut.xcore.xshift0.da 0 i = 0.1 * hold(v(sweep)) * (v(xdut.xcore.xshift0.da) - {vcore} * (1 - share(v(sweep), 1)))
 Bh0dd xdut.xcore.xshift0.dd 0 i = 0.1 * hold(v(sweep)) * (v(xdut.xcore.xshift0.dd) - {vcore} * share(v(sweep), 1))
@@ -127,9 +130,40 @@ save v(vout) v(vdd)
 + v(xdut.xcore.bn0) v(xdut.xcore.bn1) v(xdut.xcore.bn2) v(xdut.xcore.bn3) v(xdut.xcore.bn4) v(xdut.xcore.bn5)
 + v(xdut.xcore.pb0) v(xdut.xcore.pb1) v(xdut.xcore.pb2) v(xdut.xcore.pb3) v(xdut.xcore.pb4) v(xdut.xcore.pb5)
 + v(xdut.xcore.pbn0) v(xdut.xcore.pbn1) v(xdut.xcore.pbn2) v(xdut.xcore.pbn3) v(xdut.xcore.pbn4) v(xdut.xcore.pbn5)
++ v(vcmp) v(xdut.xcore.en_q) v(xdut.xcore.oe_q)
++ @bh0dn[i] @bh0da[i] @bh0dd[i] @bh0x[i] @bh0y[i] @bh0xb[i] @bh0yb[i] @bh0xc[i] @bh0yc[i] @bh0b[i]
++ @bh0bn[i] @bh0pb[i] @bh0pbn[i] @bh1dn[i] @bh1da[i] @bh1dd[i] @bh1x[i] @bh1y[i] @bh1xb[i] @bh1yb[i]
++ @bh1xc[i] @bh1yc[i] @bh1b[i] @bh1bn[i] @bh1pb[i] @bh1pbn[i] @bh2dn[i] @bh2da[i] @bh2dd[i] @bh2x[i]
++ @bh2y[i] @bh2xb[i] @bh2yb[i] @bh2xc[i] @bh2yc[i] @bh2b[i] @bh2bn[i] @bh2pb[i] @bh2pbn[i] @bh3dn[i]
++ @bh3da[i] @bh3dd[i] @bh3x[i] @bh3y[i] @bh3xb[i] @bh3yb[i] @bh3xc[i] @bh3yc[i] @bh3b[i] @bh3bn[i]
++ @bh3pb[i] @bh3pbn[i] @bh4dn[i] @bh4da[i] @bh4dd[i] @bh4x[i] @bh4y[i] @bh4xb[i] @bh4yb[i] @bh4xc[i]
++ @bh4yc[i] @bh4b[i] @bh4bn[i] @bh4pb[i] @bh4pbn[i] @bh5dn[i] @bh5da[i] @bh5dd[i] @bh5x[i] @bh5y[i]
++ @bh5xb[i] @bh5yb[i] @bh5xc[i] @bh5yc[i] @bh5b[i] @bh5bn[i] @bh5pb[i] @bh5pbn[i]
 let points = @vpoints[dc]
 let last = 63 * points
 dc vsweep 0 $&last 1
+
+* sum the hint currents at every point
+let hint_total = abs(@bh0dn[i]) + abs(@bh0da[i]) + abs(@bh0dd[i]) + abs(@bh0x[i])
+let hint_total = hint_total + abs(@bh0y[i]) + abs(@bh0xb[i]) + abs(@bh0yb[i]) + abs(@bh0xc[i])
+let hint_total = hint_total + abs(@bh0yc[i]) + abs(@bh0b[i]) + abs(@bh0bn[i]) + abs(@bh0pb[i])
+let hint_total = hint_total + abs(@bh0pbn[i]) + abs(@bh1dn[i]) + abs(@bh1da[i]) + abs(@bh1dd[i])
+let hint_total = hint_total + abs(@bh1x[i]) + abs(@bh1y[i]) + abs(@bh1xb[i]) + abs(@bh1yb[i])
+let hint_total = hint_total + abs(@bh1xc[i]) + abs(@bh1yc[i]) + abs(@bh1b[i]) + abs(@bh1bn[i])
+let hint_total = hint_total + abs(@bh1pb[i]) + abs(@bh1pbn[i]) + abs(@bh2dn[i]) + abs(@bh2da[i])
+let hint_total = hint_total + abs(@bh2dd[i]) + abs(@bh2x[i]) + abs(@bh2y[i]) + abs(@bh2xb[i])
+let hint_total = hint_total + abs(@bh2yb[i]) + abs(@bh2xc[i]) + abs(@bh2yc[i]) + abs(@bh2b[i])
+let hint_total = hint_total + abs(@bh2bn[i]) + abs(@bh2pb[i]) + abs(@bh2pbn[i]) + abs(@bh3dn[i])
+let hint_total = hint_total + abs(@bh3da[i]) + abs(@bh3dd[i]) + abs(@bh3x[i]) + abs(@bh3y[i])
+let hint_total = hint_total + abs(@bh3xb[i]) + abs(@bh3yb[i]) + abs(@bh3xc[i]) + abs(@bh3yc[i])
+let hint_total = hint_total + abs(@bh3b[i]) + abs(@bh3bn[i]) + abs(@bh3pb[i]) + abs(@bh3pbn[i])
+let hint_total = hint_total + abs(@bh4dn[i]) + abs(@bh4da[i]) + abs(@bh4dd[i]) + abs(@bh4x[i])
+let hint_total = hint_total + abs(@bh4y[i]) + abs(@bh4xb[i]) + abs(@bh4yb[i]) + abs(@bh4xc[i])
+let hint_total = hint_total + abs(@bh4yc[i]) + abs(@bh4b[i]) + abs(@bh4bn[i]) + abs(@bh4pb[i])
+let hint_total = hint_total + abs(@bh4pbn[i]) + abs(@bh5dn[i]) + abs(@bh5da[i]) + abs(@bh5dd[i])
+let hint_total = hint_total + abs(@bh5x[i]) + abs(@bh5y[i]) + abs(@bh5xb[i]) + abs(@bh5yb[i])
+let hint_total = hint_total + abs(@bh5xc[i]) + abs(@bh5yc[i]) + abs(@bh5b[i]) + abs(@bh5bn[i])
+let hint_total = hint_total + abs(@bh5pb[i]) + abs(@bh5pbn[i])
 
 * Read each code at point 0 of its move. The move index of a code is its
 * inverse Gray code: bit k is the parity of the code's bits k to 5.
@@ -172,7 +206,14 @@ while code_index < 64
   let level_pbn3 = v(xdut.xcore.pbn3)[point]
   let level_pbn4 = v(xdut.xcore.pbn4)[point]
   let level_pbn5 = v(xdut.xcore.pbn5)[point]
+  let level_vcmp = v(vcmp)[point]
+  let level_en = v(xdut.xcore.en_q)[point]
+  let level_oe = v(xdut.xcore.oe_q)[point]
+  let level_hint = hint_total[point]
   echo "level $&code_index $&level_vout"
+  echo "cmp $&code_index $&level_vcmp"
+  echo "modes $&code_index $&level_vdd $&level_en $&level_oe"
+  echo "hint $&code_index $&level_hint"
   echo "bits $&code_index $&level_vdd $&level_b0 $&level_b1 $&level_b2 $&level_b3 $&level_b4 $&level_b5 $&level_bn0 $&level_bn1 $&level_bn2 $&level_bn3 $&level_bn4 $&level_bn5 $&level_pb0 $&level_pb1 $&level_pb2 $&level_pb3 $&level_pb4 $&level_pb5 $&level_pbn0 $&level_pbn1 $&level_pbn2 $&level_pbn3 $&level_pbn4 $&level_pbn5"
   let code_index = code_index + 1
 end

@@ -2,16 +2,22 @@
 
 * Both followers close their feedback at this level, through vtop_fb and
 * vout_fb, so that the loop benches can open either wire in aitstep_core.
-.subckt aitstep vdd vcore vss d5 d4 d3 d2 d1 d0 vref ibias vout
-Xcore vdd vcore vss d5 d4 d3 d2 d1 d0 vref ibias vout vtop vtop vout aitstep_core
+.subckt aitstep vdd vcore vss d5 d4 d3 d2 d1 d0 en oe vref ibias vout vcmp
+Xcore vdd vcore vss d5 d4 d3 d2 d1 d0 en oe vref ibias vout vcmp vtop vtop vout aitstep_core
 .ends aitstep
 
-.subckt aitstep_core vdd vcore vss d5 d4 d3 d2 d1 d0 vref ibias vout
+.subckt aitstep_core vdd vcore vss d5 d4 d3 d2 d1 d0 en oe vref ibias vout vcmp
 + vtop vtop_fb vout_fb
 
+* mode level shifters and their shared reset
+* en_q and oe_q are high while on, en_qn and oe_qn are their complements.
+Xdetect vcore rst vdd vss vcore_detect
+Xshift_en en en_q en_qn en_pq en_pqn rst vcore vdd vss level_shifter
+Xshift_oe oe oe_q oe_qn oe_pq oe_pqn rst vcore vdd vss level_shifter
+
 * bias and reference follower
-Xbias ibias ib_ref ib_out vss bias
-Xref vref vtop_fb vtop ib_ref vdd vss ref_amp
+Xbias ibias ib_ref ib_out en_q oe_q vss bias
+Xref vref vtop_fb vtop ib_ref en_q en_qn vdd vss ref_amp
 
 * string and tree
 Xstring vtop t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16
@@ -24,19 +30,20 @@ Xtree vss t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15
 + t32 t33 t34 t35 t36 t37 t38 t39 t40 t41 t42 t43 t44 t45 t46 t47
 + t48 t49 t50 t51 t52 t53 t54 t55 t56 t57 t58 t59 t60 t61 t62 t63
 + b0 b1 b2 b3 b4 b5 bn0 bn1 bn2 bn3 bn4 bn5
-+ pb0 pb1 pb2 pb3 pb4 pb5 pbn0 pbn1 pbn2 pbn3 pbn4 pbn5 vsel vdd vss
++ pb0 pb1 pb2 pb3 pb4 pb5 pbn0 pbn1 pbn2 pbn3 pbn4 pbn5 vcmp vdd vss
 + tree
 
 * code-bit level shifters
-Xshift0 d0 b0 bn0 pb0 pbn0 vcore vdd vss level_shifter
-Xshift1 d1 b1 bn1 pb1 pbn1 vcore vdd vss level_shifter
-Xshift2 d2 b2 bn2 pb2 pbn2 vcore vdd vss level_shifter
-Xshift3 d3 b3 bn3 pb3 pbn3 vcore vdd vss level_shifter
-Xshift4 d4 b4 bn4 pb4 pbn4 vcore vdd vss level_shifter
-Xshift5 d5 b5 bn5 pb5 pbn5 vcore vdd vss level_shifter
+Xshift0 d0 b0 bn0 pb0 pbn0 rst vcore vdd vss level_shifter
+Xshift1 d1 b1 bn1 pb1 pbn1 rst vcore vdd vss level_shifter
+Xshift2 d2 b2 bn2 pb2 pbn2 rst vcore vdd vss level_shifter
+Xshift3 d3 b3 bn3 pb3 pbn3 rst vcore vdd vss level_shifter
+Xshift4 d4 b4 bn4 pb4 pbn4 rst vcore vdd vss level_shifter
+Xshift5 d5 b5 bn5 pb5 pbn5 rst vcore vdd vss level_shifter
 
 * output follower
-Xout vsel vout_fb vout ib_out vdd vss out_amp
+* The tree output is the vcmp port, so the follower's input is vcmp.
+Xout vcmp vout_fb vout ib_out en_q en_qn oe_q oe_qn vdd vss out_amp
 
 * vtop decoupling, 5 pF
 XCvtop_dec vtop vss cap_cmim w=57.7u l=57.7u
@@ -46,11 +53,18 @@ XCvtop_dec vtop vss cap_cmim w=57.7u l=57.7u
 XCvref vref vss cparasitic c=20f
 XCvtop vtop vss cparasitic c=200f
 XCvtop_fb vtop_fb vss cparasitic c=20f
-XCvsel vsel vss cparasitic c=50f
+XCvcmp vcmp vss cparasitic c=70f
 XCvout vout vss cparasitic c=300f
 XCvout_fb vout_fb vss cparasitic c=20f
 XCib_ref ib_ref vss cparasitic c=50f
 XCib_out ib_out vss cparasitic c=50f
+XCrst rst vss cparasitic c=50f
+XCen en vss cparasitic c=20f
+XCen_q en_q vss cparasitic c=50f
+XCen_qn en_qn vss cparasitic c=50f
+XCoe oe vss cparasitic c=20f
+XCoe_q oe_q vss cparasitic c=50f
+XCoe_qn oe_qn vss cparasitic c=50f
 XCd0 d0 vss cparasitic c=20f
 XCb0 b0 vss cparasitic c=50f
 XCbn0 bn0 vss cparasitic c=50f
@@ -90,4 +104,5 @@ XCpbn5 pbn5 vss cparasitic c=50f
 .include string64.sp
 .include tree.sp
 .include level_shifter.sp
+.include vcore_detect.sp
 .include out_amp.sp
