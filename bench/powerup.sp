@@ -1,9 +1,12 @@
 * Aitstep power-up in both supply orders
 .include ../ip/aitstep.sp
 
-* Two DACs run side by side at code 0, each with its own supplies,
-* reference, bias and pin load: a takes vdd first and holds vcore off until
-* vdd has settled, b takes vcore first. The reference rises with vdd.
+* Three DACs run side by side, each with its own supplies, reference, bias
+* and pin load. a and b sit at code 0 with en and oe following vcore: a takes
+* vdd first and holds vcore off until vdd has settled, b takes vcore first.
+* The reference rises with vdd. c comes up vdd first at code 63, runs, and
+* then loses vcore, with en, oe and the code bits falling with it, while vdd
+* stays up.
 
 * supplies: ramps of 10 us for vdd and 1 us for vcore
 Vvdd_a vdd_a 0 pwl(0 0 1u 0 11u {vdd})
@@ -12,6 +15,9 @@ Vref_a vref_source_a 0 pwl(0 0 1u 0 11u 1.2)
 Vvdd_b vdd_b 0 pwl(0 0 3u 0 13u {vdd})
 Vvcore_b vcore_b 0 pwl(0 0 1u 0 2u {vcore})
 Vref_b vref_source_b 0 pwl(0 0 3u 0 13u 1.2)
+Vvdd_c vdd_c 0 pwl(0 0 1u 0 3u {vdd})
+Vvcore_c vcore_c 0 pwl(0 0 4u 0 5u {vcore} 12u {vcore} 13u 0)
+Vref_c vref_source_c 0 pwl(0 0 1u 0 3u 1.2)
 
 * reference through 10 kOhm, bias current from vdd with its source resistance
 * The reference pin carries 1 pF of pin and source capacitance. Without it
@@ -24,6 +30,14 @@ Rref_b vref_source_b vref_b 10k
 Cref_b vref_b 0 1p
 Ibias_b vdd_b ibias_b 10u
 Rbias_b vdd_b ibias_b 10meg
+Rref_c vref_source_c vref_c 10k
+Cref_c vref_c 0 1p
+
+* c takes its bias from a supply of its own, so that its supply current
+* leaves out the host's 10 uA
+Vbias_c bias_supply_c 0 pwl(0 0 1u 0 3u {vdd})
+Ibias_c bias_supply_c ibias_c 10u
+Rbias_c bias_supply_c ibias_c 10meg
 
 * code 0, each bit through 2 kOhm to ground
 Rd0_a d0_a 0 2k
@@ -39,14 +53,38 @@ Rd3_b d3_b 0 2k
 Rd4_b d4_b 0 2k
 Rd5_b d5_b 0 2k
 
+* en and oe of a and b held at 1 by their core supply
+Ren_a en_a vcore_a 2k
+Roe_a oe_a vcore_a 2k
+Ren_b en_b vcore_b 2k
+Roe_b oe_b vcore_b 2k
+
+* code 63, en and oe of c from its core supply
+Rd0_c d0_c vcore_c 2k
+Rd1_c d1_c vcore_c 2k
+Rd2_c d2_c vcore_c 2k
+Rd3_c d3_c vcore_c 2k
+Rd4_c d4_c vcore_c 2k
+Rd5_c d5_c vcore_c 2k
+Ren_c en_c vcore_c 2k
+Roe_c oe_c vcore_c 2k
+
 * pin loads
 Cload_a vout_a 0 10p
 Rload_a vout_a 0 100k
 Cload_b vout_b 0 10p
 Rload_b vout_b 0 100k
+Cload_c vout_c 0 10p
+Rload_c vout_c 0 100k
 
-Xa vdd_a vcore_a 0 d5_a d4_a d3_a d2_a d1_a d0_a vref_a ibias_a vout_a aitstep
-Xb vdd_b vcore_b 0 d5_b d4_b d3_b d2_b d1_b d0_b vref_b ibias_b vout_b aitstep
+* comparator loads on vcmp
+Ccmp_a vcmp_a 0 0.5p
+Ccmp_b vcmp_b 0 0.5p
+Ccmp_c vcmp_c 0 0.5p
+
+Xa vdd_a vcore_a 0 d5_a d4_a d3_a d2_a d1_a d0_a en_a oe_a vref_a ibias_a vout_a vcmp_a aitstep
+Xb vdd_b vcore_b 0 d5_b d4_b d3_b d2_b d1_b d0_b en_b oe_b vref_b ibias_b vout_b vcmp_b aitstep
+Xc vdd_c vcore_c 0 d5_c d4_c d3_c d2_c d1_c d0_c en_c oe_c vref_c ibias_c vout_c vcmp_c aitstep
 
 .control
 set wr_singlescale
@@ -59,13 +97,17 @@ let ramp_vdd_b = @vvdd_b[pwl]
 let vdd_up_a = ramp_vdd_a[4]
 let vcore_on_a = ramp_vcore_a[2]
 let vdd_up_b = ramp_vdd_b[4]
-let finish = 20u
+let ramp_vcore_c = @vvcore_c[pwl]
+let vcore_off_c = ramp_vcore_c[6]
+let sleep_end = vcore_off_c + 20u
+let sleep_start = sleep_end - 1u
+let finish = sleep_end
 
 * Hold charge to 0.1 fC. With the default 10 fC the transient stalls on the
 * reference follower's input at -40 C while vdd passes about 0.9 V.
 option chgtol=1e-16
 
-save v(vout_a) v(vout_b) v(vdd_a) v(vdd_b)
+save v(vout_a) v(vout_b) v(vdd_a) v(vdd_b) v(vcmp_a) v(vcmp_b) v(vcmp_c) i(vvdd_c) i(vvcore_c)
 + v(xa.xcore.b0) v(xa.xcore.b1) v(xa.xcore.b2) v(xa.xcore.b3) v(xa.xcore.b4) v(xa.xcore.b5)
 + v(xa.xcore.bn0) v(xa.xcore.bn1) v(xa.xcore.bn2) v(xa.xcore.bn3) v(xa.xcore.bn4) v(xa.xcore.bn5)
 + v(xa.xcore.pb0) v(xa.xcore.pb1) v(xa.xcore.pb2) v(xa.xcore.pb3) v(xa.xcore.pb4) v(xa.xcore.pb5)
@@ -74,8 +116,30 @@ save v(vout_a) v(vout_b) v(vdd_a) v(vdd_b)
 + v(xb.xcore.bn0) v(xb.xcore.bn1) v(xb.xcore.bn2) v(xb.xcore.bn3) v(xb.xcore.bn4) v(xb.xcore.bn5)
 + v(xb.xcore.pb0) v(xb.xcore.pb1) v(xb.xcore.pb2) v(xb.xcore.pb3) v(xb.xcore.pb4) v(xb.xcore.pb5)
 + v(xb.xcore.pbn0) v(xb.xcore.pbn1) v(xb.xcore.pbn2) v(xb.xcore.pbn3) v(xb.xcore.pbn4) v(xb.xcore.pbn5)
-tran 5n $&finish 0 20n
-wrdata powerup.txt v(vout_a) v(vout_b) v(vdd_a) v(vdd_b)
+* Start from zero with uic. Every supply and source is at 0 V at time 0, and
+* the operating point of three dead DACs fails every gmin and source stepping
+* at ss_cold, because nothing conducts.
+tran 5n $&finish 0 20n uic
+
+* supply current of c and its vcmp 19 to 20 us after vcore went
+let idd_sleep_avg = 1
+let icore_sleep_avg = 1
+let vcmp_sleep_low = -99
+let vcmp_sleep_high = -99
+meas tran idd_sleep_avg avg i(vvdd_c) from=$&sleep_start to=$&sleep_end
+meas tran icore_sleep_avg avg i(vvcore_c) from=$&sleep_start to=$&sleep_end
+meas tran vcmp_sleep_low min v(vcmp_c) from=$&sleep_start to=$&sleep_end
+meas tran vcmp_sleep_high max v(vcmp_c) from=$&sleep_start to=$&sleep_end
+if idd_sleep_avg = 1 or icore_sleep_avg = 1 or vcmp_sleep_low = -99 or vcmp_sleep_high = -99
+  echo "ERROR: sleep current or vcmp not measured"
+  quit 1
+end
+let idd_sleep_ua = 1e6 * (abs(idd_sleep_avg) + abs(icore_sleep_avg))
+let sleep_vcmp_mv = 1000 * max(abs(vcmp_sleep_low), abs(vcmp_sleep_high))
+echo "idd_sleep_ua = $&idd_sleep_ua"
+echo "sleep_vcmp_mv = $&sleep_vcmp_mv"
+
+wrdata powerup.txt v(vout_a) v(vout_b) v(vdd_a) v(vdd_b) v(vcmp_a) v(vcmp_b)
 + v(xa.xcore.b0) v(xa.xcore.b1) v(xa.xcore.b2) v(xa.xcore.b3) v(xa.xcore.b4) v(xa.xcore.b5)
 + v(xa.xcore.bn0) v(xa.xcore.bn1) v(xa.xcore.bn2) v(xa.xcore.bn3) v(xa.xcore.bn4) v(xa.xcore.bn5)
 + v(xa.xcore.pb0) v(xa.xcore.pb1) v(xa.xcore.pb2) v(xa.xcore.pb3) v(xa.xcore.pb4) v(xa.xcore.pb5)

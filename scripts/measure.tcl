@@ -151,6 +151,38 @@ proc measure::check_bits {rows} {
     }
 }
 
+# Check that the mode lines of every code sit on: each row is code, vdd,
+# en_q, oe_q, and both must be within 10 % of vdd
+proc measure::check_modes {rows} {
+    foreach row $rows {
+        if {[llength $row] != 4} {
+            error "mode row has [llength $row] fields, expected 4"
+        }
+        lassign $row code vdd en oe
+        foreach name {en_q oe_q} value [list $en $oe] {
+            if {abs($value - $vdd) > 0.1 * $vdd} {
+                error "code [expr {int($code)}]: $name is $value V, not within 10 % of $vdd V"
+            }
+        }
+    }
+}
+
+# Largest current of rows 'code current', which must not pass the limit
+proc measure::check_hints {rows limit} {
+    set largest 0.0
+    foreach row $rows {
+        if {[llength $row] != 2} {
+            error "hint row has [llength $row] fields, expected 2"
+        }
+        lassign $row code current
+        if {abs($current) > $limit} {
+            error "code [expr {int($code)}]: hint sources carry $current A, more than $limit A"
+        }
+        set largest [expr {max($largest, abs($current))}]
+    }
+    return $largest
+}
+
 # Frequency, gain in dB and unwrapped phase in degrees of each point of a
 # loop gain given as frequency, real and imaginary part
 proc measure::loop_points {rows} {
@@ -384,6 +416,49 @@ proc measure::step {time vout vtop edge stop from to} {
         dict set figures slew_v_per_us $slew
     }
     return $figures
+}
+
+# Figures of a wake from power-down or from high impedance
+# The final level is the settled end of the window, and it must lie within
+# 4 LSB of the ideal level of the code.
+proc measure::wake {time signal edge stop code} {
+    variable lsb_ideal
+    set target [expr {$code * $lsb_ideal}]
+    set start_level [before $time $signal $edge]
+    set final [settled_level $time $signal $edge $stop [expr {max($lsb_ideal, abs($target - $start_level))}]]
+    if {abs($final - $target) > 4.0 * $lsb_ideal} {
+        error "the signal settles at $final V, more than 4 LSB from $target V"
+    }
+    set settle [expr {[last_exit $time $signal $edge $stop $final [expr {0.5 * $lsb_ideal}]] - $edge}]
+    lassign [extremes $time $signal $edge $stop] low high
+    if {$final >= $start_level} {
+        set overshoot [expr {max(0.0, $high - $final)}]
+    } else {
+        set overshoot [expr {max(0.0, $final - $low)}]
+    }
+    return [dict create settle_us [expr {$settle * 1e6}] overshoot_mv [expr {1000.0 * $overshoot}] \
+        final_mv [expr {1000.0 * $final}]]
+}
+
+# Largest move of a signal away from its level before an edge, in mV
+proc measure::kick {time signal edge stop} {
+    set level [before $time $signal $edge]
+    lassign [extremes $time $signal $edge $stop] low high
+    return [expr {1000.0 * max($high - $level, $level - $low)}]
+}
+
+# Largest of a list of figures
+proc measure::largest {values} {
+    if {[llength $values] == 0} {
+        error "no figure to pick from"
+    }
+    set worst [lindex $values 0]
+    foreach value $values {
+        if {$value > $worst} {
+            set worst $value
+        }
+    }
+    return $worst
 }
 
 # Largest share of vdd by which two sibling switches conduct together

@@ -8,11 +8,17 @@ if {[catch {
     # check the log and read the levels in code order
     lassign [measure::run_levels $folder] log levels
     measure::check_bits [measure::tagged $log bits]
-    if {[llength [measure::tagged $log bits]] != 64} {
-        error "expected 64 bit lines"
+    foreach {tag what} {bits bit cmp vcmp modes mode hint hint} {
+        if {[llength [measure::tagged $log $tag]] != 64} {
+            error "expected 64 $what lines"
+        }
     }
+    measure::check_modes [measure::tagged $log modes]
+    set hint [measure::check_hints [measure::tagged $log hint] 1e-12]
 
+    # vcmp carries the string and tree alone
     set figures [measure::transfer $levels]
+    set comparator [measure::transfer [measure::levels [measure::tagged $log cmp]]]
 } message]} {
     puts stderr "transfer: $message"
     exit 1
@@ -32,3 +38,8 @@ close $channel
 foreach name {inl_max_lsb dnl_max_lsb code0_mv offset_mid_mv lsb_mv} {
     puts [format "%s = %.5g" $name [dict get $figures $name]]
 }
+foreach name {inl_max_lsb dnl_max_lsb offset_mid_mv lsb_mv} {
+    puts [format "vcmp_%s = %.5g" $name [dict get $comparator $name]]
+}
+puts [format "vcmp_code0_mv = %.5g" [expr {abs([dict get $comparator code0_mv])}]]
+puts [format "hint_max_a = %.3g" $hint]

@@ -135,6 +135,119 @@ test bits-short-row {a row of the first circuit's 14 fields is refused} -body {
     measure::check_bits [list [lrange [bit_row 5 3.3] 0 13]]
 } -returnCodes error -match glob -result {*expected 26*}
 
+test modes-on {en_q and oe_q near vdd pass} -body {
+    measure::check_modes {{0 3.3 3.29 3.3} {63 3.0 3.0 2.98}}
+} -result {}
+
+test modes-oe-low {oe_q low voids the run} -body {
+    measure::check_modes {{0 3.3 3.3 3.3} {12 3.3 3.3 0.2}}
+} -returnCodes error -match glob -result {code 12: oe_q*}
+
+test modes-en-halfway {en_q halfway voids the run} -body {
+    measure::check_modes {{40 3.6 1.8 3.6}}
+} -returnCodes error -match glob -result {code 40: en_q*}
+
+test modes-short-row {a mode row without oe_q is refused} -body {
+    measure::check_modes {{0 3.3 3.3}}
+} -returnCodes error -match glob -result {*expected 4*}
+
+test hints-largest-both-orders {the largest hint current is picked whatever its place and sign} -body {
+    list [measure::check_hints {{0 1e-13} {1 -4e-13} {2 2e-13}} 1e-12] \
+        [measure::check_hints {{0 -4e-13} {1 1e-13} {2 2e-13}} 1e-12]
+} -result {4e-13 4e-13}
+
+test hints-over-limit {a hint carrying 3 pA voids the run, also when negative} -body {
+    measure::check_hints {{0 0} {5 -3e-12}} 1e-12
+} -returnCodes error -match glob -result {code 5: hint sources carry*}
+
+test hints-garbled {a hint row without its current is refused} -body {
+    measure::check_hints {{0}} 1e-12
+} -returnCodes error -match glob -result {*expected 2*}
+
+# wake, kick and largest
+
+# Samples of a piecewise linear signal through the given time and value pairs
+proc linear {points step stop} {
+    set time {}
+    set signal {}
+    for {set index 0} {$index * $step <= $stop + 1e-15} {incr index} {
+        set t [expr {$index * $step}]
+        set value [lindex $points 1]
+        foreach {t0 v0} [lrange $points 0 end-2] {t1 v1} [lrange $points 2 end] {
+            if {$t1 eq {}} {
+                break
+            }
+            if {$t >= $t0 && $t <= $t1} {
+                set value [expr {$v0 + ($v1 - $v0) * ($t - $t0) / ($t1 - $t0)}]
+                break
+            }
+        }
+        if {$t > [lindex $points end-1]} {
+            set value [lindex $points end]
+        }
+        lappend time $t
+        lappend signal $value
+    }
+    return [list $time $signal]
+}
+
+test wake-exponential {a first-order wake to code 63 settles at tau ln(126)} -body {
+    set final [expr {63 * $lsb}]
+    set time {}
+    set signal {}
+    for {set index 0} {$index <= 6000} {incr index} {
+        set t [expr {$index * 1e-9}]
+        lappend time $t
+        lappend signal [expr {$t <= 0.5e-6 ? 0.0 : $final * (1.0 - exp(-($t - 0.5e-6) / 100e-9))}]
+    }
+    set figures [measure::wake $time $signal 0.5e-6 6e-6 63]
+    list [near [dict get $figures settle_us] [expr {0.1 * log(126.0)}] 0.002] \
+        [near [dict get $figures overshoot_mv] 0.0 1e-6]
+} -result {1 1}
+
+test wake-overshoot-rising {a rise that passes its final level by 30 mV} -body {
+    set final [expr {63 * $lsb}]
+    lassign [linear [list 0 0 1e-6 0 2e-6 [expr {$final + 0.03}] 3e-6 $final 6e-6 $final] 1e-9 6e-6] time signal
+    set figures [measure::wake $time $signal 1e-6 6e-6 63]
+    list [near [dict get $figures overshoot_mv] 30.0 0.01] \
+        [near [dict get $figures settle_us] [expr {1.0 + (0.03 - 0.5 * $lsb) / 0.03}] 0.002]
+} -result {1 1}
+
+test wake-overshoot-falling {a fall to code 1 that passes below its final level by 12 mV} -body {
+    set final $lsb
+    lassign [linear [list 0 0.1 1e-6 0.1 2e-6 [expr {$final - 0.012}] 3e-6 $final 6e-6 $final] 1e-9 6e-6] time signal
+    near [dict get [measure::wake $time $signal 1e-6 6e-6 1] overshoot_mv] 12.0 0.01
+} -result 1
+
+test wake-wrong-level {a wake that ends 10 LSB from its code voids the run} -body {
+    lassign [linear [list 0 0 1e-6 0 2e-6 [expr {53 * $lsb}] 6e-6 [expr {53 * $lsb}]] 1e-9 6e-6] time signal
+    measure::wake $time $signal 1e-6 6e-6 63
+} -returnCodes error -match glob -result {*more than 4 LSB*}
+
+test wake-unsettled {a wake still moving at the end of its window fails} -body {
+    lassign [linear [list 0 0 1e-6 0 6e-6 [expr {63 * $lsb}]] 1e-9 6e-6] time signal
+    measure::wake $time $signal 1e-6 6e-6 63
+} -returnCodes error -match glob -result {*still moves*}
+
+test kick-both-orders {the larger of a dip and a bump is the kick, whichever it is and comes first} -body {
+    lassign [linear {0 0.6 1e-6 0.6 1.1e-6 0.595 1.2e-6 0.6 1.3e-6 0.603 1.4e-6 0.6 3e-6 0.6} 1e-9 3e-6] time first
+    lassign [linear {0 0.6 1e-6 0.6 1.1e-6 0.597 1.2e-6 0.6 1.3e-6 0.605 1.4e-6 0.6 3e-6 0.6} 1e-9 3e-6] time second
+    list [near [measure::kick $time $first 1e-6 3e-6] 5.0 0.001] [near [measure::kick $time $second 1e-6 3e-6] 5.0 0.001]
+} -result {1 1}
+
+test kick-level-before-edge {the kick is taken from the level before the edge} -body {
+    lassign [linear {0 0.3 1e-6 0.3 1.5e-6 0.31 3e-6 0.31} 1e-9 3e-6] time signal
+    near [measure::kick $time $signal 1e-6 3e-6] 10.0 0.001
+} -result 1
+
+test largest-both-orders {the largest figure is picked wherever it stands} -body {
+    list [measure::largest {1.0 5.0 3.0}] [measure::largest {5.0 1.0 3.0}] [measure::largest {-3.0 -1.0}]
+} -result {5.0 5.0 -1.0}
+
+test largest-empty {an empty list of figures fails} -body {
+    measure::largest {}
+} -returnCodes error -match glob -result {*no figure*}
+
 # phase margin
 
 # Loop gain of gain a0 with a pole at p1 and n poles at p2, as rows

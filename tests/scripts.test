@@ -13,14 +13,19 @@ proc post {script arguments} {
     return [list $code $output]
 }
 
-# Write a clean transfer log with a bow of 0.25 LSB into a new folder
-proc clean_transfer {folder} {
+# Write a clean transfer log into a new folder: vout bowed by 0.25 LSB, vcmp
+# by the given bow, every hint carrying the given current and oe_q at the
+# given share of vdd
+proc clean_transfer {folder {vcmp_bow 0.1} {hint 0.0} {oe_share 1.0}} {
     file mkdir $folder
     set lsb [expr {1.2 / 64.0}]
     set channel [open [file join $folder run.log] w]
     for {set code 0} {$code < 64} {incr code} {
-        set bow [expr {$code >= 1 ? 0.25 * 4.0 * ($code - 1) * (63 - $code) / 3844.0 : 0.0}]
-        puts $channel [format "level %d %.8f" $code [expr {($code + $bow) * $lsb}]]
+        set shape [expr {$code >= 1 ? 4.0 * ($code - 1) * (63 - $code) / 3844.0 : 0.0}]
+        puts $channel [format "level %d %.8f" $code [expr {($code + 0.25 * $shape) * $lsb}]]
+        puts $channel [format "cmp %d %.8f" $code [expr {($code + $vcmp_bow * $shape) * $lsb}]]
+        puts $channel [format "modes %d 3.3 3.3 %.4f" $code [expr {$oe_share * 3.3}]]
+        puts $channel [format "hint %d %.4g" $code $hint]
         set row [list bits $code 3.3]
         for {set bit 0} {$bit < 6} {incr bit} {
             lappend row [expr {(($code >> $bit) & 1) * 3.3}]
@@ -50,6 +55,49 @@ test transfer-script-clean {a clean sweep gives its bow and a per-code table} -s
     file delete -force $folder
 } -result {0 1 1}
 
+test transfer-script-vcmp {vcmp gets its own bow, not the follower's} -setup {
+    set folder [file join [temporaryDirectory] transfer_vcmp]
+    clean_transfer $folder 0.4
+} -body {
+    lassign [post transfer $folder] code output
+    regexp -line {^vcmp_inl_max_lsb = (\S+)} $output -> comparator
+    regexp -line {^inl_max_lsb = (\S+)} $output -> follower
+    list $code [expr {abs($comparator - 0.4) < 0.005}] [expr {abs($follower - 0.25) < 0.005}]
+} -cleanup {
+    file delete -force $folder
+} -result {0 1 1}
+
+test transfer-script-hint-current {a hint carrying 2 pA at the measured points voids the run} -setup {
+    set folder [file join [temporaryDirectory] transfer_hint]
+    clean_transfer $folder 0.1 2e-12
+} -body {
+    lassign [post transfer $folder] code output
+    list $code [string match "*hint sources carry*" $output]
+} -cleanup {
+    file delete -force $folder
+} -result {1 1}
+
+test transfer-script-hint-limit {a hint current of 0.5 pA is printed and passes} -setup {
+    set folder [file join [temporaryDirectory] transfer_hint_small]
+    clean_transfer $folder 0.1 -5e-13
+} -body {
+    lassign [post transfer $folder] code output
+    regexp {hint_max_a = (\S+)} $output -> hint
+    list $code $hint
+} -cleanup {
+    file delete -force $folder
+} -result {0 5e-13}
+
+test transfer-script-oe-off {an output-enable line halfway voids the run} -setup {
+    set folder [file join [temporaryDirectory] transfer_oe]
+    clean_transfer $folder 0.1 0.0 0.5
+} -body {
+    lassign [post transfer $folder] code output
+    list $code [string match "*oe_q*" $output]
+} -cleanup {
+    file delete -force $folder
+} -result {1 1}
+
 test transfer-script-short {a sweep missing code 63 fails} -body {
     lindex [post transfer [file join $cases transfer_short]] 0
 } -result 1
@@ -61,6 +109,73 @@ test transfer-script-transient-op {a sweep with a transient operating point fail
 
 test transfer-script-no-log {a folder without a log fails} -body {
     lindex [post transfer [file join [temporaryDirectory] no_such_run]] 0
+} -result 1
+
+# Write a modes run: a wake of vout to code 63 that passes its level by
+# 20 mV, and a vcmp kick of 4 mV, into a new folder
+proc modes_case {folder {log_lines {}}} {
+    file mkdir $folder
+    set lsb [expr {1.2 / 64.0}]
+    set final [expr {63 * $lsb}]
+    set channel [open [file join $folder run.table] w]
+    puts $channel "time v(vout) v(vcmp) v(xdut.vtop)"
+    for {set index 0} {$index <= 4000} {incr index} {
+        set t [expr {$index * 1e-9}]
+        set vout [expr {$t <= 0.5e-6 ? 0.0 : ($t <= 1.5e-6 ? ($final + 0.02) * ($t - 0.5e-6) / 1e-6 \
+            : ($t <= 2.5e-6 ? $final + 0.02 * (2.5e-6 - $t) / 1e-6 : $final))}]
+        set vcmp [expr {$t > 1e-6 && $t < 1.2e-6 ? $final - 0.004 : $final}]
+        puts $channel [format "%.9e %.9e %.9e %.9e" $t $vout $vcmp 1.2]
+    }
+    close $channel
+    if {$log_lines eq {}} {
+        set log_lines [list "wake oe 63 5e-07 4e-06 run.table" "kick mode_glitch oe_fall 1e-06 4e-06 run.table"]
+    }
+    set channel [open [file join $folder run.log] w]
+    puts $channel [join $log_lines \n]
+    close $channel
+}
+
+test modes-script-clean {a wake and a kick give their known figures} -setup {
+    set folder [file join [temporaryDirectory] modes_clean]
+    modes_case $folder
+} -body {
+    lassign [post modes $folder] code output
+    regexp -line {^wake_oe_overshoot_mv = (\S+)} $output -> overshoot
+    regexp -line {^mode_glitch_mv = (\S+)} $output -> kick
+    regexp -line {^wake_oe_us = (\S+)} $output -> settle
+    list $code [expr {abs($overshoot - 20.0) < 0.05}] [expr {abs($kick - 4.0) < 0.01}] \
+        [expr {abs($settle - (1.0 + (0.02 - 0.009375) / 0.02)) < 0.005}]
+} -cleanup {
+    file delete -force $folder
+} -result {0 1 1 1}
+
+test modes-script-missing-table {a log that names a missing table fails} -setup {
+    set folder [file join [temporaryDirectory] modes_missing]
+    modes_case $folder [list "wake oe 63 5e-07 4e-06 no_such_table"]
+} -body {
+    lassign [post modes $folder] code output
+    list $code [string match "*cannot read*" $output]
+} -cleanup {
+    file delete -force $folder
+} -result {1 1}
+
+test modes-script-empty {a log that names no run fails} -setup {
+    set folder [file join [temporaryDirectory] modes_empty]
+    modes_case $folder [list "nothing here"]
+} -body {
+    lassign [post modes $folder] code output
+    list $code [string match "*names no wake*" $output]
+} -cleanup {
+    file delete -force $folder
+} -result {1 1}
+
+test modes-script-garbled-code {a wake line with a garbled code fails} -setup {
+    set folder [file join [temporaryDirectory] modes_garbled]
+    modes_case $folder [list "wake oe six3 5e-07 4e-06 run.table"]
+} -body {
+    lindex [post modes $folder] 0
+} -cleanup {
+    file delete -force $folder
 } -result 1
 
 test loop-script-missing-table {a loop log whose table is missing fails} -body {
@@ -139,6 +254,62 @@ test taps-script-no-log {a taps folder without a log fails} -body {
     lindex [post taps [file join [temporaryDirectory] no_such_run]] 0
 } -result 1
 
+# Write a power-up run of two orders: a with vcore off from 11 to 16 us,
+# b with vcore first, each vout resting at its own level and vcmp_a at
+# vcmp_absent while vcore is off and at vcmp_on after
+proc powerup_case {folder vout_a vout_b vcmp_absent vcmp_on} {
+    file mkdir $folder
+    set channel [open [file join $folder run.log] w]
+    puts $channel "order a 1.1e-05 1.6e-05 2e-05"
+    puts $channel "order b 1.3e-05 0 2e-05"
+    close $channel
+    set channel [open [file join $folder powerup.txt] w]
+    set names {time v(vout_a) v(vout_b) v(vcmp_a) v(vcmp_b) v(vdd_a) v(vdd_b)}
+    set gates {}
+    foreach order {a b} {
+        for {set level 0} {$level < 6} {incr level} {
+            lappend names "v(x$order.xcore.b$level)" "v(x$order.xcore.bn$level)" \
+                "v(x$order.xcore.pb$level)" "v(x$order.xcore.pbn$level)"
+            lappend gates 0 3.3 3.3 0
+        }
+    }
+    puts $channel $names
+    for {set k 0} {$k <= 40} {incr k} {
+        set t [expr {$k * 0.5e-6}]
+        set vcmp [expr {$t <= 1.6e-05 ? $vcmp_absent : $vcmp_on}]
+        puts $channel "$t $vout_a $vout_b $vcmp 0 3.3 3.3 $gates"
+    }
+    close $channel
+}
+
+test powerup-script-worst-both-orders {the worse order sets powerup_vout, whichever it is} -setup {
+    set first [file join [temporaryDirectory] powerup_first]
+    set second [file join [temporaryDirectory] powerup_second]
+    powerup_case $first 0.004 0.002 0 0
+    powerup_case $second 0.002 0.004 0 0
+} -body {
+    set worst {}
+    foreach folder [list $first $second] {
+        lassign [post powerup $folder] code output
+        regexp -line {^powerup_vout_mv = (\S+)} $output -> vout
+        lappend worst $code $vout
+    }
+    set worst
+} -cleanup {
+    file delete -force $first $second
+} -result {0 4 0 4}
+
+test powerup-script-vcmp-absent {vcmp counts only while vcore is off} -setup {
+    set folder [file join [temporaryDirectory] powerup_vcmp]
+    powerup_case $folder 0.002 0.002 -0.00003 0.005
+} -body {
+    lassign [post powerup $folder] code output
+    regexp -line {^powerup_vcmp_mv = (\S+)} $output -> vcmp
+    list $code $vcmp
+} -cleanup {
+    file delete -force $folder
+} -result {0 0.03}
+
 test powerup-script-one-order {a power-up log with one supply order fails} -setup {
     set folder [file join [temporaryDirectory] powerup_one]
     file mkdir $folder
@@ -146,8 +317,8 @@ test powerup-script-one-order {a power-up log with one supply order fails} -setu
     puts $channel "order a 1.1e-05 1.6e-05 2e-05"
     close $channel
     set channel [open [file join $folder powerup.txt] w]
-    set names {time v(vout_a) v(vdd_a)}
-    set rest {0.002 3.3}
+    set names {time v(vout_a) v(vcmp_a) v(vdd_a)}
+    set rest {0.002 0 3.3}
     for {set level 0} {$level < 6} {incr level} {
         lappend names "v(xa.xcore.b$level)" "v(xa.xcore.bn$level)" \
             "v(xa.xcore.pb$level)" "v(xa.xcore.pbn$level)"
