@@ -5,8 +5,7 @@ source [file join [file dirname [info script]] measure.tcl]
 set folder [measure::run_folder loop $argv]
 
 if {[catch {
-    set log [measure::read_file [file join $folder run.log]]
-    measure::check_log $log
+    set log [measure::run_log $folder]
     set loops {}
     foreach line [split $log \n] {
         if {[regexp {^loop\s+(\S+)\s+(\S+)\s+(\S+)\s*$} $line -> name path floor]} {

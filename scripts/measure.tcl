@@ -69,10 +69,16 @@ proc measure::levels {rows} {
     return $levels
 }
 
-# Read a run folder's log, check it, and return it with its 'level' values
-proc measure::run_levels {folder} {
+# Read a run folder's log and check it
+proc measure::run_log {folder} {
     set log [read_file [file join $folder run.log]]
     check_log $log
+    return $log
+}
+
+# Read a run folder's log, check it, and return it with its 'level' values
+proc measure::run_levels {folder} {
+    set log [run_log $folder]
     return [list $log [levels [tagged $log level]]]
 }
 

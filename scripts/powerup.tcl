@@ -5,8 +5,7 @@ source [file join [file dirname [info script]] measure.tcl]
 set folder [measure::run_folder powerup $argv]
 
 if {[catch {
-    set log [measure::read_file [file join $folder run.log]]
-    measure::check_log $log
+    set log [measure::run_log $folder]
     set table [measure::read_table [file join $folder powerup.txt]]
     set time [dict get $table time]
     set lines {}

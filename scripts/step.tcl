@@ -5,8 +5,7 @@ source [file join [file dirname [info script]] measure.tcl]
 set folder [measure::run_folder step $argv]
 
 if {[catch {
-    set log [measure::read_file [file join $folder run.log]]
-    measure::check_log $log
+    set log [measure::run_log $folder]
     set edges [measure::tagged $log edge]
     if {[llength $edges] == 0} {
         error "the log gives no code steps"
