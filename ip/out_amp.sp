@@ -60,8 +60,9 @@ XRD on_n down vss rhigh w=0.5u l=600u b=0
 XDN x down vss vss sg13_hv_nmos w=0.5u l=40u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; a few uA at most, so x is never dropped in a few ns
 
 * wake charge on x
-* A rising on pushes about 1.4 pC into x through an RC of 0.3 us, so XMO is
-* conducting before the output source comes up. Without it the loop holds x at
+* A rising on pushes up to 3.4 pC (4.3 pC at 3.6 V) into x through an RC of
+* 0.33 us, 12 to 15 uA at most, and the clamp sinks what XMO does not need, so
+* XMO is conducting before the output source comes up. Without it the loop holds x at
 * vss until vout passes the tap, and vout then overshoots by 0.1 to 0.4 V. The
 * same path draws x down slowly when on falls.
 XRI on inject vss rppd w=0.5u l=470u b=0 ; 245 kOhm
