@@ -24,11 +24,13 @@ passive.
                       |                     [level_shifter] x6
                 [string64]  t1..t63                 | b, bn, pb, pbn 5..0 (vdd)
                       +---------------------->[tree]
-                                                    | vsel
+                                                    +------------ vcmp
                                                [out_amp]--+-- vout
                                                  ^        |
                                                  +--------+
     ibias --[bias]-- ib_ref, ib_out
+    en, oe (vcore) --[level_shifter] x2-- power-down and output enable
+    vcore --[vcore_detect]-- resets all eight shifters while vcore is absent
 
 Ports
 -----
@@ -64,10 +66,23 @@ Ports
      - input
      -
      - 10 uA sunk into the pin
+   * - en
+     - input
+     - vcore
+     - 1 runs the DAC, 0 powers it down
+   * - oe
+     - input
+     - vcore
+     - 1 lets the output follower drive vout, 0 leaves vout at high impedance
    * - vout
      - output
      - vdd
      - DAC output, 0 to 1.18 V
+   * - vcmp
+     - output
+     - vdd
+     - tree output, unbuffered, for a comparator of at most 0.5 pF and at
+       most 5 fC of kickback
 
 Operating conditions
 --------------------
@@ -90,7 +105,7 @@ testbenches.
      - 1.2 V through 10 kOhm
    * - ibias
      - 10 uA from a source of 10 MOhm
-   * - code bits
+   * - code bits, en and oe
      - vcore levels with 1 ns edges through 2 kOhm
    * - load on vout
      - 10 pF in parallel with 100 kOhm to vss
@@ -385,6 +400,69 @@ wall time and 3,083 s of CPU on 8 cores, which is about 26 minutes on 2
 cores. One transfer run takes 13.9 s of CPU at tt and one model bench run
 about 20 s.
 
+Modes
+-----
+
+Two control inputs in the core domain pass through level shifters of their
+own and set the mode.
+
+.. list-table::
+   :header-rows: 1
+
+   * - en
+     - oe
+     - Reference and string
+     - Output follower
+     - vout
+     - vcmp
+     - Supply current
+   * - 0
+     - either
+     - off, vtop held at vss
+     - off
+     - high impedance
+     - vss
+     - IDD_OFF_TEXT
+   * - 1
+     - 0
+     - on
+     - off
+     - high impedance
+     - tap k
+     - IDD_CMP_TEXT
+   * - 1
+     - 1
+     - on
+     - on
+     - k/64 of vref
+     - tap k
+     - IDD_ON_TEXT
+
+Power-down cuts each bias branch where it starts. Series switches open the
+bias cell's outputs, PMOS switches pull each amplifier's mirror gates to
+vdd, and NMOS switches pull each first-stage output to vss, so that both
+output devices are off. A switch holds vtop at vss, so the string carries
+no current. The bias diode stays connected, so ibias keeps its level. The
+10 uA is yours and is not counted in the power-down current, and you may
+stop it while en is 0. It must flow again before en rises, because the
+wake times below assume it.
+
+With oe = 0 only the output follower is off, and vout is held by nothing
+but its load. vcmp carries the string's tap through the tree, without the
+follower's offset or floor, so its code 0 is vss. Load it with at most
+0.5 pF, and keep your comparator's kickback at or below 5 fC, because the
+tap behind vcmp has up to about 50 kOhm of source resistance.
+
+The follower's tail and output source turn on and off over about 0.3 us,
+because a fast turn-off would dump its input pair's charge onto vcmp. The
+follower is on only while en and oe are both 1. Every level shifter,
+including those of en and oe, falls to 0 whenever vcore is absent, also
+when vcore is removed after power-up, so the DAC powers down and the code
+falls to 0 while the core sleeps. One vcore detector resets them and draws
+DETECTOR_TEXT with vcore present.
+
+MODES_TABLE
+
 Plots
 -----
 
@@ -453,9 +531,12 @@ output needs a dead time of about 0.1 us before it moves, because the first
 stage rests on its clamp at code 0 (``delay_ns_0_63`` of bench ``step`` at
 tt, 98.5 ns at vdd 3.0 V, ``make datasheet`` of 2026-12-23).
 
-While vdd is up and vcore is not, the level shifters hold code 0, so vout
-sits at its code-0 level and the tree never floats. You can bring the two
-supplies up in either order.
+While vdd is up and vcore is not, every level shifter is held at 0, so the
+DAC is powered down, vcmp sits at vss, vout is held by its load and the
+tree never floats. You can bring the two supplies up in either order. When
+vcore arrives with en and oe at 1, the DAC wakes at code 0 and vout moves by
+POWERUP_TEXT before it settles on its floor, which is more than the 10 mV of
+the own row ``powerup_vout`` (see Open items).
 
 Using the model
 ---------------

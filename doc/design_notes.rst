@@ -352,3 +352,101 @@ A ``string`` key compared in a ``case`` statement stopped Icarus 13 with an
 operand-width error at run time. The model and its testbenches read keys
 into ``reg`` vectors and compare them with ``if`` chains.
 
+
+Level shifter stuck at 1 after vcore is removed
+-----------------------------------------------
+
+With vcore at 0 V both latch pull-downs are off and a latch at 1 holds on
+leakage, so the DAC stayed on through the host's sleep. One shared detector
+(``vcore_detect``) now raises rst once vcore falls, and rst drives one NMOS
+on the latch node y of each of the eight shifters. A positive-feedback hold
+on the detector's sense node made ngspice stop with a too-small timestep at
+tt, ss_cold, ff_hot and at the crossing sf, -40 C, vdd 3.6 V, so the node is
+left to creep up through its load. A first load of ten 0.3/20 um PMOS broke
+the kit's 10 um length limit and let rst lag vdd by about 9 us at power-up,
+and a load of two diodes carried 0.02 nA at ss_cold and reset in 11.6 us.
+The load is now a diode and ten 0.3/10 um PMOS with their gates on vcore,
+about 18 nA at tt and 45 nA at ff_hot, and the shifter returns to code 0
+0.74 to 1.35 us after vcore starts to fall (bench ``level_shifter_sleep``).
+
+Operating point lost with the vcore detector
+--------------------------------------------
+
+With the detector's inverter PMOS at 0.3/10 um, the operating point of the
+whole DAC at code 63 failed dynamic gmin, true gmin and source stepping at
+tt, in ``loop_ref``, ``loop_out`` and ``standby``, and ``loop_out`` then
+ran for more than 20 minutes in a transient operating point. The same
+benches converge at once with a stand-in detector of one NMOS and one PMOS,
+and with the inverter PMOS at 0.3/1 um. It is now 0.3/1 um.
+
+Power-up bench without an operating point
+-----------------------------------------
+
+With a third DAC in the power-up bench, the operating point of three DACs
+with every supply at 0 V failed every stepping method at ss_cold, because
+nothing conducts at -40 C, and ngspice fell back to a transient operating
+point, which voids the run. Every source of the bench is at 0 V at time 0,
+so the transient now starts from zero with ``uic``.
+
+Mode bench vectors lost between runs
+------------------------------------
+
+In ngspice a vector made with ``let`` after a ``tran`` belongs to that run's
+plot and is gone once the next ``tran`` starts, so the first modes bench
+stopped with "no such variable" on the times of its later runs. Every time
+is now set before the first ``tran``. The oe wake window was first 4 us,
+and a wake that had not settled by then voided the kick and vcmp rows of the
+same run as well. The window is now 8 us, so a slow wake gives its figure.
+
+Output follower turn-off kicks vcmp
+-----------------------------------
+
+Cutting the output source with the tail let vout sag and the loop slew x
+down in about 100 ns, which kicked the input by 8 to 14 mV. A 3.3 V edge on
+the gate of the first-stage pull-down jumped x by about 80 mV through its
+overlap and kicked the input by 9 to 11 mV with no comparator. The tail and
+the output source now take their gate from ib through an RC filter, and the
+pull-down is a weak 0.5/40 um NMOS whose gate edge is slowed by 1.6 MOhm of
+rhigh. rhigh for the timing resistors moved every time constant about two
+times between corners (its -2300 ppm/K and corner spread), which gave
+133 mV of wake overshoot at ss_cold, so they are rppd. A clamp trip pair at
+four times the current broke the 3 mV floor over 30 seeds (3.90 mV at
+ss_cold), so XMC and XPR are four times larger at the same current.
+
+Output follower wake
+--------------------
+
+The rows ``wake_oe`` (2 us) and ``powerup_vout`` (10 mV) are missed. Every
+figure here is from the schematic cells with the extracted string, bench
+``modes``, ``wake`` or ``powerup``, at the corner named.
+
+1. Plain switches, one per control, with fast edges: at code 1 the loop
+   holds x at vss until vout passes the tap, then needs about 0.3 us to
+   lift x while the 40 uA source keeps charging the pin, so vout
+   overshot by 411 mV after oe rose at tt, and oe kicked vcmp by 10.4 mV.
+2. A 400 kOhm filter on the gates of the tail and the output source and a
+   charge of about 1.4 pC pushed into x through 245 kOhm and 1.35 pF from
+   each of en and oe, with a balance charge on vout from their
+   complements: overshoot 2 mV and wake 1.84 us at tt, but 42 mV on vout at
+   code 0 when en and oe rise together with vcore, because both charges
+   then land on x, and the step 0 to 1 slowed from 0.42 to 0.76 us at tt.
+3. One enable gate of en and oe, so that one charge lands whatever rises:
+   vout at code 0 on power-up falls to 18 to 25 mV, but the oe wake takes
+   2.32 us at ss_hot, 2.14 us at ff_hot and 2.12 us at sf_hot.
+4. As 3 with the filter shorted by a PMOS while on, so that the tail and
+   source come up at once: the oe wake at code 1 at ss_hot jumps to 16 mV,
+   falls to 2.4 mV and creeps up for more than 3 us, because the charge on
+   x then overdrives the output NMOS, and vout at power-up reads 23 mV at tt.
+5. As 3 without the charges, with the output source behind a second
+   400 kOhm and 1 pF: the oe wake overshoots 156 to 316 mV and takes 2.8 to
+   3.3 us, and the en wake overshoots 220 to 239 mV.
+
+The cell keeps attempt 3 with the filter at 250 kOhm, which gives the best
+figures: the oe wake takes 2.147 us at ss_hot and 2.032 us at ff_hot, and
+vout moves by 19.97 mV at code 0 on power-up at tt. The kick of oe rising
+with no comparator is then 9.13 mV at ff_hot against 9.375 mV
+(``out_amp_mode``), so the filter cannot be made faster. Both rows stand in
+the open list. A follower that meets them needs a wake that does not hang
+on charge timed against the loop, for example a class-AB output stage or a
+source that is held off until x has been brought to its operating level by
+a replica, which is a redesign of the output stage.

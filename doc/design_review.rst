@@ -320,3 +320,162 @@ another run.
        ``powerup_tree`` the same during power-up; own row
        ``shifter_overlap_switch`` on the shifter outputs. Tests
        ``tree-overlap-mixed`` and ``tree-overlap-level5``.
+   * - DR21
+     - The one-row string filled from the centre outward bows by 0.08 LSB
+       under a quadratic gradient, and no check looks at placement.
+     - serious
+     - A compact two-dimensional array with point-mirrored pairs.
+     - Not yet built. The string is still drawn in one row.
+   * - DR22
+     - The string takes 32,800 um2 and its taps leave from the middle of the
+       block.
+     - serious
+     - The compact array with the taps along one edge.
+     - Not yet built.
+   * - DR23
+     - The link check reads the layout script's own report, not the GDS.
+     - moderate
+     - Measure the links from the GDS with the klayout module.
+     - Not yet built. Own row ``link_error`` still reads the script's report.
+   * - DR24
+     - 198 extracted resistor-body nets touch no device.
+     - moderate
+     - Give each body its terminal, and judge the extraction for floating
+       nets.
+     - Not yet built.
+   * - DR25
+     - ``model_inl`` passes a model with an offset of 10 mV or a gain error
+       of 5 %.
+     - serious
+     - Rows on the model's absolute level, code-0 level and mid-code offset.
+     - Not yet built.
+   * - DR26
+     - Away from tt the model's settle times miss the transistors'.
+     - serious
+     - Separate dead times, the code-0 time constant near code 0 only, a fit
+       at every corner.
+     - Not yet built.
+   * - DR27
+     - Reversed worst-picks in the post scripts pass every test.
+     - serious
+     - Every worst-pick in a tested procedure.
+     - Not yet built for ``scripts/loop.tcl`` and ``scripts/model.tcl``. The
+       picks added with the modes have tests with unequal values in both
+       orders: ``largest-both-orders``, ``kick-both-orders``,
+       ``hints-largest-both-orders``, ``powerup-script-worst-both-orders``.
+   * - DR28
+     - The SFDR figure is the 6-bit quantisation alone.
+     - moderate
+     - Oversample the model's output.
+     - Not yet built.
+   * - DR29
+     - A 3.6 sigma shift of the minimum-size clamp trip device moves the
+       code-0 floor past 3 mV.
+     - minor
+     - XMC 1.2/0.9 um and XPR 2.8/8 um, four times the area at the same
+       ratio and current.
+     - Own row ``floor`` now runs 30 seeds at every corner (FLOOR_FIG).
+   * - DR30
+     - ``out_amp_headroom`` leaves out codes 0 to 15, the tail and XMP2; a
+       comment of the reference follower overstates its output pole; the
+       transfer bench's hint sources are ideal elements.
+     - minor
+     - The headroom row covers codes 0 to 63 for XMB, XMT, XMP1, XMP2, XMN1,
+       XMN2 and XMS. The clamp's devices sit off or in triode below the trip
+       by design and the mode switches are off, so they are left out. The
+       comment now gives about three times the crossover. The bench says
+       where the hints stand, saves each hint's current, and the transfer
+       run is void if they add up to more than 1 pA at a measured point.
+     - Own row ``out_amp_headroom`` (HEADROOM_FIG). ``hint_max_a`` of bench
+       ``transfer`` is 0 at every corner; tests ``transfer-script-hint-current``,
+       ``transfer-script-hint-limit``, ``hints-over-limit``.
+   * - DR31
+     - With en = 1 the host removes vcore, the shifters hold their state on
+       leakage and the DAC keeps drawing 115 uA.
+     - serious
+     - One vcore detector (about 18 nA at tt) drives a reset NMOS in each of
+       the eight shifters.
+     - Own rows ``idd_sleep`` and ``sleep_vcmp`` (bench ``powerup``, a third
+       DAC that loses vcore at code 63 with en = 1), ``sleep_code0`` and
+       ``detector_standing`` (bench ``level_shifter_sleep``),
+       ``powerup_vcmp``. SLEEP_FIG
+   * - DR32
+     - Pulling x to vss in a few ns kicks vcmp by 21 mV when oe falls.
+     - serious
+     - The tail and the output source follow ib through a 250 kOhm filter
+       and x is pulled down by a weak NMOS with a slowed gate.
+     - Own rows ``mode_glitch`` (bench ``modes``, code 32, with 0.5 pF and
+       without) and ``out_amp_kick_fall`` and ``out_amp_kick_rise`` (bench
+       ``out_amp_mode``, codes 1, 32 and 63). GLITCH_FIG
+   * - DR33
+     - The output NMOS leaks 17.6 nA into the pin at ff_hot when off.
+     - moderate
+     - Pin leakage limits of 50 nA at every corner and 1 nA at tt, given in
+       the datasheet.
+     - Own rows ``vout_leak`` and ``vout_leak_typical`` (bench ``standby``).
+       LEAK_FIG The planted fault ``enable_gate_on_en`` (the enable gate's
+       second input on en) fails ``vout_leak``.
+   * - DR34
+     - In the comparator-only mode the DAC draws 63.3 uA at ff_hot, and an
+       ib_out switch on en alone would add 5 uA.
+     - moderate
+     - ib_out has two series switches, on en and on oe.
+     - Own row ``idd_cmp`` (bench ``standby``). CMP_FIG
+   * - DR35
+     - The drawn core does not fit as planned; the wake overshoots; the bias
+       source leaks into the power-down figure; a comparator's kick is
+       unbounded.
+     - serious
+     - Drawn core replanned; wake rows carry the 2 LSB overshoot; the bias
+       has its own supply in the power-down bench; the port table bounds the
+       kickback at 5 fC.
+     - The drawn core is not yet built. Own rows ``wake_en``,
+       ``wake_en_overshoot``, ``wake_oe`` and ``wake_oe_overshoot`` (benches
+       ``wake`` and ``modes``), ``idd_off`` and ``idd_off_typical`` (bench
+       ``standby``). WAKE_FIG ``wake_oe`` is missed and stands in the open
+       list (design note "Output follower wake").
+
+The built circuit departs from the Modes section of the plan in its output
+follower (one enable gate of en and oe, a filter on the gates of the tail
+and the output source, a timed charge into the first-stage output on wake
+and a balance charge on vout) and in the form of the vcore detector. The
+changed plan was given, with the specification, to one reviewer who had no
+part in it, after the first cut had been built and simulated. That review
+worked the cases by hand, ran no simulation, and found R4.1 and R4.2.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 8 26 34
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R4.1
+     - When on falls, the tail follows its 0.25 us gate filter from a
+       0.45 V overdrive and falls from 90 to 10 % in about 70 ns, far faster
+       than the planned 0.3 to 0.5 us, and no single RC meets both the
+       turn-off and the 2 us wake. The kick on vcmp was estimated at about
+       0.6 LSB.
+     - moderate
+     - Different turn-off and turn-on, a small current raising the filtered
+       gate on turn-off and a switch tying it to ib on wake. Not built.
+     - Own row ``mode_glitch`` measures the kick (MODE_GLITCH_WORST, inside
+       9.375 mV) and ``out_amp_kick_rise`` (9.13 mV at ff_hot in a
+       ``signoff sim`` of bench ``out_amp_mode``), so the estimate did not
+       hold. The 2 us wake is missed (``wake_oe`` in the open list, design
+       note "Output follower wake"). The asymmetric gate is the next
+       attempt.
+   * - R4.2
+     - The wake charge is 3.4 pC at 3.0 V and 4.3 pC at 3.6 V, not the
+       1.4 pC the cell's comment gave, with 12 to 15 uA at its peak.
+     - minor
+     - The comment gives the charge and its peak current.
+     - ``ip/out_amp.sp``. Whether XMP1 stays saturated while x is lifted on
+       wake at ff_hot is not judged by any row.
+
+The review also named cases that no row covers: short en or oe pulses,
+which leave the filter and the wake charge partly discharged, the bump on
+vout when the follower turns off, and a vcore that rests near 0.6 V, where
+the detector has no hysteresis. They are not simulated.

@@ -20,11 +20,13 @@ use of the model, is `doc/datasheet.rst`.
                    |                     [level_shifter] x6
              [string64]  t1..t63                 | b, bn, pb, pbn 5..0 (vdd)
                    +---------------------->[tree]
-                                                 | vsel
+                                                 +------------ vcmp
                                             [out_amp]--+-- vout
                                               ^        |
                                               +--------+
  ibias --[bias]-- ib_ref, ib_out
+ en, oe (vcore) --[level_shifter] x2-- power-down and output enable
+ vcore --[vcore_detect]-- resets all eight shifters while vcore is absent
 ```
 
 ## Results
