@@ -422,21 +422,21 @@ own and set the mode.
      - off
      - high impedance
      - vss
-     - IDD_OFF_TEXT
+     - at most 0.062 uA (ff_hot), 0.018 uA at tt
    * - 1
      - 0
      - on
      - off
      - high impedance
      - tap k
-     - IDD_CMP_TEXT
+     - at most 63.0 uA (ff_hot), bias counted
    * - 1
      - 1
      - on
      - on
      - k/64 of vref
      - tap k
-     - IDD_ON_TEXT
+     - 114.4 uA at tt
 
 Power-down cuts each bias branch where it starts. Series switches open the
 bias cell's outputs, PMOS switches pull each amplifier's mirror gates to
@@ -459,12 +459,182 @@ follower is on only while en and oe are both 1. Every level shifter,
 including those of en and oe, falls to 0 whenever vcore is absent, also
 when vcore is removed after power-up, so the DAC powers down and the code
 falls to 0 while the core sleeps. One vcore detector resets them and draws
-DETECTOR_TEXT with vcore present.
+18.3 nA at tt and 43.7 nA at ff_hot with vcore present.
 
-MODES_TABLE
+The modes and the rows that they moved, from ``signoff run
+signoff/aitstep.toml`` as .ci/run ran it on 2026-12-23 on a clean clone of
+commit 024e1d2, schematic cells with the extracted string. Each figure is
+the worst over the five locked corners, over both supply ends where the row
+asks for them and over 30 seeds where it asks for them. ``wake_oe`` and
+``powerup_vout`` are missed and stand in ``signoff/pending``. The planted
+fault ``enable_gate_on_en`` (the output follower's enable gate takes en
+where it must take oe) was caught in the same run by ``vout_leak``.
+The rows in the results table above that are not repeated here moved by
+little in this run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 36 14 14 14
+
+   * - Row
+     - Figure
+     - Limit
+     - Worst
+     - Where
+   * - ``idd_off``
+     - supply current into vdd and vcore after power-down, code 63, bias on its own supply
+     - at most 1 uA
+     - 0.0616 uA
+     - ff_hot
+   * - ``idd_off_typical``
+     - supply current into vdd and vcore after power-down, code 63, typical corner
+     - at most 0.1 uA
+     - 0.0185 uA
+     - tt
+   * - ``idd_cmp``
+     - supply current with en = 1 and oe = 0 at code 63, bias counted
+     - at most 70 uA
+     - 63 uA
+     - ff_hot
+   * - ``idd_sleep``
+     - supply current 19 to 20 us after vcore is removed with en = 1 and code 63
+     - at most 1 uA
+     - 0.0178 uA
+     - ff_hot
+   * - ``sleep_vcmp``
+     - vcmp 19 to 20 us after vcore is removed with en = 1 and code 63
+     - at most 0.1 mV
+     - 0.00239 mV
+     - ff_hot
+   * - ``vcmp_off``
+     - vcmp after power-down, code 63
+     - at most 0.1 mV
+     - 0.0042 mV
+     - ff_hot
+   * - ``powerup_vcmp``
+     - vcmp within half an LSB of vss while vdd is up and vcore is absent
+     - at most 9.375 mV
+     - 1.2 mV
+     - ss_hot
+   * - ``wake_en``
+     - vout within 0.5 LSB of its final level after en rises, codes 63 and 1
+     - at most 5 us
+     - 2.29 us
+     - ss_hot vdd=3.6
+   * - ``wake_en_overshoot``
+     - vout beyond its final level after en rises, codes 63 and 1
+     - at most 37.5 mV
+     - 11.6 mV
+     - ff_hot vdd=3.0
+   * - ``wake_oe``
+     - vout within 0.5 LSB of its final level after oe rises, codes 63 and 1
+     - at most 2 us
+     - 2.15 us
+     - ss_hot
+   * - ``wake_oe_overshoot``
+     - vout beyond its final level after oe rises, codes 63 and 1
+     - at most 37.5 mV
+     - 12.4 mV
+     - ss_cold
+   * - ``vout_leak``
+     - pin current at 1.2 V with the output follower off
+     - at most 50 nA
+     - 17.8 nA
+     - ff_hot
+   * - ``vout_leak_typical``
+     - pin current at 1.2 V with the output follower off, typical corner
+     - at most 1 nA
+     - 0.271 nA
+     - tt
+   * - ``vcmp_inl``
+     - vcmp INL, endpoint fit over codes 1 to 63, every corner and mismatch sample
+     - at most 0.5 LSB
+     - 0.0322 LSB
+     - ff_hot sample 4
+   * - ``vcmp_dnl``
+     - vcmp DNL, every corner and mismatch sample
+     - at most 0.5 LSB
+     - 0.00965 LSB
+     - tt sample 15
+   * - ``vcmp_code0``
+     - vcmp at code 0
+     - at most 0.1 mV
+     - 0.00124 mV
+     - ff_hot
+   * - ``vcmp_settle``
+     - vcmp steps 0 to 63 and 63 to 0 into 0.5 pF, to 0.5 LSB of the ideal level
+     - at most 1 us
+     - 0.248 us
+     - sf_hot
+   * - ``mode_glitch``
+     - vcmp beyond its level when oe falls or rises at code 32, with 0.5 pF and with none
+     - at most 9.375 mV
+     - 6.87 mV
+     - ff_hot
+   * - ``powerup_vout``
+     - vout at code 0 from vdd settled on, in both supply orders, vcore absent for 5 us in the first
+     - at most 10 mV
+     - 30.4 mV
+     - ss_cold
+   * - ``settle``
+     - settling of a code 0 to 63 step to 0.5 LSB
+     - at most 1.5 us
+     - 1 us
+     - ss_hot vdd=3.0
+   * - ``settle_0_1``
+     - settling of a code 0 to 1 step to 0.5 LSB of the ideal level
+     - at most 1.5 us
+     - 0.979 us
+     - ff_hot vdd=3.0
+   * - ``settle_63_0``
+     - settling of a code 63 to 0 step to 0.5 LSB of the ideal level
+     - at most 1.5 us
+     - 1.16 us
+     - ss_hot vdd=3.0
+   * - ``floor``
+     - out_amp follower at 0 V input, code-0 floor plus offset
+     - at most 3 mV
+     - 2.75 mV
+     - ss_cold sample 20
+   * - ``out_amp_headroom``
+     - out_amp signal path less the output NMOS, smallest Vds less Vdsat, codes 0 to 63
+     - at least 100 mV
+     - 186 mV
+     - ff_hot
+   * - ``sleep_code0``
+     - level shifter back at code 0 after vcore is removed with the latch at 1
+     - at most 10 us
+     - 1.06 us
+     - ss_cold
+   * - ``detector_standing``
+     - vcore detector current with vcore present
+     - at most 200 nA
+     - 43.7 nA
+     - ff_hot
+   * - ``out_amp_kick_fall``
+     - out_amp input moved by oe falling, codes 1, 32 and 63, 0.5 pF and none
+     - at most 9.375 mV
+     - 8.57 mV
+     - ss_cold
+   * - ``out_amp_kick_rise``
+     - out_amp input moved by oe rising, codes 1, 32 and 63, 0.5 pF and none
+     - at most 9.375 mV
+     - 9.13 mV
+     - ff_hot
+   * - ``vtop_wake``
+     - vtop within 2 mV of its level after en rises
+     - at most 3 us
+     - 0.76 us
+     - ss_hot vdd=3.0
 
 Plots
 -----
+
+The plots and the model comparison below were made by ``make datasheet``
+on the circuit before the modes were added and were not made again. Since
+then the output follower's first stage carries the wake charge of the
+modes, which slows the steps from code 0 (the results table above has the
+current figures), and the model has no en or oe input.
 
 .. figure:: img/inl_dnl_tt.png
 
@@ -535,8 +705,8 @@ While vdd is up and vcore is not, every level shifter is held at 0, so the
 DAC is powered down, vcmp sits at vss, vout is held by its load and the
 tree never floats. You can bring the two supplies up in either order. When
 vcore arrives with en and oe at 1, the DAC wakes at code 0 and vout moves by
-POWERUP_TEXT before it settles on its floor, which is more than the 10 mV of
-the own row ``powerup_vout`` (see Open items).
+18 to 30 mV (30.4 mV at ss_cold) before it settles on its floor, which is more than the 10 mV of
+the own row ``powerup_vout``, which stands in ``signoff/pending``.
 
 Using the model
 ---------------

@@ -443,7 +443,8 @@ figure here is from the schematic cells with the extracted string, bench
 
 The cell keeps attempt 3 with the filter at 250 kOhm, which gives the best
 figures: the oe wake takes 2.147 us at ss_hot and 2.032 us at ff_hot, and
-vout moves by 19.97 mV at code 0 on power-up at tt. The kick of oe rising
+vout moves by 19.97 mV at code 0 on power-up at tt and by 30.4 mV at
+ss_cold (.ci/run of commit 024e1d2). The kick of oe rising
 with no comparator is then 9.13 mV at ff_hot against 9.375 mV
 (``out_amp_mode``), so the filter cannot be made faster. Both rows stand in
 the open list. A follower that meets them needs a wake that does not hang

@@ -17,7 +17,9 @@ and the test or run that covers it. Benches named below are the
 ``signoff/string64.toml``. Rows are locked rows unless marked as the
 project's own. Figures are from ``signoff run`` of both configurations on
 2026-12-23 (schematic cells with the extracted string) unless a row names
-another run.
+another run. The figures of DR29 to DR35 and R4.1 come from the .ci/run of
+commit 024e1d2, after the modes were added, and the figures of the rows
+above them are from the run before the modes.
 
 .. list-table::
    :header-rows: 1
@@ -257,7 +259,8 @@ another run.
      - One transfer run takes 4,110 Newton iterations and 13.9 s of CPU at
        tt. ``.ci/run`` prints its wall and total CPU time: 487 s and 3,083 s
        on 8 cores on 2026-12-23 with the model bench and its fault, which
-       is about 26 minutes on 2 cores.
+       is about 26 minutes on 2 cores. With the modes, .ci/run of commit
+       024e1d2 took 1,055 s and 6,007 s, about 50 minutes on 2 cores.
        Design note "Transfer run CPU time" records the attempts.
    * - R3.1
      - Lower clamp 0.2 V below the code-63 level of the first-stage output:
@@ -374,7 +377,7 @@ another run.
      - minor
      - XMC 1.2/0.9 um and XPR 2.8/8 um, four times the area at the same
        ratio and current.
-     - Own row ``floor`` now runs 30 seeds at every corner (FLOOR_FIG).
+     - Own row ``floor`` now runs 30 seeds at every corner (2.75 mV at ss_cold, seed 20).
    * - DR30
      - ``out_amp_headroom`` leaves out codes 0 to 15, the tail and XMP2; a
        comment of the reference follower overstates its output pole; the
@@ -386,7 +389,7 @@ another run.
        comment now gives about three times the crossover. The bench says
        where the hints stand, saves each hint's current, and the transfer
        run is void if they add up to more than 1 pA at a measured point.
-     - Own row ``out_amp_headroom`` (HEADROOM_FIG). ``hint_max_a`` of bench
+     - Own row ``out_amp_headroom`` (185.8 mV at ff_hot, codes 0 to 63). ``hint_max_a`` of bench
        ``transfer`` is 0 at every corner; tests ``transfer-script-hint-current``,
        ``transfer-script-hint-limit``, ``hints-over-limit``.
    * - DR31
@@ -398,7 +401,7 @@ another run.
      - Own rows ``idd_sleep`` and ``sleep_vcmp`` (bench ``powerup``, a third
        DAC that loses vcore at code 63 with en = 1), ``sleep_code0`` and
        ``detector_standing`` (bench ``level_shifter_sleep``),
-       ``powerup_vcmp``. SLEEP_FIG
+       ``powerup_vcmp``. ``idd_sleep`` is 0.018 uA at ff_hot, ``sleep_vcmp`` 2.4 uV, ``sleep_code0`` 1.06 us at ss_cold, ``detector_standing`` 43.7 nA at ff_hot and 18.3 nA at tt, and ``powerup_vcmp`` 1.20 mV at ss_hot.
    * - DR32
      - Pulling x to vss in a few ns kicks vcmp by 21 mV when oe falls.
      - serious
@@ -406,21 +409,21 @@ another run.
        and x is pulled down by a weak NMOS with a slowed gate.
      - Own rows ``mode_glitch`` (bench ``modes``, code 32, with 0.5 pF and
        without) and ``out_amp_kick_fall`` and ``out_amp_kick_rise`` (bench
-       ``out_amp_mode``, codes 1, 32 and 63). GLITCH_FIG
+       ``out_amp_mode``, codes 1, 32 and 63). ``mode_glitch`` is 6.87 mV at ff_hot, ``out_amp_kick_fall`` 8.57 mV at ss_cold and ``out_amp_kick_rise`` 9.13 mV at ff_hot.
    * - DR33
      - The output NMOS leaks 17.6 nA into the pin at ff_hot when off.
      - moderate
      - Pin leakage limits of 50 nA at every corner and 1 nA at tt, given in
        the datasheet.
      - Own rows ``vout_leak`` and ``vout_leak_typical`` (bench ``standby``).
-       LEAK_FIG The planted fault ``enable_gate_on_en`` (the enable gate's
+       17.8 nA at ff_hot and 0.27 nA at tt. The planted fault ``enable_gate_on_en`` (the enable gate's
        second input on en) fails ``vout_leak``.
    * - DR34
      - In the comparator-only mode the DAC draws 63.3 uA at ff_hot, and an
        ib_out switch on en alone would add 5 uA.
      - moderate
      - ib_out has two series switches, on en and on oe.
-     - Own row ``idd_cmp`` (bench ``standby``). CMP_FIG
+     - Own row ``idd_cmp`` (bench ``standby``). 63.0 uA at ff_hot.
    * - DR35
      - The drawn core does not fit as planned; the wake overshoots; the bias
        source leaks into the power-down figure; a comparator's kick is
@@ -432,7 +435,7 @@ another run.
      - The drawn core is not yet built. Own rows ``wake_en``,
        ``wake_en_overshoot``, ``wake_oe`` and ``wake_oe_overshoot`` (benches
        ``wake`` and ``modes``), ``idd_off`` and ``idd_off_typical`` (bench
-       ``standby``). WAKE_FIG ``wake_oe`` is missed and stands in the open
+       ``standby``). ``wake_en`` is 2.30 us at ss_hot (vdd 3.6 V) with 11.6 mV of overshoot, ``wake_oe`` 2.147 us at ss_hot with 12.4 mV of overshoot at ss_cold, ``idd_off`` 0.062 uA at ff_hot and 0.018 uA at tt. ``wake_oe`` is missed and stands in the open
        list (design note "Output follower wake").
 
 The built circuit departs from the Modes section of the plan in its output
@@ -461,7 +464,7 @@ worked the cases by hand, ran no simulation, and found R4.1 and R4.2.
      - moderate
      - Different turn-off and turn-on, a small current raising the filtered
        gate on turn-off and a switch tying it to ib on wake. Not built.
-     - Own row ``mode_glitch`` measures the kick (MODE_GLITCH_WORST, inside
+     - Own row ``mode_glitch`` measures the kick (6.87 mV at ff_hot, inside
        9.375 mV) and ``out_amp_kick_rise`` (9.13 mV at ff_hot in a
        ``signoff sim`` of bench ``out_amp_mode``), so the estimate did not
        hold. The 2 us wake is missed (``wake_oe`` in the open list, design

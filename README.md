@@ -32,7 +32,8 @@ use of the model, is `doc/datasheet.rst`.
 ## Results
 
 The specification's rows, from `signoff run signoff/aitstep.toml` as
-`.ci/run` ran it on 2026-12-23. Each figure is the worst over the five
+`.ci/run` ran it on 2026-12-23 on a clean clone of commit 024e1d2, with
+the power-down and comparator-only modes. Each figure is the worst over the five
 locked corners, both supply ends where the row asks for them, and 30 fixed
 mismatch seeds a corner where the row asks for them. The transistor rows
 simulate the schematic cells with the extracted string. Every row of the
@@ -42,20 +43,25 @@ project's own is in the datasheet.
 |---|---|---|---|---|
 | inl_typical | at most 0.5 LSB | 0.0045 LSB | tt | schematic, extracted string |
 | inl_corners | at most 0.5 LSB | 0.0081 LSB | ff_hot | schematic, extracted string |
-| inl | at most 0.5 LSB | 0.037 LSB | ss_cold, seed 16 | schematic, extracted string |
-| dnl | at most 0.5 LSB | 0.012 LSB | ff_hot, seed 30 | schematic, extracted string |
-| code0 | at most 10 mV | 2.52 mV | ff_hot | schematic, extracted string |
-| offset_mid | within 8 mV | -1.98 mV | ff_hot, seed 9 | schematic, extracted string |
-| inl_stretch (stretch) | at most 0.25 LSB | 0.037 LSB | ss_cold, seed 16 | schematic, extracted string |
-| settle | at most 1.5 us | 0.955 us | ss_hot, vdd 3.0 V | schematic, extracted string |
-| pm_ref | at least 50 deg | 68.9 deg | ff_hot | schematic, extracted string |
-| pm_out | at least 50 deg | 73.6 deg | ff_hot | schematic, extracted string |
-| idd | at most 200 uA | 114.9 uA | tt | schematic, extracted string |
+| inl | at most 0.5 LSB | 0.030 LSB | ss_cold, seed 4 | schematic, extracted string |
+| dnl | at most 0.5 LSB | 0.011 LSB | ff_hot, seed 28 | schematic, extracted string |
+| code0 | at most 10 mV | 2.16 mV | ss_cold | schematic, extracted string |
+| offset_mid | within 8 mV | -2.32 mV | ff_hot, seed 22 | schematic, extracted string |
+| inl_stretch (stretch) | at most 0.25 LSB | 0.030 LSB | ss_cold, seed 4 | schematic, extracted string |
+| settle | at most 1.5 us | 1.002 us | ss_hot, vdd 3.0 V | schematic, extracted string |
+| pm_ref | at least 50 deg | 68.8 deg | ff_hot | schematic, extracted string |
+| pm_out | at least 50 deg | 74.0 deg | ff_hot | schematic, extracted string |
+| idd | at most 200 uA | 114.4 uA | tt | schematic, extracted string |
 | model_inl | at most 0.1 LSB | 0.0003 LSB | tt | model against the transistors |
 | sfdr (stretch) | at least 40 dBc | 51.7 dBc | tt | model |
 
-Both configurations, `signoff/aitstep.toml` and `signoff/string64.toml`,
-ended SIGNOFF PASS in that run, with nothing in `signoff/pending`.
+Every row of the specification is met. `signoff/string64.toml` ended
+SIGNOFF PASS. `signoff/aitstep.toml` ended SIGNOFF OPEN, because two rows of
+the project's own on the output follower's wake are missed and stand in
+`signoff/pending`: `wake_oe` (2.147 us at ss_hot against 2 us) and
+`powerup_vout` (30.4 mV at ss_cold against 10 mV). Their attempts are in
+`doc/design_notes.rst`. That .ci/run took 1,055 s of wall time and 6,007 s
+of CPU on 8 cores, about 50 minutes on 2 cores.
 
 ## Views
 
