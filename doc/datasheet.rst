@@ -332,6 +332,11 @@ specification's, and stretch rows gate nothing.
      - 0.064 nA
      - ff_hot, seed 27
      - schematic
+   * - ``settle_block_0_1``
+     - out_amp follower from a settled 0 V to 18.75 mV, within 9.375 mV
+     - at most 1.5 us
+     - 1.16 us
+     - ff_hot sample 11
    * - ``out_amp_headroom`` (own)
      - out_amp smallest Vds less Vdsat, codes 16 to 63
      - at least 100 mV
@@ -469,8 +474,8 @@ asks for them and over 30 seeds where it asks for them. ``wake_oe`` and
 ``powerup_vout`` are missed and stand in ``signoff/pending``. The planted
 fault ``enable_gate_on_en`` (the output follower's enable gate takes en
 where it must take oe) was caught in the same run by ``vout_leak``.
-The rows in the results table above that are not repeated here moved by
-little in this run.
+The other rows of the results table above give the figures of the run
+before the modes, and the same .ci/run met every one of them.
 
 .. list-table::
    :header-rows: 1
