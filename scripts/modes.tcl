@@ -30,10 +30,14 @@ if {[catch {
         set table [dict get $tables $file]
         set time [dict get $table time]
 
+        # every kind ends in its edge, its stop and its table
+        set edge [measure::number [lindex $words end-2] "edge of '$line'"]
+        set stop [measure::number [lindex $words end-1] "stop of '$line'"]
+
         # vout after en or oe rises, vcmp after oe changes or the code steps
         switch $kind {
             wake {
-                lassign [lrange $words 1 4] group code edge stop
+                lassign [lrange $words 1 2] group code
                 set code [expr {int([measure::number $code "code of '$line'"])}]
                 set figures [measure::wake $time [dict get $table v(vout)] $edge $stop $code]
                 foreach name {settle_us overshoot_mv final_mv} {
@@ -43,13 +47,13 @@ if {[catch {
                 dict lappend groups wake_${group}_overshoot_mv [dict get $figures overshoot_mv]
             }
             kick {
-                lassign [lrange $words 1 4] group name edge stop
+                lassign [lrange $words 1 2] group name
                 set kick [measure::kick $time [dict get $table v(vcmp)] $edge $stop]
                 lappend lines [format "%s_%s_mv = %.4g" $group $name $kick]
                 dict lappend groups ${group}_mv $kick
             }
             settle {
-                lassign [lrange $words 1 5] group from to edge stop
+                lassign [lrange $words 1 3] group from to
                 set from [expr {int([measure::number $from "code of '$line'"])}]
                 set to [expr {int([measure::number $to "code of '$line'"])}]
                 set figures [measure::step $time [dict get $table v(vcmp)] [dict get $table v(xdut.vtop)] \

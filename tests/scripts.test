@@ -169,6 +169,16 @@ test modes-script-empty {a log that names no run fails} -setup {
     file delete -force $folder
 } -result {1 1}
 
+test modes-script-garbled-edge {a kick line with a garbled edge time fails} -setup {
+    set folder [file join [temporaryDirectory] modes_garbled_edge]
+    modes_case $folder [list "kick mode_glitch oe_fall 1e-06x 4e-06 run.table"]
+} -body {
+    lassign [post modes $folder] code output
+    list $code [string match "*edge of*" $output]
+} -cleanup {
+    file delete -force $folder
+} -result {1 1}
+
 test modes-script-garbled-code {a wake line with a garbled code fails} -setup {
     set folder [file join [temporaryDirectory] modes_garbled]
     modes_case $folder [list "wake oe six3 5e-07 4e-06 run.table"]
