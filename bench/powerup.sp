@@ -116,9 +116,9 @@ save v(vout_a) v(vout_b) v(vdd_a) v(vdd_b) v(vcmp_a) v(vcmp_b) v(vcmp_c) i(vvdd_
 + v(xb.xcore.bn0) v(xb.xcore.bn1) v(xb.xcore.bn2) v(xb.xcore.bn3) v(xb.xcore.bn4) v(xb.xcore.bn5)
 + v(xb.xcore.pb0) v(xb.xcore.pb1) v(xb.xcore.pb2) v(xb.xcore.pb3) v(xb.xcore.pb4) v(xb.xcore.pb5)
 + v(xb.xcore.pbn0) v(xb.xcore.pbn1) v(xb.xcore.pbn2) v(xb.xcore.pbn3) v(xb.xcore.pbn4) v(xb.xcore.pbn5)
-* Start from zero with uic. Every supply and source is at 0 V at time 0, and
-* the operating point of three dead DACs fails every gmin and source stepping
-* at ss_cold, because nothing conducts.
+* Start from zero with uic. Every supply and reference is at 0 V at time 0,
+* and the operating point of three dead DACs fails every gmin and source
+* stepping at ss_cold, because nothing conducts.
 tran 5n $&finish 0 20n uic
 
 * supply current of c and its vcmp 19 to 20 us after vcore went
