@@ -385,8 +385,8 @@ Power-up bench without an operating point
 With a third DAC in the power-up bench, the operating point of three DACs
 with every supply at 0 V failed every stepping method at ss_cold, because
 nothing conducts at -40 C, and ngspice fell back to a transient operating
-point, which voids the run. Every source of the bench is at 0 V at time 0,
-so the transient now starts from zero with ``uic``.
+point, which voids the run. Every supply and reference of the bench is at
+0 V at time 0, so the transient now starts from zero with ``uic``.
 
 Mode bench vectors lost between runs
 ------------------------------------
