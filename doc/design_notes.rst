@@ -451,3 +451,77 @@ the open list. A follower that meets them needs a wake that does not hang
 on charge timed against the loop, for example a class-AB output stage or a
 source that is held off until x has been brought to its operating level by
 a replica, which is a redesign of the output stage.
+
+Output follower switched by state
+---------------------------------
+
+The follower of the modes wakes by charges pushed into x and onto vout through
+capacitors timed against the loop, and none of them tracks what x needs
+(0.50 to 0.79 V over codes and corners). It misses ``wake_oe`` and
+``powerup_vout``, lets the supply into x, jumps the pin by up to 145 mV at
+turn-off, overshoots after short off pulses and pumps its clamp node above
+vdd (Review of the modes as built, DR36 to DR46). A follower switched by
+state instead of by time constants was designed and run as a block. It is
+not in the top cell, because the whole DAC then reaches no operating point
+(below), so the DAC still carries the follower of the modes.
+
+In the redesign every device of the output stage is cut at a switch that does
+not move x. The output source XMS feeds the pin through a PMOS switch, and the
+output NMOS takes its gate from x through an NMOS switch. At turn-off one edge
+opens both and pulls the output gate to vss, so the source and the sink stop
+within about 3 ns. The feedback input is held on the pair's gate by a third
+switch, and the Miller capacitor leaves the pin through a T-switch, so the
+pair stays balanced and x stays still while the pin decays with its load. A
+1 pF capacitor on x keeps the mirror lag of the dying tail from moving x
+quickly. 60 fF from the node between XMS and its switch puts back on the pin
+part of the charge that the falling output gate takes through its overlap.
+
+On waking the source switch stays open while a 10 uA push lifts x and the
+output gate, and the Miller capacitor is held at vss by a sink limited to
+7.5 uA. A copy of the clamp's replica of XMO sets a release latch once x
+reaches the level at which XMO holds the pin at the code-0 floor with the
+whole source current, about 75 mV below the clamp's trip. The latch stops the
+push and closes the switches, and the loop takes over as from a settled
+code 0, so every wake is a step from code 0 whatever state the off left
+behind. The latch is reset by the enable gate alone. The redesign adds no
+capacitor from a node held at vdd to x or to the pin, and the output source
+takes its gate from ib directly.
+
+Block runs of the redesign with a 50 kOhm tap, 0.5 pF on vcmp and the pin
+load, oe driven at vdd level, at the five locked corners and codes 0, 1, 32
+and 63 (exploratory decks outside the project, schematic), gave:
+
+- a wake from a long off of 0.75 to 1.77 us, the longest at code 63 and
+  ss_hot, and of 1.86 and 1.89 us after off pulses of 50 and 300 ns there;
+- vout at most 7.5 mV above the code-0 floor during a wake at code 0, and
+  an overshoot of at most 26 mV at code 63 (ff_hot);
+- kicks on vcmp of at most 5.7 mV when oe falls and 6.4 mV when it rises;
+- at turn-off, vout 14.5 to 17.6 mV below the decay of the pin load at
+  code 0, where the output NMOS runs in triode with its gate at 0.7 V and
+  takes more charge from the pin than the balance capacitor returns.
+
+Three attempts at the turn-off were run in the same block decks at tt: no
+charge balance gave 23.5 mV below the decay at code 0; 52 fF from the latch
+output gave 23.5 mV at code 0 and 11.1 mV above at code 63; the 60 fF from
+the source switch gives 15.0 mV at code 0 and 4.6 mV at code 63. A pull-down
+on the tail node, so that it rests at a rail while off, moved vcmp by 20 mV
+at tt when the tail rose again, against 9.375 mV for ``out_amp_kick_rise``,
+and was taken out.
+
+The review of the redesign (Design review, W1 to W6) found the turn-off row
+missed at codes 0 and 63 at every corner, code 63 because the pin keeps
+0.37 to 0.43 pF of its own while off, so its decay runs at 1.04 us and
+parts from the 1 us of the load alone by up to 16 mV. It also found a node
+between two 0.3/40 um NMOS driven to 10.45 V by the model at ff_hot, two
+PMOS drains 0.13 V above vdd at turn-off, x 22 mV below vss and the source
+node left floating while off.
+
+With the redesign in the top cell, the operating point of the whole DAC
+failed dynamic gmin, true gmin and source stepping and the transient
+fallback at tt, ss_cold, ff_hot and sf_hot, at codes 0 and 63, with the
+detector's nodeset in place, while the follower of the modes converges there
+and the redesign alone converges in a block deck. Removing the push and the
+comp sink made tt, ss_cold and ff_hot converge but not sf_hot, and holding
+every new switch closed did not help, so the failure is not the latch alone.
+The search stopped there. The redesign is kept on the branch
+``block/out_amp_wake`` of the repository, outside the product.

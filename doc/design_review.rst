@@ -482,3 +482,127 @@ The review also named cases that no row covers: short en or oe pulses,
 which leave the filter and the wake charge partly discharged, the bump on
 vout when the follower turns off, and a vcore that rests near 0.6 V, where
 the detector has no hysteresis. They are not simulated.
+
+The modes as built were reviewed after they landed, with runs of the mode
+benches and of cases of their own at ss_hot, ff_hot and ss_cold (Review of
+the modes as built). Its findings on the output follower, DR36, DR37 and
+DR43 to DR46, share one cause, the wake by timed charges. DR38 to DR42 belong
+to the level shifters, the vcore detector, the macro's operating point and
+the modes' evidence.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 8 26 34
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR36
+     - ``powerup_vout`` reads 30.4 mV at ss_cold, met at 2.57 mV before the
+       modes, and stands in the open list; ``wake_oe`` reads 2.147 us at
+       ss_hot.
+     - serious
+     - A follower switched by state (design note "Output follower switched
+       by state"). Not in the top cell, because the whole DAC then reaches
+       no operating point.
+     - Own rows ``powerup_vout`` and ``wake_oe`` (benches ``powerup`` and
+       ``modes``), both still missed and in the open list.
+   * - DR37
+     - Supply to vout at ss_hot, 100 kHz: 37.1 dB at code 1 and 38.6 dB at
+       code 63, against 43.9 dB and more before the modes.
+     - serious
+     - The redesign adds no capacitor from a node held at vdd to x or the
+       pin.
+     - Not yet built; no supply-rejection bench exists.
+   * - DR38 to DR42
+     - The macro's operating point, the level shifters while vcore ramps,
+       the sleep rows and the modes' worst-picks and documents.
+     - serious to moderate
+     - Not yet worked.
+     - Not yet built.
+   * - DR43
+     - vout jumps by up to 145 mV at turn-off, and no row measures it.
+     - serious
+     - In the redesign the source and the sink stop within about 3 ns, and
+       the held input and the Miller T-switch keep x off the pin.
+     - Not yet built. The block runs of the redesign leave 14.5 to 17.6 mV
+       at code 0 (W1, W2).
+   * - DR44
+     - An off pulse of 50 or 300 ns makes the wake overshoot by 115 and
+       134.5 mV.
+     - serious
+     - Every wake of the redesign passes through the settled code-0 state.
+     - Not yet built. Block runs of the redesign: no overshoot beyond
+       26 mV after either pulse.
+   * - DR45
+     - The wake at code 0 is ``powerup_vout``, and ``wake_en`` does not
+       judge code 0.
+     - serious
+     - As DR36.
+     - Not yet built.
+   * - DR46
+     - The clamp node is pumped 0.55 to 0.62 V above vdd at turn-off, and two
+       devices see 3.8 to 4.1 V.
+     - moderate
+     - In the redesign the clamp node is held at vdd while off.
+     - Not yet built; no row judges terminal voltages.
+
+The redesign was written in the design notes and given, with the
+specification, to one reviewer who had no part in it, before it was built
+into the top cell. The review ran 40 block decks of the redesign (five
+corners, both supply ends, codes 0, 1, 32 and 63) and found W1 to W6. It did
+not run the whole DAC, supply rejection, mismatch, idd_cmp or vout_leak.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 8 26 34
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - W1
+     - At code 0 vout falls 14.5 to 18.1 mV below the load's decay within
+       4 ns of the turn-off at every corner, and codes 1 and 32 miss at
+       ss_cold and at tt with 3.6 V (down to 15.5 mV). The output NMOS in
+       triode takes about 0.19 pC through its gate, and the 60 fF returns
+       about 0.084 pC.
+     - serious
+     - A balance that follows the gate's swing and region, or a turn-off of
+       the gate and the source together over a few hundred ns. Not built.
+     - Not yet built.
+   * - W2
+     - At code 63 vout parts from the 1 us decay by 12.8 to 16.3 mV, because
+       the pin keeps 0.37 to 0.43 pF of its own while off; the row holds at
+       code 63 only with less than about 0.21 pF.
+     - serious
+     - Less capacitance on the pin, most of it the output NMOS's drain, or
+       a reference that counts the pin's own capacitance. Not decided.
+     - Not yet built.
+   * - W3
+     - A node between two 0.3/40 um NMOS reaches 10.45 V at ff_hot, 3.6 V;
+       with L = 10 um it stays at 0.31 V.
+     - serious
+     - Lengths of at most 10 um for the slow pull-downs.
+     - Not yet built.
+   * - W4
+     - x reaches -22.3 mV at ff_hot, 3.6 V, code 63, pulled down by the
+       Miller capacitor's free plate.
+     - moderate
+     - Bring that plate to vss before x is released, or hold x harder.
+     - Not yet built.
+   * - W5
+     - While off the source node floats at 2.28 V, the tail node rests at
+       0.98 V and the Miller plate goes to -0.43 V.
+     - moderate
+     - Drive each to a rail within the kick limits.
+     - Not yet built.
+   * - W6
+     - Two PMOS drains in the push and the sink rise to 3.72 V at ff_hot,
+       3.6 V, at turn-off.
+     - minor
+     - Cut those branches at their gates.
+     - Not yet built.
