@@ -523,5 +523,10 @@ detector's nodeset in place, while the follower of the modes converges there
 and the redesign alone converges in a block deck. Removing the push and the
 comp sink made tt, ss_cold and ff_hot converge but not sf_hot, and holding
 every new switch closed did not help, so the failure is not the latch alone.
-The search stopped there. The redesign is kept on the branch
+The follower of the modes with the source switch alone, or with the input
+hold alone, still converges at tt. The whole DAC already needs dynamic gmin
+stepping for every operating point (Transfer run CPU time), and the added
+nodes tip it over, so the operating point of the whole DAC must be made
+robust before the redesign can go into the top cell. The search stopped
+there. The redesign is kept on the branch
 ``block/out_amp_wake`` of the repository, outside the product.
