@@ -497,13 +497,14 @@ and 63 (exploratory decks outside the project, schematic), gave:
   an overshoot of at most 26 mV at code 63 (ff_hot);
 - kicks on vcmp of at most 5.7 mV when oe falls and 6.4 mV when it rises;
 - at turn-off, vout 14.5 to 17.6 mV below the decay of the pin load at
-  code 0, where the output NMOS runs in triode with its gate at 0.7 V and
+  code 0, with the follower's own 0.4 pF counted in that decay (1.04 us), where the output NMOS runs in triode with its gate at 0.7 V and
   takes more charge from the pin than the balance capacitor returns.
 
 Three attempts at the turn-off were run in the same block decks at tt: no
-charge balance gave 23.5 mV below the decay at code 0; 52 fF from the latch
-output gave 23.5 mV at code 0 and 11.1 mV above at code 63; the 60 fF from
-the source switch gives 15.0 mV at code 0 and 4.6 mV at code 63. A pull-down
+charge balance gave 23.4 mV below the decay at code 0, taken against 1 us;
+52 fF from the latch output gave 23.5 mV below at code 0 and 11.1 mV above at
+code 63, and the 60 fF from the source switch gives 15.0 mV below at code 0
+and 4.6 mV below at code 63, both taken against 1.04 us. A pull-down
 on the tail node, so that it rests at a rail while off, moved vcmp by 20 mV
 at tt when the tail rose again, against 9.375 mV for ``out_amp_kick_rise``,
 and was taken out.
