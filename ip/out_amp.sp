@@ -1,32 +1,69 @@
 * Output follower
 .subckt out_amp inp inn out ib en en_n oe oe_n vdd vss
+* The follower reads only the complements en_n and oe_n (see the enable gate). en and
+* oe stay ports, so the top level and the benches wire all four.
 
 * bias mirror
 XMB ib ib vdd vdd sg13_hv_pmos w=4u l=4u as=1.36p ad=1.36p ps=8.68u pd=8.68u ; unit cell for the 5 uA from ib, L 4 for mirror accuracy
-XMT tail slow_gate vdd vdd sg13_hv_pmos w=4u l=4u as=1.36p ad=1.36p ps=8.68u pd=8.68u ; one unit, 5 uA tail keeps the first-stage slew below the output node's
-XMS out slow_gate vdd vdd sg13_hv_pmos w=32u l=4u ng=8 as=7.28p ad=6.08p ps=43.64u pd=35.04u ; eight units for the 40 uA output source
+XMT tail tg vdd vdd sg13_hv_pmos w=4u l=4u as=1.36p ad=1.36p ps=8.68u pd=8.68u ; one unit, 5 uA tail keeps the first-stage slew below the output node's
+XMS src ib vdd vdd sg13_hv_pmos w=32u l=4u ng=8 as=7.28p ad=6.08p ps=43.64u pd=35.04u ; eight units for the 40 uA output source
 
-* mirror gate filter
-* The tail and the output source follow ib through about 0.25 us. The tail then
-* dies slowly when the follower is switched off, and the output source comes up
-* only after the first-stage output has been lifted on wake.
-XRT ib slow_gate vss rppd w=0.5u l=475u b=0 ; 250 kOhm, as fast as the oe kicks allow, rppd for a time constant that holds over temperature
-XCT vdd slow_gate cap_cmim w=18u l=18u ; 0.5 pF, with the gates of XMT and XMS
+* tail gate filter
+* The tail follows ib through about 0.13 us, so the pair's channel charge
+* leaves and returns slowly when the follower is switched.
+XRT ib tg vss rppd w=0.5u l=475u b=0 ; 250 kOhm, rppd for a time constant that holds over temperature
+XCT vdd tg cap_cmim w=18u l=18u ; 0.5 pF, with the gate of XMT
 
 * input pair
 * Bulks are tied to vdd, not to tail. The reverse body bias lifts the pair threshold
 * above the mirror under it, so the pair stays saturated with its gates near vss.
 XMP1 x inp tail vdd sg13_hv_pmos w=200u l=1u ng=10 as=44p ad=38p ps=244.4u pd=203.8u ; 200 um2 for 0.45 mV offset sigma, W/L 200 for gm/Id near 20
-XMP2 mirror inn tail vdd sg13_hv_pmos w=200u l=1u ng=10 as=44p ad=38p ps=244.4u pd=203.8u ; same as XMP1
+XMP2 mirror inn_gate tail vdd sg13_hv_pmos w=200u l=1u ng=10 as=44p ad=38p ps=244.4u pd=203.8u ; same as XMP1
+
+* input hold
+* At turn-off the feedback input keeps its last level, so the pair stays balanced
+* and x stays still while the pin decays.
+XSI inn on inn_gate vss sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; about 1 kOhm into the 0.6 pF gate, a pole beyond 200 MHz
 
 * mirror load
 XMN1 mirror mirror vss vss sg13_hv_nmos w=20u l=5u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u ; 100 um2 at half the pair's gm, 185 mV above Vdsat at ff_hot
 XMN2 x mirror vss vss sg13_hv_nmos w=20u l=5u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u ; same as XMN1
 
+* first-stage hold capacitor
+* Once the output gate and the Miller capacitor are switched away at turn-off,
+* this keeps x slow, so the mirror lag of the dying tail does not kick the input.
+XCX x vss cap_cmim w=25.8u l=25.8u ; 1 pF
+
 * output stage
-XMO out x vss vss sg13_hv_nmos w=900u l=0.45u ng=90 as=174p ad=171p ps=954.8u pd=934.2u ; W/L 2000 at about the old gate area, weak inversion from code 1 up
+XMO out gate vss vss sg13_hv_nmos w=900u l=0.45u ng=90 as=174p ad=171p ps=954.8u pd=934.2u ; W/L 2000 at about the old gate area, weak inversion from code 1 up
+XSP out rel_n src vdd sg13_hv_pmos w=10u l=0.4u as=1.7p ad=1.7p ps=10.68u pd=10.68u ; output source switch, a cascode while on, src rests about 1.5 V at code 0
+
+* output gate switch
+* The output gate leaves x at turn-off and is pulled down on the same edge that
+* opens XSP, so the source and the sink stop together and x does not move.
+* Every stack node is held at a rail in each state: a node left between two off
+* devices has no DC path, and the whole DAC's operating point then failed even
+* when started from its own settled solution.
+XSW x on gate vss sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; about 1 kOhm into the 1.9 pF gate, small so that its channel charge barely moves x
+XGD2 gate on_n gate_down vss sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u ; gate below 50 mV in about 3 ns, off during the wake
+XGD1 gate_down rel_n vss vss sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u ; same as XGD2, off once released
+XGDK gate_down rel vss vss sg13_hv_nmos w=0.3u l=0.45u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; holds the stack node at vss once released
+
+* turn-off charge balance
+* When XSP opens, src rises to vdd and this capacitor puts back on the pin about
+* the charge that the falling output gate takes through its overlap.
+XSU src on vdd vdd sg13_hv_pmos w=0.5u l=0.4u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; holds src at vdd while off, where XSP would leave it floating
+XCS src out cap_cmim w=6.4u l=6.4u ; 60 fF, shorted by XSP while on
+
+* compensation
 XRZ x zero vss rppd w=1u l=60u b=0 ; 15.6 kOhm puts the zero near the output pole
-XCC zero out cap_cmim w=40u l=40u ; 2.4 pF, so the 5 uA tail slews at about 2 V/us
+XCC zero comp cap_cmim w=40u l=40u ; 2.4 pF, so the 5 uA tail slews at about 2 V/us
+
+* compensation switch
+* A T-switch, so that comp can go below vss after turn-off without reaching the pin.
+XSC1 comp rel comp_mid vss sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u ; about 0.5 kOhm each, small beside XRZ
+XSC2 comp_mid rel out vss sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u ; same as XSC1
+XSCM comp_mid rel_n vss vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * upper clamp
 * XMC, a narrow copy of XMO, is compared with the 1.75 uA from XPR. Below the
@@ -39,39 +76,72 @@ XPE cmp cmp vdd vdd sg13_hv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u ;
 XPM nd cmp vdd vdd sg13_hv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; 1:1, the clamp needs gain only against the pair's 0.2 uA
 XND nd nd vss vss sg13_hv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; same as XNK
 XNK x nd vss vss sg13_hv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; 1:1 sink, L 2 keeps its off leak at x in the pA range
+XPC cmp on vdd vdd sg13_hv_pmos w=1u l=0.4u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; holds cmp at vdd while off
 
 * enable gate
-* One on signal for both controls, so the wake charge below is the same
-* whether en, oe or both rise.
-XNA1 on_n en nand vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XNA2 nand oe vss vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XPA1 on_n en vdd vdd sg13_hv_pmos w=1u l=0.4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XPA2 on_n oe vdd vdd sg13_hv_pmos w=1u l=0.4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* on is the NOR of the complements en_n and oe_n. The level shifters hold those
+* low through their strong pull-downs, while the true outputs follow latch nodes
+* that only the narrow latch PMOS lifts. In gmin stepping those nodes sit mid-rail
+* over a range of gmin, and a follower half enabled there turned the whole DAC's
+* continuation back. on_n is made first and on from it, so the release latch's
+* set node is freed by XSRD before XRE joins it to rel_n on waking.
+XNO1 both en_n vss vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; both is high when en and oe are
+XNO2 both oe_n vss vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XPO1 nor_mid en_n vdd vdd sg13_hv_pmos w=2u l=0.4u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; twice XNO1 for the series pair
+XPO2 both oe_n nor_mid vdd sg13_hv_pmos w=2u l=0.4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XNN on_n both vss vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XPN on_n both vdd vdd sg13_hv_pmos w=2u l=0.4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XNI on on_n vss vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XPI on on_n vdd vdd sg13_hv_pmos w=2u l=0.4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * mirror gate pull-up
 XUP ib on vdd vdd sg13_hv_pmos w=1u l=0.4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
-* first-stage pull-down
-* The gate resistor spreads the gate charge of each edge over about 0.1 us, so it
-* does not jump x and kick the input through XMP1.
+* slow pull-downs
+* The gate resistor spreads each edge over about 1 us, so x, comp and the held
+* input reach vss well after the pin has been let go.
 XRD on_n down vss rhigh w=0.5u l=600u b=0
-XDN x down vss vss sg13_hv_nmos w=0.5u l=40u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; a few uA at most, so x is never dropped in a few ns
+XDN x down vss vss sg13_hv_nmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; also keeps x from going below vss while comp falls
+XCD1 comp down comp_down vss sg13_hv_nmos w=0.3u l=40u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; two in series, several times weaker than XDN
+XCD2 comp_down down vss vss sg13_hv_nmos w=0.3u l=40u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XCDK comp_down on vss vss sg13_hv_nmos w=0.3u l=0.45u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; holds the stack node at vss while on
+XGP inn_gate down vss vss sg13_hv_nmos w=0.5u l=40u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
-* wake charge on x
-* A rising on pushes up to 3.4 pC (4.3 pC at 3.6 V) into x through an RC of
-* 0.33 us, 12 to 15 uA at most, and the clamp sinks what XMO does not need, so
-* XMO is conducting before the output source comes up. Without it the loop holds x at
-* vss until vout passes the tap, and vout then overshoots by 0.1 to 0.4 V. The
-* same path draws x down slowly when on falls.
-XRI on inject vss rppd w=0.5u l=470u b=0 ; 245 kOhm
-XCI inject x cap_cmim w=30u l=30u ; 1.35 pF
+* wake
+* On waking, the output source stays cut by XSP while XPU lifts x and the output
+* gate. XMR, a copy of the clamp's replica, sets rel once x reaches the level
+* that holds the pin at the code-0 floor with the whole source current, about
+* 75 mV under the clamp's trip. The source then comes up and the loop takes
+* over as from a settled code 0, whatever state the off left behind.
+XPU push_bias ib vdd vdd sg13_hv_pmos w=8u l=4u ng=2 as=1.88p ad=1.36p ps=10.7u pd=8.68u ; two units, 10 uA, twice the tail that pulls x down at code 63
+XPS1 push_mid on_n push_bias vdd sg13_hv_pmos w=2u l=0.4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XPS2 x rel push_mid vdd sg13_hv_pmos w=2u l=0.4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XPB push_bias on vdd vdd sg13_hv_pmos w=0.5u l=0.4u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; holds the stack node at vdd while off
 
-* balance charge on out
-* x rising couples about 50 mV onto vout through XCC before XMO conducts. The
-* complement takes the same charge back from out on the same time constant.
-XRB on_n balance vss rppd w=0.5u l=470u b=0 ; same as XRI
-XCB balance out cap_cmim w=16u l=16u ; 0.38 pF, about XCC times the rise of x over vdd
+* comp held at vss during the wake
+* The sink is limited to about 7.5 uA, under the push, so that comp falling from
+* its level after a short off drags x no lower than the push lifts it.
+XPH hold_bias ib vdd vdd sg13_hv_pmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; half a unit, 2.5 uA
+XPH1 hold_mid on_n hold_bias vdd sg13_hv_pmos w=1u l=0.4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XPH2 hold_gate rel hold_mid vdd sg13_hv_pmos w=1u l=0.4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XPHB hold_bias on vdd vdd sg13_hv_pmos w=0.5u l=0.4u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; holds the stack node at vdd while off
+XHD hold_gate hold_gate vss vss sg13_hv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XHK1 hold_gate rel vss vss sg13_hv_nmos w=0.3u l=0.45u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; holds the sink off once released
+XHK2 hold_gate on_n vss vss sg13_hv_nmos w=0.3u l=0.45u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; and while off
+XCH comp hold_gate vss vss sg13_hv_nmos w=6u l=1u as=2.04p ad=2.04p ps=12.68u pd=12.68u ; three times XHD
+
+* release latch
+* rel_n is reset high by XRST while off, set low by XMR and then held by XSRC.
+* A held latch always pushes x up to its own set level, so the operating point
+* with the follower on has the latch released.
+XRST rel_n on vdd vdd sg13_hv_pmos w=1u l=0.4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XLD rel_n ib vdd vdd sg13_hv_pmos w=0.3u l=8u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; 0.19 uA load, the set current
+XRE rel_n on set vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMR set x vss vss sg13_hv_nmos w=1.2u l=0.9u as=0.408p ad=0.408p ps=3.08u pd=3.08u ; same as XMC, passes 0.19 uA about 75 mV under the clamp's trip
+XSRC set rel vss vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XSRD set on_n vss vss sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; holds the set node at vss while off
+XIP rel rel_n vdd vdd sg13_hv_pmos w=1u l=0.4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XIN rel rel_n vss vss sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XCR rel vss cap_cmim w=6.4u l=6.4u ; 60 fF beside the eight gates on rel, so the release edge takes a few ns; with the gates alone one whole-DAC wake stopped ngspice with too small a timestep
 
 .ends out_amp
