@@ -1,4 +1,5 @@
-* Aitstep output enable and comparator-only mode
+* Aitstep output enable and comparator-only mode: oe off and on at code 32,
+* vcmp steps with the follower off
 .include ../ip/aitstep.sp
 .include fixture.inc
 
@@ -30,35 +31,24 @@ let vcore_level = @vvcore[dc]
 * run's plot and is gone once the next tran starts.
 let edge = 0.5u
 let rise = edge + 1n
-let wake_stop = 8.5u
 let oe_return = edge + 4u
 let return_done = oe_return + 1n
 let glitch_stop = oe_return + 4u
+let turnoff_stop = edge + 2u
 let up_done = edge + 1n
 let down = edge + 2u
 let down_done = down + 1n
 let steps_stop = down + 2u
-save v(vout) v(vcmp) v(xdut.vtop)
-
-* wake by oe at codes 63 and 1, from the comparator-only mode
-compose codes values 63 1
-let index = 0
-while index < length(codes)
-  let code_index = codes[index]
-  let bit_value = code_index
-  let bit = 0
-  while bit < 6
-    let level = vcore_level * (bit_value - 2 * floor(bit_value / 2))
-    alter vd$&bit dc = $&level
-    let bit_value = floor(bit_value / 2)
-    let bit = bit + 1
-  end
-  alter @voe[pwl] = [ 0 0 $&edge 0 $&rise $&vcore_level ]
-  tran 2n $&wake_stop 0 10n
-  wrdata wake_oe_$&code_index v(vout) v(vcmp) v(xdut.vtop)
-  echo "wake oe $&code_index $&edge $&wake_stop wake_oe_$&code_index"
-  let index = index + 1
-end
+save v(vout) v(vcmp) v(xdut.vtop) v(vdd) v(xdut.xcore.ib_out) v(xdut.xcore.en_q) v(xdut.xcore.en_qn)
++ v(xdut.xcore.oe_q) v(xdut.xcore.oe_qn) v(xdut.xcore.xout.tail) v(xdut.xcore.xout.tg)
++ v(xdut.xcore.xout.src) v(xdut.xcore.xout.x) v(xdut.xcore.xout.mirror) v(xdut.xcore.xout.inn_gate)
++ v(xdut.xcore.xout.on) v(xdut.xcore.xout.gate) v(xdut.xcore.xout.rel_n) v(xdut.xcore.xout.on_n)
++ v(xdut.xcore.xout.gate_down) v(xdut.xcore.xout.rel) v(xdut.xcore.xout.zero)
++ v(xdut.xcore.xout.comp) v(xdut.xcore.xout.comp_mid) v(xdut.xcore.xout.cmp) v(xdut.xcore.xout.nd)
++ v(xdut.xcore.xout.both) v(xdut.xcore.xout.nor_mid) v(xdut.xcore.xout.down)
++ v(xdut.xcore.xout.comp_down) v(xdut.xcore.xout.push_bias) v(xdut.xcore.xout.push_mid)
++ v(xdut.xcore.xout.hold_bias) v(xdut.xcore.xout.hold_mid) v(xdut.xcore.xout.hold_gate)
++ v(xdut.xcore.xout.set) v(xdut.xcore.xout.cz_mid)
 
 * oe off and on again at code 32, with the comparator and without
 alter vd0 dc = 0
@@ -69,8 +59,10 @@ alter vd4 dc = 0
 alter vd5 dc = $&vcore_level
 alter @voe[pwl] = [ 0 $&vcore_level $&edge $&vcore_level $&rise 0 $&oe_return 0 $&return_done $&vcore_level ]
 tran 2n $&glitch_stop 0 10n
-wrdata glitch_cmp v(vout) v(vcmp) v(xdut.vtop)
+wrdata glitch_cmp v(vout) v(vcmp) v(xdut.vtop) v(vdd) v(xdut.xcore.ib_out) v(xdut.xcore.en_q) v(xdut.xcore.en_qn) v(xdut.xcore.oe_q) v(xdut.xcore.oe_qn) v(xdut.xcore.xout.tail) v(xdut.xcore.xout.tg) v(xdut.xcore.xout.src) v(xdut.xcore.xout.x) v(xdut.xcore.xout.mirror) v(xdut.xcore.xout.inn_gate) v(xdut.xcore.xout.on) v(xdut.xcore.xout.gate) v(xdut.xcore.xout.rel_n) v(xdut.xcore.xout.on_n) v(xdut.xcore.xout.gate_down) v(xdut.xcore.xout.rel) v(xdut.xcore.xout.zero) v(xdut.xcore.xout.comp) v(xdut.xcore.xout.comp_mid) v(xdut.xcore.xout.cmp) v(xdut.xcore.xout.nd) v(xdut.xcore.xout.both) v(xdut.xcore.xout.nor_mid) v(xdut.xcore.xout.down) v(xdut.xcore.xout.comp_down) v(xdut.xcore.xout.push_bias) v(xdut.xcore.xout.push_mid) v(xdut.xcore.xout.hold_bias) v(xdut.xcore.xout.hold_mid) v(xdut.xcore.xout.hold_gate) v(xdut.xcore.xout.set) v(xdut.xcore.xout.cz_mid)
 echo "kick mode_glitch oe_fall_cmp $&edge $&oe_return glitch_cmp"
+echo "turnoff oe 32 $&edge $&turnoff_stop glitch_cmp"
+echo "stress oe 0 $&glitch_stop glitch_cmp"
 echo "kick mode_glitch oe_rise_cmp $&oe_return $&glitch_stop glitch_cmp"
 alter ccmp = 0
 tran 2n $&glitch_stop 0 10n

@@ -107,6 +107,7 @@ let finish = sleep_end
 * reference follower's input at -40 C while vdd passes about 0.9 V.
 option chgtol=1e-16
 
+* Every node of each output follower is saved as well, for the voltage across its devices.
 save v(vout_a) v(vout_b) v(vdd_a) v(vdd_b) v(vcmp_a) v(vcmp_b) v(vcmp_c) i(vvdd_c) i(vvcore_c)
 + v(xa.xcore.b0) v(xa.xcore.b1) v(xa.xcore.b2) v(xa.xcore.b3) v(xa.xcore.b4) v(xa.xcore.b5)
 + v(xa.xcore.bn0) v(xa.xcore.bn1) v(xa.xcore.bn2) v(xa.xcore.bn3) v(xa.xcore.bn4) v(xa.xcore.bn5)
@@ -116,6 +117,23 @@ save v(vout_a) v(vout_b) v(vdd_a) v(vdd_b) v(vcmp_a) v(vcmp_b) v(vcmp_c) i(vvdd_
 + v(xb.xcore.bn0) v(xb.xcore.bn1) v(xb.xcore.bn2) v(xb.xcore.bn3) v(xb.xcore.bn4) v(xb.xcore.bn5)
 + v(xb.xcore.pb0) v(xb.xcore.pb1) v(xb.xcore.pb2) v(xb.xcore.pb3) v(xb.xcore.pb4) v(xb.xcore.pb5)
 + v(xb.xcore.pbn0) v(xb.xcore.pbn1) v(xb.xcore.pbn2) v(xb.xcore.pbn3) v(xb.xcore.pbn4) v(xb.xcore.pbn5)
++ v(xa.xcore.ib_out) v(xa.xcore.en_q) v(xa.xcore.en_qn) v(xa.xcore.oe_q) v(xa.xcore.oe_qn)
++ v(xa.xcore.xout.tail) v(xa.xcore.xout.tg) v(xa.xcore.xout.src) v(xa.xcore.xout.x)
++ v(xa.xcore.xout.mirror) v(xa.xcore.xout.inn_gate) v(xa.xcore.xout.on) v(xa.xcore.xout.gate)
++ v(xa.xcore.xout.rel_n) v(xa.xcore.xout.on_n) v(xa.xcore.xout.gate_down) v(xa.xcore.xout.rel)
++ v(xa.xcore.xout.zero) v(xa.xcore.xout.comp) v(xa.xcore.xout.comp_mid) v(xa.xcore.xout.cmp)
++ v(xa.xcore.xout.nd) v(xa.xcore.xout.both) v(xa.xcore.xout.nor_mid) v(xa.xcore.xout.down)
++ v(xa.xcore.xout.comp_down) v(xa.xcore.xout.push_bias) v(xa.xcore.xout.push_mid)
++ v(xa.xcore.xout.hold_bias) v(xa.xcore.xout.hold_mid) v(xa.xcore.xout.hold_gate)
++ v(xa.xcore.xout.set) v(xa.xcore.xout.cz_mid) v(xb.xcore.ib_out) v(xb.xcore.en_q) v(xb.xcore.en_qn) v(xb.xcore.oe_q)
++ v(xb.xcore.oe_qn) v(xb.xcore.xout.tail) v(xb.xcore.xout.tg) v(xb.xcore.xout.src)
++ v(xb.xcore.xout.x) v(xb.xcore.xout.mirror) v(xb.xcore.xout.inn_gate) v(xb.xcore.xout.on)
++ v(xb.xcore.xout.gate) v(xb.xcore.xout.rel_n) v(xb.xcore.xout.on_n) v(xb.xcore.xout.gate_down)
++ v(xb.xcore.xout.rel) v(xb.xcore.xout.zero) v(xb.xcore.xout.comp) v(xb.xcore.xout.comp_mid)
++ v(xb.xcore.xout.cmp) v(xb.xcore.xout.nd) v(xb.xcore.xout.both) v(xb.xcore.xout.nor_mid)
++ v(xb.xcore.xout.down) v(xb.xcore.xout.comp_down) v(xb.xcore.xout.push_bias)
++ v(xb.xcore.xout.push_mid) v(xb.xcore.xout.hold_bias) v(xb.xcore.xout.hold_mid)
++ v(xb.xcore.xout.hold_gate) v(xb.xcore.xout.set) v(xb.xcore.xout.cz_mid)
 * Start from zero with uic. Every supply and reference is at 0 V at time 0,
 * and the operating point of three dead DACs fails every gmin and source
 * stepping at ss_cold, because nothing conducts.
@@ -148,6 +166,23 @@ wrdata powerup.txt v(vout_a) v(vout_b) v(vdd_a) v(vdd_b) v(vcmp_a) v(vcmp_b)
 + v(xb.xcore.bn0) v(xb.xcore.bn1) v(xb.xcore.bn2) v(xb.xcore.bn3) v(xb.xcore.bn4) v(xb.xcore.bn5)
 + v(xb.xcore.pb0) v(xb.xcore.pb1) v(xb.xcore.pb2) v(xb.xcore.pb3) v(xb.xcore.pb4) v(xb.xcore.pb5)
 + v(xb.xcore.pbn0) v(xb.xcore.pbn1) v(xb.xcore.pbn2) v(xb.xcore.pbn3) v(xb.xcore.pbn4) v(xb.xcore.pbn5)
++ v(xa.xcore.ib_out) v(xa.xcore.en_q) v(xa.xcore.en_qn) v(xa.xcore.oe_q) v(xa.xcore.oe_qn)
++ v(xa.xcore.xout.tail) v(xa.xcore.xout.tg) v(xa.xcore.xout.src) v(xa.xcore.xout.x)
++ v(xa.xcore.xout.mirror) v(xa.xcore.xout.inn_gate) v(xa.xcore.xout.on) v(xa.xcore.xout.gate)
++ v(xa.xcore.xout.rel_n) v(xa.xcore.xout.on_n) v(xa.xcore.xout.gate_down) v(xa.xcore.xout.rel)
++ v(xa.xcore.xout.zero) v(xa.xcore.xout.comp) v(xa.xcore.xout.comp_mid) v(xa.xcore.xout.cmp)
++ v(xa.xcore.xout.nd) v(xa.xcore.xout.both) v(xa.xcore.xout.nor_mid) v(xa.xcore.xout.down)
++ v(xa.xcore.xout.comp_down) v(xa.xcore.xout.push_bias) v(xa.xcore.xout.push_mid)
++ v(xa.xcore.xout.hold_bias) v(xa.xcore.xout.hold_mid) v(xa.xcore.xout.hold_gate)
++ v(xa.xcore.xout.set) v(xa.xcore.xout.cz_mid) v(xb.xcore.ib_out) v(xb.xcore.en_q) v(xb.xcore.en_qn) v(xb.xcore.oe_q)
++ v(xb.xcore.oe_qn) v(xb.xcore.xout.tail) v(xb.xcore.xout.tg) v(xb.xcore.xout.src)
++ v(xb.xcore.xout.x) v(xb.xcore.xout.mirror) v(xb.xcore.xout.inn_gate) v(xb.xcore.xout.on)
++ v(xb.xcore.xout.gate) v(xb.xcore.xout.rel_n) v(xb.xcore.xout.on_n) v(xb.xcore.xout.gate_down)
++ v(xb.xcore.xout.rel) v(xb.xcore.xout.zero) v(xb.xcore.xout.comp) v(xb.xcore.xout.comp_mid)
++ v(xb.xcore.xout.cmp) v(xb.xcore.xout.nd) v(xb.xcore.xout.both) v(xb.xcore.xout.nor_mid)
++ v(xb.xcore.xout.down) v(xb.xcore.xout.comp_down) v(xb.xcore.xout.push_bias)
++ v(xb.xcore.xout.push_mid) v(xb.xcore.xout.hold_bias) v(xb.xcore.xout.hold_mid)
++ v(xb.xcore.xout.hold_gate) v(xb.xcore.xout.set) v(xb.xcore.xout.cz_mid)
 
 * windows for the measurement script: order, vdd settled, vcore on, end
 echo "order a $&vdd_up_a $&vcore_on_a $&finish"

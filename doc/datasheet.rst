@@ -115,6 +115,17 @@ passives), ss_hot (3.0 V, 105 C, wcs passives), ff_hot (3.6 V, 105 C, bcs
 passives) and sf_hot (3.0 V, 105 C). vcore is 1.08 V with 3.0 V and 1.32 V
 with 3.6 V.
 
+The kit's process specification gives 3.3 V as the maximum voltage for its
+thick-oxide MOS at 27 C (sections HV-NMOS and HV-PMOS), and the supply range
+above reaches 3.6 V. Every Aitstep device is thick-oxide MOS, and each one
+that switches rail to rail sees the whole vdd across its gate or channel, up
+to 3.6 V. The design takes no measure against this beyond keeping its
+nodes within the rails. A block review of the output follower found two
+PMOS drains in its wake circuit at 3.72 V at turn-off at ff_hot with
+3.6 V, and no row of the project judges terminal voltages yet. Judge the
+lifetime at your supply and temperature from the kit's reliability data, or
+keep vdd at or below 3.3 V.
+
 Results
 -------
 
@@ -458,9 +469,22 @@ follower's offset or floor, so its code 0 is vss. Load it with at most
 0.5 pF, and keep your comparator's kickback at or below 5 fC, because the
 tap behind vcmp has up to about 50 kOhm of source resistance.
 
-The follower's tail and output source turn on and off over about 0.3 us,
-because a fast turn-off would dump its input pair's charge onto vcmp. The
-follower is on only while en and oe are both 1. Every level shifter,
+The output follower is switched by state. When en or oe falls, one edge
+opens a switch in its output source's drain and pulls its output NMOS gate
+to vss, while its feedback input and Miller capacitor are held, so the pin
+is let go within a few ns and then decays with its load. In block runs at
+the five corners (exploratory decks, schematic) vout fell 14.5 to 18 mV
+below the load's own decay within 4 ns of the turn-off at code 0, and up to
+16 mV apart from a 1 us decay at code 63, because the pin keeps about 0.4 pF
+of its own; no row of the project judges this yet. On waking, the source
+switch stays open while the first stage is lifted to the level at which the
+output NMOS holds the pin at the code-0 floor, and a latch then closes the
+switches, so every wake starts from the settled code-0 state, whatever an
+earlier off left behind. The same block runs woke within 1.89 us after off
+pulses of 50 and 300 ns; the wake rows below are taken after a long off
+only, and no minimum off time has been found. The follower is on only while
+en and oe are both 1, and it reads their complements from the level
+shifters. Every level shifter,
 including those of en and oe, falls to 0 whenever vcore is absent, also
 when vcore is removed after power-up, so the DAC powers down and the code
 falls to 0 while the core sleeps. One vcore detector resets them and draws

@@ -461,9 +461,10 @@ capacitors timed against the loop, and none of them tracks what x needs
 ``powerup_vout``, lets the supply into x, jumps the pin by up to 145 mV at
 turn-off, overshoots after short off pulses and pumps its clamp node above
 vdd (Review of the modes as built, DR36 to DR46). A follower switched by
-state instead of by time constants was designed and run as a block. It is
-not in the top cell, because the whole DAC then reaches no operating point
-(below), so the DAC still carries the follower of the modes.
+state instead of by time constants was designed, run as a block, and at
+first left the whole DAC without an operating point. It went into the top
+cell once the causes of that were found and designed out (Operating point
+with the switched follower, below).
 
 In the redesign every device of the output stage is cut at a switch that does
 not move x. The output source XMS feeds the pin through a PMOS switch, and the
@@ -521,13 +522,131 @@ With the redesign in the top cell, the operating point of the whole DAC
 failed dynamic gmin, true gmin and source stepping and the transient
 fallback at tt, ss_cold, ff_hot and sf_hot, at codes 0 and 63, with the
 detector's nodeset in place, while the follower of the modes converges there
-and the redesign alone converges in a block deck. Removing the push and the
-comp sink made tt, ss_cold and ff_hot converge but not sf_hot, and holding
-every new switch closed did not help, so the failure is not the latch alone.
-The follower of the modes with the source switch alone, or with the input
-hold alone, still converges at tt. The whole DAC already needs dynamic gmin
-stepping for every operating point (Transfer run CPU time), and the added
-nodes tip it over, so the operating point of the whole DAC must be made
-robust before the redesign can go into the top cell. The search stopped
-there. The redesign is kept on the branch
-``block/out_amp_wake`` of the repository, outside the product.
+and the redesign alone converges in a block deck. Removing single parts of
+the redesign gave results that changed from corner to corner, so the cause
+was looked for as below.
+
+Operating point with the switched follower
+------------------------------------------
+
+All runs in this section are exploratory decks outside the project, on the
+schematic cells with the schematic string, with the kit's corner libraries
+and the benches' options (reltol 1e-4, Gear, KLU).
+
+*Nodes with no DC path.* A 30 us transient from zero with the supplies on
+brings the whole DAC to its settled state at code 0. An operating point
+started from that state, with every node set to it, converged in 12
+iterations with the follower of the modes (18 at code 63), but failed with
+the redesign, with a singular matrix reported at the compensation
+resistor. Four nodes of the redesign had no DC path in one state: the node
+between the two output-gate pull-downs and the one between the two comp
+pull-downs while on, the gate of the comp sink once released, and the
+source node while off. Each is now held at a rail by a small device
+(XGDK, XCDK, XHK1 and XHK2, XSU), and the operating point from the settled
+state then converged in 12 to 18 iterations at the five corners. The first
+keeper on the gate pull-downs held their middle node at vss while on, so
+the pull-down gated by rel_n took the output gate to vss during the wake and
+the follower never woke; the stack was turned round, with the device gated
+by on_n at the gate and the keeper gated by rel.
+
+*A continuation that turns back.* From a plain start the operating point
+still failed at all five corners. ngspice's trace of dynamic gmin stepping
+(``set ngdebug``) showed the steps closing on 1.344 uS at tt and failing
+there, the same value whatever the step sequence, so the solution path turns
+back there. Operating points with a shunt of 1/(1.02 x 1.344 uS) and of
+1/(1.5 x 1.344 uS) on every node showed what moves most just before the
+turn: the latch nodes and first buffers of all eight level shifters, mid-rail,
+because the latch node that must be high is lifted only by the 0.3/3 um
+latch PMOS against the shunt. With the follower's enables driven by ideal
+sources and the code-bit shifters left in, the operating point converged at
+all five corners at codes 0 and 63. The follower read en and oe, the
+shifters' true outputs, which follow those weak nodes and so sat mid-rail
+over that range of gmin, and a half-enabled follower turned the path back.
+The complements en_n and oe_n follow the latch nodes that the strong
+pull-downs hold low, so they are at their final level from the first steps.
+The enable gate is now a NOR of the complements. Without a nodeset in the
+deck, the operating point of one DAC then converged at the five corners at
+codes 0, 1, 32 and 63 (20 of 20), and a deck of three DACs at codes 1, 32
+and 63 with en and oe tied to vcore converged at the five corners, where the
+follower of the modes fails that deck at tt as the Review of the modes as
+built found (DR38). The benches still set the detector's nodeset; taking it
+out is part of that finding's work.
+
+*A race in the enable gate.* The first NOR made on directly and on_n from it,
+so on rose before on_n fell. The device gated by on then joined the release
+latch's set node to rel_n while the device gated by on_n still held that node
+at vss, and the latch released at once, before x was lifted: the block wake
+overshot by 210 mV at code 0 at tt. The gate now makes on_n first and on from
+it, as the NAND did, and the block figures of the redesign came back.
+
+*A release edge that stopped ngspice.* In the modes bench at tt, the oe
+wake at code 32 without the comparator's 0.5 pF stopped ngspice with too
+small a timestep at 5.32 us, during the release, with rel_n half way down.
+Any small change to the release path let the run through, so this is a
+numerical limit at a fast regenerative edge rather than a fault of the
+circuit. A 60 fF MIM capacitor on rel (XCR), beside the eight gates that it
+drives, spreads the edge over a few ns, and the run completes. It is a
+remedy for the simulator, and it is written as such beside the device. After the
+changes below, the same bench stopped again at tt in the middle of a
+release, with rel_n half way down and the trouble reported at vref. 20 fF
+on rel_n (XCRN) let it through, as did 20 fF on both rel_n and the set
+node, and the rerun of the unchanged deck stopped at the same time step.
+
+*The comp pull-down length.* The comp pull-down was two 0.3/40 um NMOS in
+series, outside the kit's 10 um length range (W3), and the model put 7.4 V
+across one of them. A single 0.3/10 um device in their place made the kick
+on vcmp at turn-off 16.5 mV at ff_hot, code 63, and took x to -79 mV in the
+block decks, against 9.375 mV. The pull-down is now a 0.3/0.45 um switch
+gated by the slow pull-down node with about 1 MOhm of rppd under it (XCDS,
+XRCD), which pulls as slowly as the long stack did. The input gate's
+pull-down XGP stays 0.5/40 um: a 0.3/10 um device, or a switch with a
+resistor, there pulled the pair's gate fast enough to kick vcmp by 15 to
+18 mV at turn-off, so W3 stays open for that device.
+
+*rhigh at rest stopped ngspice.* With rhigh for the 1.6 MOhm on the slow
+pull-down node and for the comp pull-down, the step bench at ss_cold and
+vdd 3.6 V and the modes bench stopped with too small a timestep while the
+follower was off, with almost no voltage across those resistors. An ideal
+resistor in their place let both through. The slow pull-down is now
+250 kOhm of rppd with 0.9 pF of MIM (XRD, XCDN), about the 260 ns that the
+rhigh gave, and the comp pull-down is rppd as above.
+
+*The reference node at a fast edge.* After that, the same step run stopped
+at 7.005 us with the trouble reported at vref, the node that the 10 kOhm
+source of the fixture feeds and that only the reference amplifier's gate
+loads. A charge tolerance of 1e-16 let it through but cost 57 % more CPU
+time on that bench. The top cell now puts 1 pF of MIM on vref
+(XCvref_filter), which the integrator's reference sees as a small load, and
+the run completes with the benches' default tolerances.
+
+*Terminals beyond the rails at turn-off.* The stress runs of the wake bench
+(largest voltage across two terminals of any follower device) read 298 mV
+beyond vdd at tt with the cell as first built into the top cell. Four causes were found in block decks at the five corners,
+both supply ends and codes 0, 1 and 63 (exploratory, schematic):
+
+- The push and the comp sink each had the switch gated by on_n next to the
+  current source and the one gated by rel next to x or the sink's gate, so
+  at turn-off the node between them was left joined to neither and was
+  pumped above vdd as x fell. With the two switches
+  turned round (the release switch at the source, held at vdd while off,
+  and the enable switch at x), that node stays within 68 mV of vdd.
+- The clamp's compare node cmp and the push's source node push_bias were
+  lifted by the switch edges to vdd plus 95 mV, with nothing to pull them
+  back above vdd. 60 fF from each to vdd (XCM, XCPB) holds them within
+  45 and 65 mV of vdd.
+- The source node rose to vdd plus 140 mV when the source switch's gate
+  went up, because the 0.5 um keeper XSU is weak beside XSP's gate
+  overlap. At 2 um it stays within 82 mV of vdd.
+- At code 0 comp floated on the Miller capacitor at the pin's level while x
+  fell 0.7 V, and went to 0.45 V below vss, which put vdd plus 0.45 V
+  across the comp pull-down switch once its gate rose. A direct 0.5/0.45 um
+  switch across the Miller capacitor while off kept comp at -39 mV or
+  above, but left comp at x's level after a 50 ns off, and the wake after
+  that pulse overshot by 46 mV at ss_cold (limit 37.5 mV). The same switch
+  gated by 'down' kept comp only at -0.19 V, because x falls before that
+  node rises, and at tt and 3.3 V one such run stopped ngspice at the
+  release edge. The cell has the switch gated by on_n with 40 kOhm of rppd
+  in series (XCZ, XRCZ): the Miller capacitor then discharges with a time
+  constant of about 95 ns, so comp follows x down after a long off and
+  keeps most of its charge through a 50 ns one. comp stays at -69 mV or
+  above, and the wake overshoots after the pulses are 4 mV or less at code 0.

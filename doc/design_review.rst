@@ -504,11 +504,11 @@ the modes' evidence.
        modes, and stands in the open list; ``wake_oe`` reads 2.147 us at
        ss_hot.
      - serious
-     - A follower switched by state (design note "Output follower switched
-       by state"). Not in the top cell, because the whole DAC then reaches
-       no operating point.
+     - A follower switched by state (design notes "Output follower switched
+       by state" and "Operating point with the switched follower"), now in
+       the top cell.
      - Own rows ``powerup_vout`` and ``wake_oe`` (benches ``powerup`` and
-       ``modes``), both still missed and in the open list.
+       ``modes``), at the five corners, out of the open list.
    * - DR37
      - Supply to vout at ss_hot, 100 kHz: 37.1 dB at code 1 and 38.6 dB at
        code 63, against 43.9 dB and more before the modes.
@@ -516,9 +516,22 @@ the modes' evidence.
      - The redesign adds no capacitor from a node held at vdd to x or the
        pin.
      - Not yet built; no supply-rejection bench exists.
-   * - DR38 to DR42
-     - The macro's operating point, the level shifters while vcore ramps,
-       the sleep rows and the modes' worst-picks and documents.
+   * - DR38
+     - Three DACs in one deck fail their operating point at tt, and every
+       whole-DAC bench sets a nodeset inside the macro.
+     - serious
+     - In part: the output follower's enable gate now reads the shifters'
+       complements, which gmin stepping finds at their level from its first
+       steps, and every stack node of the follower is held at a rail
+       (design note "Operating point with the switched follower"). The
+       benches still set the detector's nodeset.
+     - Exploratory decks only: one DAC with no nodeset at the five corners
+       and codes 0, 1, 32 and 63, and three DACs at codes 1, 32 and 63 at
+       the five corners, all converged. The three-DAC bench and its row are
+       not yet built.
+   * - DR39 to DR42
+     - The level shifters while vcore ramps, the sleep rows and the modes'
+       worst-picks and documents.
      - serious to moderate
      - Not yet worked.
      - Not yet built.
@@ -586,8 +599,11 @@ not run the whole DAC, supply rejection, mismatch, idd_cmp or vout_leak.
      - A node between two 0.3/40 um NMOS reaches 10.45 V at ff_hot, 3.6 V;
        with L = 10 um it stays at 0.31 V.
      - serious
-     - Lengths of at most 10 um for the slow pull-downs.
-     - Not yet built.
+     - Lengths of at most 10 um for the slow pull-downs. Tried: a single
+       0.3/10 um comp pull-down raised the vcmp kick at turn-off to 16.5 mV
+       at ff_hot, code 63 (block decks), so the stack stays, with its middle
+       node now held at vss while on (XCDK). Open.
+     - Not yet built; no row judges terminal voltages.
    * - W4
      - x reaches -22.3 mV at ff_hot, 3.6 V, code 63, pulled down by the
        Miller capacitor's free plate.
@@ -598,7 +614,9 @@ not run the whole DAC, supply rejection, mismatch, idd_cmp or vout_leak.
      - While off the source node floats at 2.28 V, the tail node rests at
        0.98 V and the Miller plate goes to -0.43 V.
      - moderate
-     - Drive each to a rail within the kick limits.
+     - Drive each to a rail within the kick limits. The source node is now
+       held at vdd while off (XSU); the tail and the Miller plate are not,
+       because a tail pull-down kicked vcmp by 20 mV.
      - Not yet built.
    * - W6
      - Two PMOS drains in the push and the sink rise to 3.72 V at ff_hot,

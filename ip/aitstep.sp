@@ -48,6 +48,12 @@ Xout vcmp vout_fb vout ib_out en_q en_qn oe_q oe_qn vdd vss out_amp
 * vtop decoupling, 5 pF
 XCvtop_dec vtop vss cap_cmim w=57.7u l=57.7u
 
+* vref filter, 1 pF
+* With a source of up to 10 kOhm this is a pole near 16 MHz that takes up the
+* reference follower's input kick when the string's current steps. Without it
+* ngspice stopped with too small a timestep at vref in a code step at -40 C.
+XCvref_filter vref vss cap_cmim w=25.8u l=25.8u
+
 * estimated wire loads
 * The drawn string brings its own tap wiring from its extraction.
 XCvref vref vss cparasitic c=20f

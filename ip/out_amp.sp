@@ -52,12 +52,21 @@ XGDK gate_down rel vss vss sg13_hv_nmos w=0.3u l=0.45u as=0.102p ad=0.102p ps=1.
 * turn-off charge balance
 * When XSP opens, src rises to vdd and this capacitor puts back on the pin about
 * the charge that the falling output gate takes through its overlap.
-XSU src on vdd vdd sg13_hv_pmos w=0.5u l=0.4u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; holds src at vdd while off, where XSP would leave it floating
+XSU src on vdd vdd sg13_hv_pmos w=2u l=0.4u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; holds src at vdd while off, where XSP would leave it floating; at 0.5 um XSP's gate edge lifted src to vdd plus 140 mV
 XCS src out cap_cmim w=6.4u l=6.4u ; 60 fF, shorted by XSP while on
 
 * compensation
 XRZ x zero vss rppd w=1u l=60u b=0 ; 15.6 kOhm puts the zero near the output pole
 XCC zero comp cap_cmim w=40u l=40u ; 2.4 pF, so the 5 uA tail slews at about 2 V/us
+
+* compensation capacitor discharge
+* While off, XCC is shorted through about 40 kOhm, so comp follows zero down
+* as x falls and stays above vss. Before, at code 0, comp floated at the pin's
+* level on XCC while x fell 0.7 V, and went to 0.45 V below vss. The 95 ns
+* time constant with XCC leaves XCC nearly charged after a 50 ns off, and a
+* direct switch there made the wake after such a pulse overshoot by 46 mV.
+XCZ comp on_n cz_mid vss sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; small, its channel charge at wake moves comp by under 40 mV
+XRCZ cz_mid zero vss rppd w=0.5u l=76u b=0 ; about 40 kOhm, with XCC about 95 ns
 
 * compensation switch
 * A T-switch, so that comp can go below vss after turn-off without reaching the pin.
@@ -77,6 +86,7 @@ XPM nd cmp vdd vdd sg13_hv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; 
 XND nd nd vss vss sg13_hv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; same as XNK
 XNK x nd vss vss sg13_hv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; 1:1 sink, L 2 keeps its off leak at x in the pA range
 XPC cmp on vdd vdd sg13_hv_pmos w=1u l=0.4u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; holds cmp at vdd while off
+XCM vdd cmp cap_cmim w=6.4u l=6.4u ; 60 fF, so the edges at wake lift cmp by 45 mV above vdd rather than 95 mV
 
 * enable gate
 * on is the NOR of the complements en_n and oe_n. The level shifters hold those
@@ -99,13 +109,16 @@ XUP ib on vdd vdd sg13_hv_pmos w=1u l=0.4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * slow pull-downs
 * The gate resistor spreads each edge over about 1 us, so x, comp and the held
-* input reach vss well after the pin has been let go.
-XRD on_n down vss rhigh w=0.5u l=600u b=0
+* input reach vss well after the pin has been let go. The resistors here are
+* rppd: with rhigh, which sits at almost no voltage here once an edge is over,
+* ngspice stopped with too small a timestep in two whole-DAC runs while the
+* follower was off, and an ideal resistor in its place let both through.
+XRD on_n down vss rppd w=0.5u l=475u b=0 ; 250 kOhm
+XCDN down vss cap_cmim w=24.3u l=24.3u ; 0.9 pF, with the gates about 260 ns on down, as the 1.6 MOhm rhigh gave
 XDN x down vss vss sg13_hv_nmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; also keeps x from going below vss while comp falls
-XCD1 comp down comp_down vss sg13_hv_nmos w=0.3u l=40u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; two in series, several times weaker than XDN
-XCD2 comp_down down vss vss sg13_hv_nmos w=0.3u l=40u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XCDK comp_down on vss vss sg13_hv_nmos w=0.3u l=0.45u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; holds the stack node at vss while on
-XGP inn_gate down vss vss sg13_hv_nmos w=0.5u l=40u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XCDS comp down comp_down vss sg13_hv_nmos w=0.3u l=0.45u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; switch, its resistor sets the pull-down
+XRCD comp_down vss vss rppd w=0.5u l=95u b=19 ; about 1 MOhm in 20 segments, holds comp_down at vss while on; two 0.3/40 um NMOS here put 7.4 V across one in the model, outside the kit's length range
+XGP inn_gate down vss vss sg13_hv_nmos w=0.5u l=40u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; L 40 um is outside the kit's range; a 0.3/10 um device or a switch with a resistor here pulled the pair's gate fast enough to kick vcmp by 15 to 18 mV at turn-off
 
 * wake
 * On waking, the output source stays cut by XSP while XPU lifts x and the output
@@ -114,16 +127,17 @@ XGP inn_gate down vss vss sg13_hv_nmos w=0.5u l=40u as=0.17p ad=0.17p ps=1.68u p
 * 75 mV under the clamp's trip. The source then comes up and the loop takes
 * over as from a settled code 0, whatever state the off left behind.
 XPU push_bias ib vdd vdd sg13_hv_pmos w=8u l=4u ng=2 as=1.88p ad=1.36p ps=10.7u pd=8.68u ; two units, 10 uA, twice the tail that pulls x down at code 63
-XPS1 push_mid on_n push_bias vdd sg13_hv_pmos w=2u l=0.4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XPS2 x rel push_mid vdd sg13_hv_pmos w=2u l=0.4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XPS2 push_mid rel push_bias vdd sg13_hv_pmos w=2u l=0.4u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; the release switch next to the source, so push_mid is cut from x once released
+XPS1 x on_n push_mid vdd sg13_hv_pmos w=2u l=0.4u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; the enable switch next to x, so x's fall at turn-off cannot pump push_mid above vdd
 XPB push_bias on vdd vdd sg13_hv_pmos w=0.5u l=0.4u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; holds the stack node at vdd while off
+XCPB vdd push_bias cap_cmim w=6.4u l=6.4u ; 60 fF, so the switch edges lift push_bias by 65 mV above vdd rather than 93 mV
 
 * comp held at vss during the wake
 * The sink is limited to about 7.5 uA, under the push, so that comp falling from
 * its level after a short off drags x no lower than the push lifts it.
 XPH hold_bias ib vdd vdd sg13_hv_pmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; half a unit, 2.5 uA
-XPH1 hold_mid on_n hold_bias vdd sg13_hv_pmos w=1u l=0.4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XPH2 hold_gate rel hold_mid vdd sg13_hv_pmos w=1u l=0.4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XPH2 hold_mid rel hold_bias vdd sg13_hv_pmos w=1u l=0.4u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; release switch next to the source, as XPS2
+XPH1 hold_gate on_n hold_mid vdd sg13_hv_pmos w=1u l=0.4u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; enable switch next to hold_gate, as XPS1
 XPHB hold_bias on vdd vdd sg13_hv_pmos w=0.5u l=0.4u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; holds the stack node at vdd while off
 XHD hold_gate hold_gate vss vss sg13_hv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XHK1 hold_gate rel vss vss sg13_hv_nmos w=0.3u l=0.45u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; holds the sink off once released
@@ -143,5 +157,6 @@ XSRD set on_n vss vss sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=
 XIP rel rel_n vdd vdd sg13_hv_pmos w=1u l=0.4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XIN rel rel_n vss vss sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XCR rel vss cap_cmim w=6.4u l=6.4u ; 60 fF beside the eight gates on rel, so the release edge takes a few ns; with the gates alone one whole-DAC wake stopped ngspice with too small a timestep
+XCRN rel_n vss cap_cmim w=3.6u l=3.6u ; 20 fF on the latch's other node, for the same reason: with XCR alone the modes bench stopped at tt in the middle of the release
 
 .ends out_amp

@@ -453,6 +453,33 @@ proc measure::kick {time signal edge stop} {
     return [expr {1000.0 * max($high - $level, $level - $low)}]
 }
 
+# Deviation of a released pin from the decay of its load alone
+# The reference falls from the last sample before the edge with the load's
+# time constant tau. Figures are the signal less the reference, in mV.
+proc measure::turnoff {time signal edge stop tau} {
+    if {[llength $time] != [llength $signal]} {
+        error "time has [llength $time] samples, the signal [llength $signal]"
+    }
+    if {[number $tau "time constant"] <= 0.0} {
+        error "time constant $tau s is not positive"
+    }
+    if {$stop <= $edge} {
+        error "stop at $stop s is not after the edge at $edge s"
+    }
+    set start_level [before $time $signal $edge]
+    lassign [window $time $edge $stop] first last
+
+    # excess over the reference
+    set excess {}
+    foreach t [lrange $time $first $last] value [lrange $signal $first $last] {
+        lappend excess [expr {$value - $start_level * exp(-($t - $edge) / $tau)}]
+    }
+    set high [tcl::mathfunc::max {*}$excess]
+    set low [tcl::mathfunc::min {*}$excess]
+    return [dict create deviation_mv [expr {1000.0 * max($high, -$low)}] \
+        high_mv [expr {1000.0 * $high}] low_mv [expr {1000.0 * $low}]]
+}
+
 # Largest of a list of figures
 proc measure::largest {values} {
     if {[llength $values] == 0} {
@@ -645,6 +672,152 @@ proc measure::check_chain {text} {
         }
     }
     return [llength $units]
+}
+
+# Device instances of one subcircuit of a netlist, as pairs of name and nodes
+# A resistor's third node is its body, which is left out.
+proc measure::subckt_devices {text cell} {
+    set terminals {sg13_hv_nmos 4 sg13_hv_pmos 4 cap_cmim 2 rppd 3 rhigh 3 rsil 3 cparasitic 2}
+
+    # join continuations, drop comments
+    set lines {}
+    foreach line [split $text \n] {
+        set line [string trim [lindex [split $line ";"] 0]]
+        if {$line eq {} || [string index $line 0] eq "*"} {
+            continue
+        }
+        if {[string index $line 0] eq "+" && [llength $lines] > 0} {
+            lset lines end "[lindex $lines end] [string range $line 1 end]"
+        } else {
+            lappend lines $line
+        }
+    }
+
+    # instances between .subckt and .ends
+    set found 0
+    set ended 0
+    set devices {}
+    foreach line $lines {
+        set words [regexp -all -inline {\S+} $line]
+        set keyword [string tolower [lindex $words 0]]
+        if {!$found} {
+            if {$keyword eq ".subckt" && [string equal -nocase [lindex $words 1] $cell]} {
+                set found 1
+            }
+            continue
+        }
+        if {$keyword eq ".ends"} {
+            set ended 1
+            break
+        }
+        if {[string index $keyword 0] ne "x"} {
+            continue
+        }
+
+        # nodes up to the model
+        set model {}
+        for {set index 1} {$index < [llength $words]} {incr index} {
+            set word [string tolower [lindex $words $index]]
+            if {[dict exists $terminals $word]} {
+                set model $word
+                break
+            }
+        }
+        if {$model eq {}} {
+            error "no known device model in '$line'"
+        }
+        set nodes [lrange $words 1 [expr {$index - 1}]]
+        if {[llength $nodes] != [dict get $terminals $model]} {
+            error "$model takes [dict get $terminals $model] nodes, '$line' gives [llength $nodes]"
+        }
+        if {$model in {rppd rhigh rsil}} {
+            set nodes [lrange $nodes 0 1]
+        }
+        lappend devices [list [lindex $words 0] $nodes]
+    }
+    if {!$found} {
+        error "the netlist has no subcircuit $cell"
+    }
+    if {!$ended} {
+        error "subcircuit $cell has no .ends"
+    }
+    return $devices
+}
+
+# Largest difference of two signals, with the index where it is
+proc measure::largest_difference {first second} {
+    set worst -1.0
+    set at 0
+    set index 0
+    foreach a $first b $second {
+        if {abs($a - $b) > $worst} {
+            set worst [expr {abs($a - $b)}]
+            set at $index
+        }
+        incr index
+    }
+    return [list $worst $at]
+}
+
+# Largest voltage across two terminals of any device over a table
+# columns maps each node to a table column, or to a number for a fixed node.
+proc measure::terminal_stress {table devices columns} {
+    if {![dict exists $table time]} {
+        error "the table has no column time"
+    }
+    set time [dict get $table time]
+    if {[llength $time] == 0} {
+        error "the table has no samples"
+    }
+
+    # samples of each node
+    set samples [dict create]
+    foreach device $devices {
+        lassign $device name nodes
+        foreach node $nodes {
+            if {[dict exists $samples $node]} {
+                continue
+            }
+            if {![dict exists $columns $node]} {
+                error "node $node of $name has no column"
+            }
+            set column [dict get $columns $node]
+            if {[string is double -strict $column]} {
+                dict set samples $node [lrepeat [llength $time] $column]
+            } elseif {![dict exists $table $column]} {
+                error "the table has no column $column for node $node"
+            } elseif {[llength [dict get $table $column]] != [llength $time]} {
+                error "column $column has [llength [dict get $table $column]] samples, time [llength $time]"
+            } else {
+                dict set samples $node [dict get $table $column]
+            }
+        }
+    }
+
+    # worst pair of terminals
+    # Pairs recur on many devices, so each is worked out once.
+    set worst [dict create volts -1.0]
+    set pairs [dict create]
+    foreach device $devices {
+        lassign $device name nodes
+        for {set i 0} {$i < [llength $nodes] - 1} {incr i} {
+            for {set j [expr {$i + 1}]} {$j < [llength $nodes]} {incr j} {
+                set pair [list [lindex $nodes $i] [lindex $nodes $j]]
+                if {![dict exists $pairs $pair]} {
+                    dict set pairs $pair [largest_difference \
+                        [dict get $samples [lindex $pair 0]] [dict get $samples [lindex $pair 1]]]
+                }
+                lassign [dict get $pairs $pair] volts index
+                if {$volts > [dict get $worst volts]} {
+                    set worst [dict create volts $volts device $name nodes $pair time [lindex $time $index]]
+                }
+            }
+        }
+    }
+    if {![dict exists $worst device]} {
+        error "no device with two terminals"
+    }
+    return $worst
 }
 
 # Values of one row in a signoff values.csv, as pairs of place and value

@@ -12,6 +12,8 @@ if {[catch {
     set vout_worst 0.0
     set vcmp_worst 0.0
     set overlap_worst 0.0
+    set stress_worst {}
+    set devices [measure::subckt_devices [measure::read_file [file join $folder cells.spice]] out_amp]
     set orders 0
     set absent 0
     foreach line [split $log \n] {
@@ -46,6 +48,26 @@ if {[catch {
             incr absent
         }
         lappend lines [format "overlap_%s = %.4g" $name $overlap]
+
+        # every pair of terminals of every output follower device, over the
+        # whole run, beyond the settled vdd
+        set columns [dict create inp v(vcmp_$name) inn v(vout_$name) out v(vout_$name) \
+            ib v(x$name.xcore.ib_out) en v(x$name.xcore.en_q) en_n v(x$name.xcore.en_qn) \
+            oe v(x$name.xcore.oe_q) oe_n v(x$name.xcore.oe_qn) vdd v(vdd_$name) vss 0.0]
+        foreach device $devices {
+            foreach node [lindex $device 1] {
+                if {![dict exists $columns $node]} {
+                    dict set columns $node v(x$name.xcore.xout.$node)
+                }
+            }
+        }
+        set worst [measure::terminal_stress $table $devices $columns]
+        set supply [tcl::mathfunc::max {*}[dict get $table v(vdd_$name)]]
+        set stress [expr {1000.0 * ([dict get $worst volts] - $supply)}]
+        lappend lines [format "stress_mv_%s = %.4g" $name $stress]
+        if {$stress_worst eq {} || $stress > $stress_worst} {
+            set stress_worst $stress
+        }
         set vout_worst [expr {max($vout_worst, $vout)}]
         set overlap_worst [expr {max($overlap_worst, $overlap)}]
     }
@@ -63,3 +85,4 @@ puts [join $lines \n]
 puts [format "powerup_vout_mv = %.4g" $vout_worst]
 puts [format "powerup_vcmp_mv = %.4g" $vcmp_worst]
 puts [format "powerup_overlap = %.4g" $overlap_worst]
+puts [format "powerup_stress_mv = %.4g" $stress_worst]

@@ -248,6 +248,82 @@ test largest-empty {an empty list of figures fails} -body {
     measure::largest {}
 } -returnCodes error -match glob -result {*no figure*}
 
+# turn-off
+
+# A pin released at 1.0005 us that decays with tau from 0.6 V, plus an offset
+# after the edge. The level ramps up to 0.6 V before the edge, so only the
+# last sample before it gives the right reference.
+proc release {tau offset} {
+    set time {}
+    set signal {}
+    for {set index 0} {$index <= 3000} {incr index} {
+        set t [expr {$index * 1e-9}]
+        lappend time $t
+        if {$index <= 1000} {
+            lappend signal [expr {0.6 * $index / 1000.0}]
+        } else {
+            lappend signal [expr {0.6 * exp(-($t - 1.0005e-6) / $tau) + $offset}]
+        }
+    }
+    return [list $time $signal]
+}
+
+test turnoff-exact {a pin that decays with its load alone does not deviate} -body {
+    lassign [release 100e-9 0.0] time signal
+    expr {[dict get [measure::turnoff $time $signal 1.0005e-6 3e-6 100e-9] deviation_mv] < 1e-6}
+} -result 1
+
+test turnoff-slow-reference {a reference twice as slow as the pin reads it 150 mV low} -body {
+    lassign [release 100e-9 0.0] time signal
+    set figures [measure::turnoff $time $signal 1.0005e-6 3e-6 200e-9]
+    list [near [dict get $figures deviation_mv] 150.0 0.01] [near [dict get $figures low_mv] -150.0 0.01]
+} -result {1 1}
+
+test turnoff-step-up {a step of +5 mV after the edge reads +5 mV} -body {
+    lassign [release 100e-9 0.005] time signal
+    set figures [measure::turnoff $time $signal 1.0005e-6 3e-6 100e-9]
+    lmap key {deviation_mv high_mv low_mv} {format %.4f [dict get $figures $key]}
+} -result {5.0000 5.0000 5.0000}
+
+test turnoff-step-down {a step of -5 mV after the edge reads -5 mV} -body {
+    lassign [release 100e-9 -0.005] time signal
+    set figures [measure::turnoff $time $signal 1.0005e-6 3e-6 100e-9]
+    lmap key {deviation_mv high_mv low_mv} {format %.4f [dict get $figures $key]}
+} -result {5.0000 -5.0000 -5.0000}
+
+test turnoff-both-orders {a bump of 3 mV and a dip of 5 mV read the same in either order} -body {
+    lassign [release 100e-9 0.0] time first
+    set second $first
+    lset first 1500 [expr {[lindex $first 1500] + 0.003}]
+    lset first 2000 [expr {[lindex $first 2000] - 0.005}]
+    lset second 1500 [expr {[lindex $second 1500] - 0.005}]
+    lset second 2000 [expr {[lindex $second 2000] + 0.003}]
+    lmap signal [list $first $second] {
+        set figures [measure::turnoff $time $signal 1.0005e-6 3e-6 100e-9]
+        lmap key {deviation_mv high_mv low_mv} {format %.4f [dict get $figures $key]}
+    }
+} -result {{5.0000 3.0000 -5.0000} {5.0000 3.0000 -5.0000}}
+
+test turnoff-empty-window {a window without samples fails} -body {
+    lassign [release 100e-9 0.0] time signal
+    measure::turnoff $time $signal 1.0005e-6 1.0008e-6 100e-9
+} -returnCodes error -match glob -result {*no samples*}
+
+test turnoff-no-tau {a time constant of zero is refused} -body {
+    lassign [release 100e-9 0.0] time signal
+    measure::turnoff $time $signal 1.0005e-6 3e-6 0.0
+} -returnCodes error -match glob -result {*not positive*}
+
+test turnoff-stop-early {a stop before the edge is refused} -body {
+    lassign [release 100e-9 0.0] time signal
+    measure::turnoff $time $signal 1.0005e-6 0.5e-6 100e-9
+} -returnCodes error -match glob -result {*not after the edge*}
+
+test turnoff-unequal {a signal shorter than its time is refused} -body {
+    lassign [release 100e-9 0.0] time signal
+    measure::turnoff $time [lrange $signal 0 end-1] 1.0005e-6 3e-6 100e-9
+} -returnCodes error -match glob -result {*3001 samples, the signal 3000*}
+
 # phase margin
 
 # Loop gain of gain a0 with a pole at p1 and n poles at p2, as rows
@@ -547,6 +623,78 @@ test chain-swapped {a chain with taps 31 and 32 swapped is refused} -body {
 test chain-short {a chain that stops at t63 is refused} -body {
     measure::check_chain [chain [lrange [string_nodes] 0 63]]
 } -returnCodes error -match glob -result {*63 units*}
+
+# terminal stress
+
+set netlist {* two cells
+.subckt other a b
+XQ a b cap_cmim w=1u l=1u
+.ends other
+.subckt cell out gate
++ vdd vss
+XMN out gate vss vss sg13_hv_nmos w=1u l=0.45u ; pull-down, beside sg13_hv_pmos
+xmp out gate
++ vdd vdd sg13_hv_pmos w=2u l=0.45u
+XR gate vss vss rppd w=0.5u l=10u b=0
+* hold capacitor
+XC out vss cap_cmim w=5u l=5u
+XP out vss cparasitic c=20f
+.ends cell
+}
+
+test netlist-devices {instances of one cell with their terminal nodes} -body {
+    measure::subckt_devices $netlist cell
+} -result {{XMN {out gate vss vss}} {xmp {out gate vdd vdd}} {XR {gate vss}} {XC {out vss}} {XP {out vss}}}
+
+test netlist-unknown-cell {a cell the netlist lacks is refused} -body {
+    measure::subckt_devices $netlist out_amp
+} -returnCodes error -match glob -result {*no subcircuit out_amp*}
+
+test netlist-unknown-model {an instance of another subcircuit is refused} -body {
+    measure::subckt_devices ".subckt cell a b\nXamp a b c out_amp\n.ends\n" cell
+} -returnCodes error -match glob -result {*no known device model in 'Xamp a b c out_amp'*}
+
+test netlist-garbled {a transistor with two nodes is refused} -body {
+    measure::subckt_devices ".subckt cell a b\nXM a b sg13_hv_nmos w=1u l=0.45u\n.ends\n" cell
+} -returnCodes error -match glob -result {*takes 4 nodes*gives 2*}
+
+test stress-worst-device-both-orders {the device with the larger stress is picked in either order} -body {
+    set table [dict create time {0 1e-9 2e-9 3e-9} v(a) {0 1.0 2.0 0.5} v(b) {0 -3.0 0.5 0}]
+    set columns [dict create a v(a) b v(b) vss 0.0]
+    lmap devices {{{XCA {a vss}} {XCB {b vss}}} {{XCB {b vss}} {XCA {a vss}}}} {
+        set worst [measure::terminal_stress $table $devices $columns]
+        list [dict get $worst volts] [dict get $worst device] [dict get $worst nodes] [dict get $worst time]
+    }
+} -result {{3.0 XCB {b vss} 1e-9} {3.0 XCB {b vss} 1e-9}}
+
+test stress-worst-pair-first-and-last {the worst pair is found as the first or the last pair} -body {
+    set table [dict create time {0 1e-9} v(high) {0 2.5} v(low) {0 0.0} v(mid) {0 1.0}]
+    set first [dict create d v(high) g v(low) s v(mid) b 1.0]
+    set last [dict create d v(mid) g v(mid) s v(high) b 0.0]
+    lmap columns [list $first $last] {
+        set worst [measure::terminal_stress $table {{XM {d g s b}}} $columns]
+        list [dict get $worst volts] [dict get $worst nodes]
+    }
+} -result {{2.5 {d g}} {2.5 {s b}}}
+
+test stress-netlist {the PMOS gate at -0.6 V against its 3.3 V bulk is the worst pair} -body {
+    set table [dict create time {0 1e-9 2e-9} v(out) {0 2.9 0.2} v(gate) {0 -0.6 3.0}]
+    set columns [dict create out v(out) gate v(gate) vdd 3.3 vss 0.0]
+    set worst [measure::terminal_stress $table [measure::subckt_devices $netlist cell] $columns]
+    list [format %.3f [dict get $worst volts]] [dict get $worst device] [dict get $worst nodes] [dict get $worst time]
+} -result {3.900 xmp {gate vdd} 1e-9}
+
+test stress-unmapped {a node without a column is refused} -body {
+    set table [dict create time {0 1e-9} v(out) {0 1.0} v(gate) {0 1.0}]
+    measure::terminal_stress $table [measure::subckt_devices $netlist cell] \
+        [dict create out v(out) gate v(gate) vss 0.0]
+} -returnCodes error -match glob -result {*node vdd of xmp has no column*}
+
+test stress-missing-column {a node mapped to a column the table lacks is refused} -body {
+    set table [dict create time {0 1e-9} v(out) {0 1.0} v(gate) {0 1.0}]
+    measure::terminal_stress $table [measure::subckt_devices $netlist cell] \
+        [dict create out v(out) gate v(gate) vdd v(vdd) vss 0.0]
+} -returnCodes error -match glob -result {*no column v(vdd) for node vdd*}
 
 # Gate table of six tree levels, all at rest at code 0 but for one level,
 # whose PMOS lines are the complements of its NMOS lines unless given

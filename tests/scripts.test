@@ -188,6 +188,106 @@ test modes-script-garbled-code {a wake line with a garbled code fails} -setup {
     file delete -force $folder
 } -result 1
 
+# Write a modes run with a turn-off at 1 us: vout at 1 V decays with the pin
+# load's 1 us from then, minus the given dip (V) from 1.2 us on, and every
+# node of a one-device follower, whose gate goes to the given level
+proc turnoff_case {folder dip gate {log_lines {}}} {
+    file mkdir $folder
+    set channel [open [file join $folder cells.spice] w]
+    puts $channel ".subckt out_amp inp inn out ib en en_n oe oe_n vdd vss"
+    puts $channel "XMO out gate vss vss sg13_hv_nmos w=1u l=1u"
+    puts $channel ".ends out_amp"
+    close $channel
+    set channel [open [file join $folder run.table] w]
+    puts $channel "time v(vout) v(vcmp) v(xdut.vtop) v(vdd) v(xdut.xcore.xout.gate)"
+    for {set index 0} {$index <= 3000} {incr index} {
+        set t [expr {$index * 1e-9}]
+        set vout [expr {$t <= 1e-6 ? 1.0 : exp(-($t - 1e-6) / 1e-6) - ($t >= 1.2e-6 ? $dip : 0.0)}]
+        set level [expr {$t >= 2e-6 ? $gate : 0.5}]
+        puts $channel [format "%.9e %.9e %.9e %.9e %.9e %.9e" $t $vout 0.6 1.2 3.3 $level]
+    }
+    close $channel
+    if {$log_lines eq {}} {
+        set log_lines [list "turnoff en 63 1e-06 3e-06 run.table" "stress en 0 3e-06 run.table"]
+    }
+    set channel [open [file join $folder run.log] w]
+    puts $channel [join $log_lines \n]
+    close $channel
+}
+
+test modes-script-turnoff {a dip below the pin load's decay gives its depth} -setup {
+    set folder [file join [temporaryDirectory] modes_turnoff]
+    turnoff_case $folder 0.012 0.5
+} -body {
+    lassign [post modes $folder] code output
+    regexp -line {^turnoff_en_mv = (\S+)} $output -> deviation
+    list $code [expr {abs($deviation - 12.0) < 0.01}]
+} -cleanup {
+    file delete -force $folder
+} -result {0 1}
+
+test modes-script-turnoff-worst {the worse of two turn-offs sets the group, in either order} -setup {
+    set shallow [file join [temporaryDirectory] modes_turnoff_shallow]
+    set deep [file join [temporaryDirectory] modes_turnoff_deep]
+    turnoff_case $shallow 0.003 0.5
+    turnoff_case $deep 0.02 0.5
+    file copy [file join $shallow run.table] [file join $deep shallow.table]
+    file copy [file join $deep run.table] [file join $shallow deep.table]
+    foreach {folder other} [list $shallow deep.table $deep shallow.table] {
+        set channel [open [file join $folder run.log] w]
+        puts $channel "turnoff en 63 1e-06 3e-06 run.table"
+        puts $channel "turnoff en 1 1e-06 3e-06 $other"
+        close $channel
+    }
+} -body {
+    set result {}
+    foreach folder [list $shallow $deep] {
+        lassign [post modes $folder] code output
+        regexp -line {^turnoff_en_mv = (\S+)} $output -> deviation
+        lappend result $code [expr {abs($deviation - 20.0) < 0.01}]
+    }
+    set result
+} -cleanup {
+    file delete -force $shallow $deep
+} -result {0 1 0 1}
+
+test modes-script-stress {a follower gate 0.2 V above vdd gives 200 mV} -setup {
+    set folder [file join [temporaryDirectory] modes_stress]
+    turnoff_case $folder 0.0 3.5
+} -body {
+    lassign [post modes $folder] code output
+    regexp -line {^stress_en_mv = (\S+)} $output -> stress
+    list $code [expr {abs($stress - 200.0) < 0.01}]
+} -cleanup {
+    file delete -force $folder
+} -result {0 1}
+
+test modes-script-stress-missing-node {a follower node with no column fails} -setup {
+    set folder [file join [temporaryDirectory] modes_stress_missing]
+    turnoff_case $folder 0.0 0.5
+    set channel [open [file join $folder cells.spice] w]
+    puts $channel ".subckt out_amp inp inn out ib en en_n oe oe_n vdd vss"
+    puts $channel "XMO out gate vss vss sg13_hv_nmos w=1u l=1u"
+    puts $channel "XMS out hidden vdd vdd sg13_hv_pmos w=1u l=1u"
+    puts $channel ".ends out_amp"
+    close $channel
+} -body {
+    lassign [post modes $folder] code output
+    list $code [string match "*hidden*" $output]
+} -cleanup {
+    file delete -force $folder
+} -result {1 1}
+
+test modes-script-wake-case {a wake line with a case word names its figure by the case} -setup {
+    set folder [file join [temporaryDirectory] modes_wake_case]
+    modes_case $folder [list "wake oe 63 off_50ns 5e-07 4e-06 run.table"]
+} -body {
+    lassign [post modes $folder] code output
+    list $code [regexp -line {^wake_oe_off_50ns_settle_us_63 = } $output] [regexp -line {^wake_oe_us = } $output]
+} -cleanup {
+    file delete -force $folder
+} -result {0 1 1}
+
 test loop-script-missing-table {a loop log whose table is missing fails} -body {
     lassign [post loop [file join $cases loop_missing_table]] code output
     list $code [string match "*cannot read*" $output]
@@ -267,14 +367,20 @@ test taps-script-no-log {a taps folder without a log fails} -body {
 # Write a power-up run of two orders: a with vcore off from 11 to 16 us,
 # b with vcore first, each vout resting at its own level and vcmp_a at
 # vcmp_absent while vcore is off and at vcmp_on after
-proc powerup_case {folder vout_a vout_b vcmp_absent vcmp_on} {
+proc powerup_case {folder vout_a vout_b vcmp_absent vcmp_on {gate_a 0.5} {gate_b 0.5}} {
     file mkdir $folder
     set channel [open [file join $folder run.log] w]
     puts $channel "order a 1.1e-05 1.6e-05 2e-05"
     puts $channel "order b 1.3e-05 0 2e-05"
     close $channel
+    set channel [open [file join $folder cells.spice] w]
+    puts $channel ".subckt out_amp inp inn out ib en en_n oe oe_n vdd vss"
+    puts $channel "XMO out gate vss vss sg13_hv_nmos w=1u l=1u"
+    puts $channel ".ends out_amp"
+    close $channel
     set channel [open [file join $folder powerup.txt] w]
     set names {time v(vout_a) v(vout_b) v(vcmp_a) v(vcmp_b) v(vdd_a) v(vdd_b)}
+    lappend names v(xa.xcore.xout.gate) v(xb.xcore.xout.gate)
     set gates {}
     foreach order {a b} {
         for {set level 0} {$level < 6} {incr level} {
@@ -287,7 +393,7 @@ proc powerup_case {folder vout_a vout_b vcmp_absent vcmp_on} {
     for {set k 0} {$k <= 40} {incr k} {
         set t [expr {$k * 0.5e-6}]
         set vcmp [expr {$t <= 1.6e-05 ? $vcmp_absent : $vcmp_on}]
-        puts $channel "$t $vout_a $vout_b $vcmp 0 3.3 3.3 $gates"
+        puts $channel "$t $vout_a $vout_b $vcmp 0 3.3 3.3 $gate_a $gate_b $gates"
     }
     close $channel
 }
@@ -320,15 +426,59 @@ test powerup-script-vcmp-absent {vcmp counts only while vcore is off} -setup {
     file delete -force $folder
 } -result {0 0.03}
 
+test powerup-script-stress-both-orders {the worse order sets powerup_stress, whichever it is} -setup {
+    set first [file join [temporaryDirectory] powerup_stress_first]
+    set second [file join [temporaryDirectory] powerup_stress_second]
+    powerup_case $first 0.002 0.002 0 0 3.5 3.35
+    powerup_case $second 0.002 0.002 0 0 3.35 3.5
+} -body {
+    set worst {}
+    foreach folder [list $first $second] {
+        lassign [post powerup $folder] code output
+        regexp -line {^powerup_stress_mv = (\S+)} $output -> stress
+        lappend worst $code [expr {abs($stress - 200.0) < 0.01}]
+    }
+    set worst
+} -cleanup {
+    file delete -force $first $second
+} -result {0 1 0 1}
+
+test powerup-script-stress-within {a follower within its rails gives a stress below zero} -setup {
+    set folder [file join [temporaryDirectory] powerup_stress_within]
+    powerup_case $folder 0.002 0.002 0 0 0.5 0.5
+} -body {
+    lassign [post powerup $folder] code output
+    regexp -line {^powerup_stress_mv = (\S+)} $output -> stress
+    list $code [expr {abs($stress + 2800.0) < 0.01}]
+} -cleanup {
+    file delete -force $folder
+} -result {0 1}
+
+test powerup-script-stress-no-netlist {a power-up run without its netlist fails} -setup {
+    set folder [file join [temporaryDirectory] powerup_stress_no_netlist]
+    powerup_case $folder 0.002 0.002 0 0
+    file delete [file join $folder cells.spice]
+} -body {
+    lassign [post powerup $folder] code output
+    list $code [string match "*cells.spice*" $output]
+} -cleanup {
+    file delete -force $folder
+} -result {1 1}
+
 test powerup-script-one-order {a power-up log with one supply order fails} -setup {
     set folder [file join [temporaryDirectory] powerup_one]
     file mkdir $folder
+    set channel [open [file join $folder cells.spice] w]
+    puts $channel ".subckt out_amp inp inn out ib en en_n oe oe_n vdd vss"
+    puts $channel "XMO out gate vss vss sg13_hv_nmos w=1u l=1u"
+    puts $channel ".ends out_amp"
+    close $channel
     set channel [open [file join $folder run.log] w]
     puts $channel "order a 1.1e-05 1.6e-05 2e-05"
     close $channel
     set channel [open [file join $folder powerup.txt] w]
-    set names {time v(vout_a) v(vcmp_a) v(vdd_a)}
-    set rest {0.002 0 3.3}
+    set names {time v(vout_a) v(vcmp_a) v(vdd_a) v(xa.xcore.xout.gate)}
+    set rest {0.002 0 3.3 0.5}
     for {set level 0} {$level < 6} {incr level} {
         lappend names "v(xa.xcore.b$level)" "v(xa.xcore.bn$level)" \
             "v(xa.xcore.pb$level)" "v(xa.xcore.pbn$level)"
