@@ -48,7 +48,7 @@ save v(vout) v(vcmp) v(xdut.vtop) v(vdd) v(xdut.xcore.ib_out) v(xdut.xcore.en_q)
 + v(xdut.xcore.xout.both) v(xdut.xcore.xout.nor_mid) v(xdut.xcore.xout.down)
 + v(xdut.xcore.xout.comp_down) v(xdut.xcore.xout.push_bias) v(xdut.xcore.xout.push_mid)
 + v(xdut.xcore.xout.hold_bias) v(xdut.xcore.xout.hold_mid) v(xdut.xcore.xout.hold_gate)
-+ v(xdut.xcore.xout.set) v(xdut.xcore.xout.cz_mid)
++ v(xdut.xcore.xout.set) v(xdut.xcore.xout.cz_mid) v(xdut.xcore.xout.rel_nb) v(xdut.xcore.xout.nand_mid) v(xdut.xcore.xout.rel_f)
 
 * oe off and on again at code 32, with the comparator and without
 alter vd0 dc = 0
@@ -59,7 +59,7 @@ alter vd4 dc = 0
 alter vd5 dc = $&vcore_level
 alter @voe[pwl] = [ 0 $&vcore_level $&edge $&vcore_level $&rise 0 $&oe_return 0 $&return_done $&vcore_level ]
 tran 2n $&glitch_stop 0 10n
-wrdata glitch_cmp v(vout) v(vcmp) v(xdut.vtop) v(vdd) v(xdut.xcore.ib_out) v(xdut.xcore.en_q) v(xdut.xcore.en_qn) v(xdut.xcore.oe_q) v(xdut.xcore.oe_qn) v(xdut.xcore.xout.tail) v(xdut.xcore.xout.tg) v(xdut.xcore.xout.src) v(xdut.xcore.xout.x) v(xdut.xcore.xout.mirror) v(xdut.xcore.xout.inn_gate) v(xdut.xcore.xout.on) v(xdut.xcore.xout.gate) v(xdut.xcore.xout.rel_n) v(xdut.xcore.xout.on_n) v(xdut.xcore.xout.gate_down) v(xdut.xcore.xout.rel) v(xdut.xcore.xout.zero) v(xdut.xcore.xout.comp) v(xdut.xcore.xout.comp_mid) v(xdut.xcore.xout.cmp) v(xdut.xcore.xout.nd) v(xdut.xcore.xout.both) v(xdut.xcore.xout.nor_mid) v(xdut.xcore.xout.down) v(xdut.xcore.xout.comp_down) v(xdut.xcore.xout.push_bias) v(xdut.xcore.xout.push_mid) v(xdut.xcore.xout.hold_bias) v(xdut.xcore.xout.hold_mid) v(xdut.xcore.xout.hold_gate) v(xdut.xcore.xout.set) v(xdut.xcore.xout.cz_mid)
+wrdata glitch_cmp v(vout) v(vcmp) v(xdut.vtop) v(vdd) v(xdut.xcore.ib_out) v(xdut.xcore.en_q) v(xdut.xcore.en_qn) v(xdut.xcore.oe_q) v(xdut.xcore.oe_qn) v(xdut.xcore.xout.tail) v(xdut.xcore.xout.tg) v(xdut.xcore.xout.src) v(xdut.xcore.xout.x) v(xdut.xcore.xout.mirror) v(xdut.xcore.xout.inn_gate) v(xdut.xcore.xout.on) v(xdut.xcore.xout.gate) v(xdut.xcore.xout.rel_n) v(xdut.xcore.xout.on_n) v(xdut.xcore.xout.gate_down) v(xdut.xcore.xout.rel) v(xdut.xcore.xout.zero) v(xdut.xcore.xout.comp) v(xdut.xcore.xout.comp_mid) v(xdut.xcore.xout.cmp) v(xdut.xcore.xout.nd) v(xdut.xcore.xout.both) v(xdut.xcore.xout.nor_mid) v(xdut.xcore.xout.down) v(xdut.xcore.xout.comp_down) v(xdut.xcore.xout.push_bias) v(xdut.xcore.xout.push_mid) v(xdut.xcore.xout.hold_bias) v(xdut.xcore.xout.hold_mid) v(xdut.xcore.xout.hold_gate) v(xdut.xcore.xout.set) v(xdut.xcore.xout.cz_mid) v(xdut.xcore.xout.rel_nb) v(xdut.xcore.xout.nand_mid) v(xdut.xcore.xout.rel_f)
 echo "kick mode_glitch oe_fall_cmp $&edge $&oe_return glitch_cmp"
 echo "turnoff oe 32 $&edge $&turnoff_stop glitch_cmp"
 echo "stress oe 0 $&glitch_stop glitch_cmp"

@@ -125,7 +125,7 @@ save v(vout_a) v(vout_b) v(vdd_a) v(vdd_b) v(vcmp_a) v(vcmp_b) v(vcmp_c) i(vvdd_
 + v(xa.xcore.xout.nd) v(xa.xcore.xout.both) v(xa.xcore.xout.nor_mid) v(xa.xcore.xout.down)
 + v(xa.xcore.xout.comp_down) v(xa.xcore.xout.push_bias) v(xa.xcore.xout.push_mid)
 + v(xa.xcore.xout.hold_bias) v(xa.xcore.xout.hold_mid) v(xa.xcore.xout.hold_gate)
-+ v(xa.xcore.xout.set) v(xa.xcore.xout.cz_mid) v(xb.xcore.ib_out) v(xb.xcore.en_q) v(xb.xcore.en_qn) v(xb.xcore.oe_q)
++ v(xa.xcore.xout.set) v(xa.xcore.xout.cz_mid) v(xa.xcore.xout.rel_nb) v(xa.xcore.xout.nand_mid) v(xa.xcore.xout.rel_f) v(xb.xcore.ib_out) v(xb.xcore.en_q) v(xb.xcore.en_qn) v(xb.xcore.oe_q)
 + v(xb.xcore.oe_qn) v(xb.xcore.xout.tail) v(xb.xcore.xout.tg) v(xb.xcore.xout.src)
 + v(xb.xcore.xout.x) v(xb.xcore.xout.mirror) v(xb.xcore.xout.inn_gate) v(xb.xcore.xout.on)
 + v(xb.xcore.xout.gate) v(xb.xcore.xout.rel_n) v(xb.xcore.xout.on_n) v(xb.xcore.xout.gate_down)
@@ -133,7 +133,7 @@ save v(vout_a) v(vout_b) v(vdd_a) v(vdd_b) v(vcmp_a) v(vcmp_b) v(vcmp_c) i(vvdd_
 + v(xb.xcore.xout.cmp) v(xb.xcore.xout.nd) v(xb.xcore.xout.both) v(xb.xcore.xout.nor_mid)
 + v(xb.xcore.xout.down) v(xb.xcore.xout.comp_down) v(xb.xcore.xout.push_bias)
 + v(xb.xcore.xout.push_mid) v(xb.xcore.xout.hold_bias) v(xb.xcore.xout.hold_mid)
-+ v(xb.xcore.xout.hold_gate) v(xb.xcore.xout.set) v(xb.xcore.xout.cz_mid)
++ v(xb.xcore.xout.hold_gate) v(xb.xcore.xout.set) v(xb.xcore.xout.cz_mid) v(xb.xcore.xout.rel_nb) v(xb.xcore.xout.nand_mid) v(xb.xcore.xout.rel_f)
 * Start from zero with uic. Every supply and reference is at 0 V at time 0,
 * and the operating point of three dead DACs fails every gmin and source
 * stepping at ss_cold, because nothing conducts.
@@ -174,7 +174,7 @@ wrdata powerup.txt v(vout_a) v(vout_b) v(vdd_a) v(vdd_b) v(vcmp_a) v(vcmp_b)
 + v(xa.xcore.xout.nd) v(xa.xcore.xout.both) v(xa.xcore.xout.nor_mid) v(xa.xcore.xout.down)
 + v(xa.xcore.xout.comp_down) v(xa.xcore.xout.push_bias) v(xa.xcore.xout.push_mid)
 + v(xa.xcore.xout.hold_bias) v(xa.xcore.xout.hold_mid) v(xa.xcore.xout.hold_gate)
-+ v(xa.xcore.xout.set) v(xa.xcore.xout.cz_mid) v(xb.xcore.ib_out) v(xb.xcore.en_q) v(xb.xcore.en_qn) v(xb.xcore.oe_q)
++ v(xa.xcore.xout.set) v(xa.xcore.xout.cz_mid) v(xa.xcore.xout.rel_nb) v(xa.xcore.xout.nand_mid) v(xa.xcore.xout.rel_f) v(xb.xcore.ib_out) v(xb.xcore.en_q) v(xb.xcore.en_qn) v(xb.xcore.oe_q)
 + v(xb.xcore.oe_qn) v(xb.xcore.xout.tail) v(xb.xcore.xout.tg) v(xb.xcore.xout.src)
 + v(xb.xcore.xout.x) v(xb.xcore.xout.mirror) v(xb.xcore.xout.inn_gate) v(xb.xcore.xout.on)
 + v(xb.xcore.xout.gate) v(xb.xcore.xout.rel_n) v(xb.xcore.xout.on_n) v(xb.xcore.xout.gate_down)
@@ -182,7 +182,7 @@ wrdata powerup.txt v(vout_a) v(vout_b) v(vdd_a) v(vdd_b) v(vcmp_a) v(vcmp_b)
 + v(xb.xcore.xout.cmp) v(xb.xcore.xout.nd) v(xb.xcore.xout.both) v(xb.xcore.xout.nor_mid)
 + v(xb.xcore.xout.down) v(xb.xcore.xout.comp_down) v(xb.xcore.xout.push_bias)
 + v(xb.xcore.xout.push_mid) v(xb.xcore.xout.hold_bias) v(xb.xcore.xout.hold_mid)
-+ v(xb.xcore.xout.hold_gate) v(xb.xcore.xout.set) v(xb.xcore.xout.cz_mid)
++ v(xb.xcore.xout.hold_gate) v(xb.xcore.xout.set) v(xb.xcore.xout.cz_mid) v(xb.xcore.xout.rel_nb) v(xb.xcore.xout.nand_mid) v(xb.xcore.xout.rel_f)
 
 * windows for the measurement script: order, vdd settled, vcore on, end
 echo "order a $&vdd_up_a $&vcore_on_a $&finish"

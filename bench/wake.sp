@@ -40,7 +40,7 @@ save v(vout) v(vcmp) v(xdut.vtop) v(vdd) v(xdut.xcore.ib_out) v(xdut.xcore.en_q)
 + v(xdut.xcore.xout.both) v(xdut.xcore.xout.nor_mid) v(xdut.xcore.xout.down)
 + v(xdut.xcore.xout.comp_down) v(xdut.xcore.xout.push_bias) v(xdut.xcore.xout.push_mid)
 + v(xdut.xcore.xout.hold_bias) v(xdut.xcore.xout.hold_mid) v(xdut.xcore.xout.hold_gate)
-+ v(xdut.xcore.xout.set) v(xdut.xcore.xout.cz_mid)
++ v(xdut.xcore.xout.set) v(xdut.xcore.xout.cz_mid) v(xdut.xcore.xout.rel_nb) v(xdut.xcore.xout.nand_mid) v(xdut.xcore.xout.rel_f)
 
 compose codes values 63 1 0
 let control_index = 0
@@ -85,14 +85,14 @@ while control_index < 2
     end
     tran 2n $&stop 0 10n
     if control_index = 0
-      wrdata wake_en_$&code_index v(vout) v(vcmp) v(xdut.vtop) v(vdd) v(xdut.xcore.ib_out) v(xdut.xcore.en_q) v(xdut.xcore.en_qn) v(xdut.xcore.oe_q) v(xdut.xcore.oe_qn) v(xdut.xcore.xout.tail) v(xdut.xcore.xout.tg) v(xdut.xcore.xout.src) v(xdut.xcore.xout.x) v(xdut.xcore.xout.mirror) v(xdut.xcore.xout.inn_gate) v(xdut.xcore.xout.on) v(xdut.xcore.xout.gate) v(xdut.xcore.xout.rel_n) v(xdut.xcore.xout.on_n) v(xdut.xcore.xout.gate_down) v(xdut.xcore.xout.rel) v(xdut.xcore.xout.zero) v(xdut.xcore.xout.comp) v(xdut.xcore.xout.comp_mid) v(xdut.xcore.xout.cmp) v(xdut.xcore.xout.nd) v(xdut.xcore.xout.both) v(xdut.xcore.xout.nor_mid) v(xdut.xcore.xout.down) v(xdut.xcore.xout.comp_down) v(xdut.xcore.xout.push_bias) v(xdut.xcore.xout.push_mid) v(xdut.xcore.xout.hold_bias) v(xdut.xcore.xout.hold_mid) v(xdut.xcore.xout.hold_gate) v(xdut.xcore.xout.set) v(xdut.xcore.xout.cz_mid)
+      wrdata wake_en_$&code_index v(vout) v(vcmp) v(xdut.vtop) v(vdd) v(xdut.xcore.ib_out) v(xdut.xcore.en_q) v(xdut.xcore.en_qn) v(xdut.xcore.oe_q) v(xdut.xcore.oe_qn) v(xdut.xcore.xout.tail) v(xdut.xcore.xout.tg) v(xdut.xcore.xout.src) v(xdut.xcore.xout.x) v(xdut.xcore.xout.mirror) v(xdut.xcore.xout.inn_gate) v(xdut.xcore.xout.on) v(xdut.xcore.xout.gate) v(xdut.xcore.xout.rel_n) v(xdut.xcore.xout.on_n) v(xdut.xcore.xout.gate_down) v(xdut.xcore.xout.rel) v(xdut.xcore.xout.zero) v(xdut.xcore.xout.comp) v(xdut.xcore.xout.comp_mid) v(xdut.xcore.xout.cmp) v(xdut.xcore.xout.nd) v(xdut.xcore.xout.both) v(xdut.xcore.xout.nor_mid) v(xdut.xcore.xout.down) v(xdut.xcore.xout.comp_down) v(xdut.xcore.xout.push_bias) v(xdut.xcore.xout.push_mid) v(xdut.xcore.xout.hold_bias) v(xdut.xcore.xout.hold_mid) v(xdut.xcore.xout.hold_gate) v(xdut.xcore.xout.set) v(xdut.xcore.xout.cz_mid) v(xdut.xcore.xout.rel_nb) v(xdut.xcore.xout.nand_mid) v(xdut.xcore.xout.rel_f)
       echo "wake en $&code_index long $&edge $&off_50 wake_en_$&code_index"
       echo "wake en $&code_index off_50ns $&on_50 $&off_300 wake_en_$&code_index"
       echo "wake en $&code_index off_300ns $&on_300 $&off_end wake_en_$&code_index"
       echo "turnoff en $&code_index $&off_end $&stop wake_en_$&code_index"
       echo "stress en 0 $&stop wake_en_$&code_index"
     else
-      wrdata wake_oe_$&code_index v(vout) v(vcmp) v(xdut.vtop) v(vdd) v(xdut.xcore.ib_out) v(xdut.xcore.en_q) v(xdut.xcore.en_qn) v(xdut.xcore.oe_q) v(xdut.xcore.oe_qn) v(xdut.xcore.xout.tail) v(xdut.xcore.xout.tg) v(xdut.xcore.xout.src) v(xdut.xcore.xout.x) v(xdut.xcore.xout.mirror) v(xdut.xcore.xout.inn_gate) v(xdut.xcore.xout.on) v(xdut.xcore.xout.gate) v(xdut.xcore.xout.rel_n) v(xdut.xcore.xout.on_n) v(xdut.xcore.xout.gate_down) v(xdut.xcore.xout.rel) v(xdut.xcore.xout.zero) v(xdut.xcore.xout.comp) v(xdut.xcore.xout.comp_mid) v(xdut.xcore.xout.cmp) v(xdut.xcore.xout.nd) v(xdut.xcore.xout.both) v(xdut.xcore.xout.nor_mid) v(xdut.xcore.xout.down) v(xdut.xcore.xout.comp_down) v(xdut.xcore.xout.push_bias) v(xdut.xcore.xout.push_mid) v(xdut.xcore.xout.hold_bias) v(xdut.xcore.xout.hold_mid) v(xdut.xcore.xout.hold_gate) v(xdut.xcore.xout.set) v(xdut.xcore.xout.cz_mid)
+      wrdata wake_oe_$&code_index v(vout) v(vcmp) v(xdut.vtop) v(vdd) v(xdut.xcore.ib_out) v(xdut.xcore.en_q) v(xdut.xcore.en_qn) v(xdut.xcore.oe_q) v(xdut.xcore.oe_qn) v(xdut.xcore.xout.tail) v(xdut.xcore.xout.tg) v(xdut.xcore.xout.src) v(xdut.xcore.xout.x) v(xdut.xcore.xout.mirror) v(xdut.xcore.xout.inn_gate) v(xdut.xcore.xout.on) v(xdut.xcore.xout.gate) v(xdut.xcore.xout.rel_n) v(xdut.xcore.xout.on_n) v(xdut.xcore.xout.gate_down) v(xdut.xcore.xout.rel) v(xdut.xcore.xout.zero) v(xdut.xcore.xout.comp) v(xdut.xcore.xout.comp_mid) v(xdut.xcore.xout.cmp) v(xdut.xcore.xout.nd) v(xdut.xcore.xout.both) v(xdut.xcore.xout.nor_mid) v(xdut.xcore.xout.down) v(xdut.xcore.xout.comp_down) v(xdut.xcore.xout.push_bias) v(xdut.xcore.xout.push_mid) v(xdut.xcore.xout.hold_bias) v(xdut.xcore.xout.hold_mid) v(xdut.xcore.xout.hold_gate) v(xdut.xcore.xout.set) v(xdut.xcore.xout.cz_mid) v(xdut.xcore.xout.rel_nb) v(xdut.xcore.xout.nand_mid) v(xdut.xcore.xout.rel_f)
       echo "wake oe $&code_index long $&edge $&off_50 wake_oe_$&code_index"
       echo "wake oe $&code_index off_50ns $&on_50 $&off_300 wake_oe_$&code_index"
       echo "wake oe $&code_index off_300ns $&on_300 $&off_end wake_oe_$&code_index"
@@ -114,7 +114,7 @@ alter vd3 dc = 0
 alter vd4 dc = 0
 alter vd5 dc = $&vcore_level
 tran 2n 2.3u 0 10n
-wrdata turnoff_en_32 v(vout) v(vcmp) v(xdut.vtop) v(vdd) v(xdut.xcore.ib_out) v(xdut.xcore.en_q) v(xdut.xcore.en_qn) v(xdut.xcore.oe_q) v(xdut.xcore.oe_qn) v(xdut.xcore.xout.tail) v(xdut.xcore.xout.tg) v(xdut.xcore.xout.src) v(xdut.xcore.xout.x) v(xdut.xcore.xout.mirror) v(xdut.xcore.xout.inn_gate) v(xdut.xcore.xout.on) v(xdut.xcore.xout.gate) v(xdut.xcore.xout.rel_n) v(xdut.xcore.xout.on_n) v(xdut.xcore.xout.gate_down) v(xdut.xcore.xout.rel) v(xdut.xcore.xout.zero) v(xdut.xcore.xout.comp) v(xdut.xcore.xout.comp_mid) v(xdut.xcore.xout.cmp) v(xdut.xcore.xout.nd) v(xdut.xcore.xout.both) v(xdut.xcore.xout.nor_mid) v(xdut.xcore.xout.down) v(xdut.xcore.xout.comp_down) v(xdut.xcore.xout.push_bias) v(xdut.xcore.xout.push_mid) v(xdut.xcore.xout.hold_bias) v(xdut.xcore.xout.hold_mid) v(xdut.xcore.xout.hold_gate) v(xdut.xcore.xout.set) v(xdut.xcore.xout.cz_mid)
+wrdata turnoff_en_32 v(vout) v(vcmp) v(xdut.vtop) v(vdd) v(xdut.xcore.ib_out) v(xdut.xcore.en_q) v(xdut.xcore.en_qn) v(xdut.xcore.oe_q) v(xdut.xcore.oe_qn) v(xdut.xcore.xout.tail) v(xdut.xcore.xout.tg) v(xdut.xcore.xout.src) v(xdut.xcore.xout.x) v(xdut.xcore.xout.mirror) v(xdut.xcore.xout.inn_gate) v(xdut.xcore.xout.on) v(xdut.xcore.xout.gate) v(xdut.xcore.xout.rel_n) v(xdut.xcore.xout.on_n) v(xdut.xcore.xout.gate_down) v(xdut.xcore.xout.rel) v(xdut.xcore.xout.zero) v(xdut.xcore.xout.comp) v(xdut.xcore.xout.comp_mid) v(xdut.xcore.xout.cmp) v(xdut.xcore.xout.nd) v(xdut.xcore.xout.both) v(xdut.xcore.xout.nor_mid) v(xdut.xcore.xout.down) v(xdut.xcore.xout.comp_down) v(xdut.xcore.xout.push_bias) v(xdut.xcore.xout.push_mid) v(xdut.xcore.xout.hold_bias) v(xdut.xcore.xout.hold_mid) v(xdut.xcore.xout.hold_gate) v(xdut.xcore.xout.set) v(xdut.xcore.xout.cz_mid) v(xdut.xcore.xout.rel_nb) v(xdut.xcore.xout.nand_mid) v(xdut.xcore.xout.rel_f)
 echo "turnoff en 32 3e-07 2.3e-06 turnoff_en_32"
 echo "stress en 0 2.3e-06 turnoff_en_32"
 .endc

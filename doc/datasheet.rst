@@ -120,11 +120,13 @@ thick-oxide MOS at 27 C (sections HV-NMOS and HV-PMOS), and the supply range
 above reaches 3.6 V. Every Aitstep device is thick-oxide MOS, and each one
 that switches rail to rail sees the whole vdd across its gate or channel, up
 to 3.6 V. The design takes no measure against this beyond keeping its
-nodes within the rails. A block review of the output follower found two
-PMOS drains in its wake circuit at 3.72 V at turn-off at ff_hot with
-3.6 V, and no row of the project judges terminal voltages yet. Judge the
-lifetime at your supply and temperature from the kit's reliability data, or
-keep vdd at or below 3.3 V.
+nodes within the rails: the rows ``follower_stress_en``,
+``follower_stress_oe``, ``follower_stress_mid`` and
+``follower_stress_powerup`` hold the largest voltage across any two
+terminals of any output follower device to at most vdd plus 0.1 V over
+every mode change and the power-up. No row judges the other cells'
+terminals. Judge the lifetime at your supply and temperature from the
+kit's reliability data, or keep vdd at or below 3.3 V.
 
 Results
 -------
@@ -472,17 +474,20 @@ tap behind vcmp has up to about 50 kOhm of source resistance.
 The output follower is switched by state. When en or oe falls, one edge
 opens a switch in its output source's drain and pulls its output NMOS gate
 to vss, while its feedback input and Miller capacitor are held, so the pin
-is let go within a few ns and then decays with its load. In block runs at
-the five corners (exploratory decks, schematic) vout fell 14.5 to 18 mV
-below the load's own decay within 4 ns of the turn-off at code 0, and up to
-16 mV apart from a 1 us decay at code 63, because the pin keeps about 0.4 pF
-of its own; no row of the project judges this yet. On waking, the source
-switch stays open while the first stage is lifted to the level at which the
-output NMOS holds the pin at the code-0 floor, and a latch then closes the
-switches, so every wake starts from the settled code-0 state, whatever an
-earlier off left behind. The same block runs woke within 1.89 us after off
-pulses of 50 and 300 ns; the wake rows below are taken after a long off
-only, and no minimum off time has been found. The follower is on only while
+is let go within a few ns and then decays with its load. The pin keeps
+about 0.4 pF of the follower's own while off, so with the 10 pF and
+100 kOhm load it decays with about 1.04 us rather than 1 us, and at code 63
+it parts from the load's own 1 us decay by up to the ``turnoff_en`` figure
+below within the first 2 us. This misses the project's 0.5 LSB row, which
+stands in ``signoff/pending``. On waking, the source switch stays open
+while the first stage is lifted to the level at which the output NMOS holds
+the pin at the code-0 floor, and a latch then closes the switches, so every
+wake starts from the settled code-0 state, whatever an earlier off left
+behind. The wake rows hold after a long off and after off pulses of 50 and
+300 ns on en and on oe, at codes 0, 1 and 63 and both supply ends, so there
+is no minimum off time. Every terminal of every follower device stays
+within 0.1 V beyond the rails over those wakes, turn-offs and the power-up
+(rows ``follower_stress_*``). The follower is on only while
 en and oe are both 1, and it reads their complements from the level
 shifters. Every level shifter,
 including those of en and oe, falls to 0 whenever vcore is absent, also

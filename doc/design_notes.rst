@@ -591,6 +591,35 @@ changes below, the same bench stopped again at tt in the middle of a
 release, with rel_n half way down and the trouble reported at vref. 20 fF
 on rel_n (XCRN) let it through, as did 20 fF on both rel_n and the set
 node, and the rerun of the unchanged deck stopped at the same time step.
+The first clean-clone CI run with all the changes below then stopped the
+wake bench at tt with 3.6 V and the modes bench at ff_hot, again in the
+middle of a release and with the trouble again reported at vref. The
+latch node rel_n drove the gate of the output source switch XSP directly,
+and that gate's overlap put the source node's 2 V swing back into the
+latch while it switched. The large gates that follow the latch (XSP, the
+gate pull-down and the Miller T-switch) now take rel_nb, the NAND of rel
+and on, so the latch carries only its own inverter. The failing wake deck
+then ran through. A plain inverter from rel in place of the NAND delayed
+the opening of XSP at turn-off behind the slow fall of rel, and vout rose
+up to 53 mV above the load's decay at code 63 in the block decks; the NAND's
+on input opens XSP as fast as rel_n did, and the turn-off figures came back.
+Since single decks only show whether one run happens to pass, each
+variant was then run as a block at the five corners, 13 supplies from 3.0
+to 3.6 V and codes 0, 1 and 63 (195 runs of wake, turn-off and 50 ns
+pulse), counting runs that ngspice stopped. With the NAND's pull-down at
+2/0.45 um, 3 of 195 stopped at a release; with more capacitance on the
+latch nodes, 1 of 195; with the pull-down at 0.3/2 um, so that rel_nb falls
+over about 3 ns and XSP closes gently, none, and none with the wider comp
+sink below.
+
+*The code-0 wake at power-up.* With the release driver in place,
+``powerup_vout`` read 12.6 mV at ss_cold (limit 10 mV, met at 7.9 mV in
+the run before it). At the release comp was still 0.16 V above vss: while
+the push lifts x, XCC drags comp up, and the 7.5 uA sink then sat near its
+limit. When the Miller T-switch joined comp to the pin, that charge pulled
+x down and the pin rose. The sink is now six times the diode (15 uA); in
+the block decks comp sits within 30 mV of vss at the release, and the
+code-0 wake at ss_cold overshoots by 5 mV rather than 7 mV.
 
 *The comp pull-down length.* The comp pull-down was two 0.3/40 um NMOS in
 series, outside the kit's 10 um length range (W3), and the model put 7.4 V
@@ -621,7 +650,7 @@ the run completes with the benches' default tolerances.
 
 *Terminals beyond the rails at turn-off.* The stress runs of the wake bench
 (largest voltage across two terminals of any follower device) read 298 mV
-beyond vdd at tt with the cell as first built into the top cell. Four causes were found in block decks at the five corners,
+beyond vdd at tt with the cell as first built into the top cell. Six causes were found, five of them in block decks at the five corners,
 both supply ends and codes 0, 1 and 63 (exploratory, schematic):
 
 - The push and the comp sink each had the switch gated by on_n next to the
@@ -634,6 +663,14 @@ both supply ends and codes 0, 1 and 63 (exploratory, schematic):
   lifted by the switch edges to vdd plus 95 mV, with nothing to pull them
   back above vdd. 60 fF from each to vdd (XCM, XCPB) holds them within
   45 and 65 mV of vdd.
+- The node between the two series PMOS of the enable NOR floated once the
+  upper one was off, and when vcore fell in the power-up bench at ss_cold
+  the complements' edges lifted it to vdd plus 170 mV. A 0.3 um PMOS
+  gated by the NOR's output (XPOK) holds it at vdd whenever the upper PMOS
+  is off.
+- The NAND's input rel_f, held at vdd by a 1 um PMOS while the follower is
+  on, was lifted to vdd plus 130 mV by the NAND output's fast rise at
+  turn-off. 60 fF from rel_f to vss (XCRF) holds it within 47 mV of vdd.
 - The source node rose to vdd plus 140 mV when the source switch's gate
   went up, because the 0.5 um keeper XSU is weak beside XSP's gate
   overlap. At 2 um it stays within 82 mV of vdd.

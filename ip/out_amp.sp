@@ -36,7 +36,7 @@ XCX x vss cap_cmim w=25.8u l=25.8u ; 1 pF
 
 * output stage
 XMO out gate vss vss sg13_hv_nmos w=900u l=0.45u ng=90 as=174p ad=171p ps=954.8u pd=934.2u ; W/L 2000 at about the old gate area, weak inversion from code 1 up
-XSP out rel_n src vdd sg13_hv_pmos w=10u l=0.4u as=1.7p ad=1.7p ps=10.68u pd=10.68u ; output source switch, a cascode while on, src rests about 1.5 V at code 0
+XSP out rel_nb src vdd sg13_hv_pmos w=10u l=0.4u as=1.7p ad=1.7p ps=10.68u pd=10.68u ; output source switch, a cascode while on, src rests about 1.5 V at code 0
 
 * output gate switch
 * The output gate leaves x at turn-off and is pulled down on the same edge that
@@ -46,7 +46,7 @@ XSP out rel_n src vdd sg13_hv_pmos w=10u l=0.4u as=1.7p ad=1.7p ps=10.68u pd=10.
 * when started from its own settled solution.
 XSW x on gate vss sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; about 1 kOhm into the 1.9 pF gate, small so that its channel charge barely moves x
 XGD2 gate on_n gate_down vss sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u ; gate below 50 mV in about 3 ns, off during the wake
-XGD1 gate_down rel_n vss vss sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u ; same as XGD2, off once released
+XGD1 gate_down rel_nb vss vss sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u ; same as XGD2, off once released
 XGDK gate_down rel vss vss sg13_hv_nmos w=0.3u l=0.45u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; holds the stack node at vss once released
 
 * turn-off charge balance
@@ -72,7 +72,7 @@ XRCZ cz_mid zero vss rppd w=0.5u l=76u b=0 ; about 40 kOhm, with XCC about 95 ns
 * A T-switch, so that comp can go below vss after turn-off without reaching the pin.
 XSC1 comp rel comp_mid vss sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u ; about 0.5 kOhm each, small beside XRZ
 XSC2 comp_mid rel out vss sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u ; same as XSC1
-XSCM comp_mid rel_n vss vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XSCM comp_mid rel_nb vss vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * upper clamp
 * XMC, a narrow copy of XMO, is compared with the 1.75 uA from XPR. Below the
@@ -99,6 +99,7 @@ XNO1 both en_n vss vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2
 XNO2 both oe_n vss vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XPO1 nor_mid en_n vdd vdd sg13_hv_pmos w=2u l=0.4u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; twice XNO1 for the series pair
 XPO2 both oe_n nor_mid vdd sg13_hv_pmos w=2u l=0.4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XPOK nor_mid both vdd vdd sg13_hv_pmos w=0.3u l=0.4u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; holds nor_mid at vdd when XPO1 is off; left floating it was lifted 170 mV above vdd as vcore fell at ss_cold
 XNN on_n both vss vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XPN on_n both vdd vdd sg13_hv_pmos w=2u l=0.4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XNI on on_n vss vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -133,8 +134,9 @@ XPB push_bias on vdd vdd sg13_hv_pmos w=0.5u l=0.4u as=0.17p ad=0.17p ps=1.68u p
 XCPB vdd push_bias cap_cmim w=6.4u l=6.4u ; 60 fF, so the switch edges lift push_bias by 65 mV above vdd rather than 93 mV
 
 * comp held at vss during the wake
-* The sink is limited to about 7.5 uA, under the push, so that comp falling from
-* its level after a short off drags x no lower than the push lifts it.
+* The sink is limited to about 15 uA, so that comp falling from its level
+* after a short off cannot drag x down hard, and is wide enough that comp
+* stays within about 30 mV of vss while the push lifts x through XCC.
 XPH hold_bias ib vdd vdd sg13_hv_pmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; half a unit, 2.5 uA
 XPH2 hold_mid rel hold_bias vdd sg13_hv_pmos w=1u l=0.4u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; release switch next to the source, as XPS2
 XPH1 hold_gate on_n hold_mid vdd sg13_hv_pmos w=1u l=0.4u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; enable switch next to hold_gate, as XPS1
@@ -142,7 +144,7 @@ XPHB hold_bias on vdd vdd sg13_hv_pmos w=0.5u l=0.4u as=0.17p ad=0.17p ps=1.68u 
 XHD hold_gate hold_gate vss vss sg13_hv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XHK1 hold_gate rel vss vss sg13_hv_nmos w=0.3u l=0.45u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; holds the sink off once released
 XHK2 hold_gate on_n vss vss sg13_hv_nmos w=0.3u l=0.45u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; and while off
-XCH comp hold_gate vss vss sg13_hv_nmos w=6u l=1u as=2.04p ad=2.04p ps=12.68u pd=12.68u ; three times XHD
+XCH comp hold_gate vss vss sg13_hv_nmos w=12u l=1u ng=2 as=2.88p ad=2.04p ps=14.88u pd=12.68u ; six times XHD, 15 uA; at three times comp rode 0.13 V above vss at release at ss_cold and the code-0 wake overshot
 
 * release latch
 * rel_n is reset high by XRST while off, set low by XMR and then held by XSRC.
@@ -158,5 +160,21 @@ XIP rel rel_n vdd vdd sg13_hv_pmos w=1u l=0.4u as=0.34p ad=0.34p ps=2.68u pd=2.6
 XIN rel rel_n vss vss sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XCR rel vss cap_cmim w=6.4u l=6.4u ; 60 fF beside the eight gates on rel, so the release edge takes a few ns; with the gates alone one whole-DAC wake stopped ngspice with too small a timestep
 XCRN rel_n vss cap_cmim w=3.6u l=3.6u ; 20 fF on the latch's other node, for the same reason: with XCR alone the modes bench stopped at tt in the middle of the release
+
+* release driver
+* rel_nb, the NAND of rel_f (rel_n inverted) and on, drives the large gates
+* that follow the latch: the output source switch, the gate pull-down and the Miller
+* T-switch. Driven from rel_n directly, XSP's gate put the source node's
+* swing back into the latch while it switched, and ngspice stopped there
+* with too small a timestep in the wake bench at tt and in the modes bench
+* at ff_hot. The NAND's on input opens XSP at turn-off as fast as rel_n did.
+XFP rel_f rel_n vdd vdd sg13_hv_pmos w=1u l=0.4u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; a second small inverter on rel_n, without XCR's load, so that XSP closes as soon as the latch sets
+XFN rel_f rel_n vss vss sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XCRF rel_f vss cap_cmim w=6.4u l=6.4u ; 60 fF, so rel_nb's edge at turn-off lifts rel_f by 47 mV above vdd rather than 130 mV
+XBP1 rel_nb rel_f vdd vdd sg13_hv_pmos w=2u l=0.4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XBP2 rel_nb on vdd vdd sg13_hv_pmos w=2u l=0.4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XBN1 rel_nb rel_f nand_mid vss sg13_hv_nmos w=0.3u l=2u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; weak, so rel_nb falls over about 3 ns and XSP closes gently; with 2/0.45 um here 3 of 195 block wakes stopped ngspice at the release, with this size none
+XBN2 nand_mid on vss vss sg13_hv_nmos w=0.3u l=2u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; same as XBN1
+XBNK nand_mid on_n vss vss sg13_hv_nmos w=0.3u l=0.45u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; holds the stack node at vss while off
 
 .ends out_amp
