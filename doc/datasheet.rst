@@ -714,8 +714,9 @@ current figures), and the model has no en or oe input.
 Integration
 -----------
 
-Feed vref from a source of up to 10 kOhm. It drives only the gate of the
-reference follower's input pair, and the follower's output carries the
+Feed vref from a source of up to 10 kOhm. It drives the gate of the
+reference follower's input pair and a 1 pF capacitor to vss inside the
+macro, so allow for that load on your reference; the follower's output carries the
 string's 9.4 uA and the 5 pF decoupling on vtop. Sink 10 uA into ibias. The
 DAC scales with vref, but every figure here is for 1.2 V.
 
@@ -738,9 +739,8 @@ tt, 98.5 ns at vdd 3.0 V, ``make datasheet`` of 2026-12-23).
 While vdd is up and vcore is not, every level shifter is held at 0, so the
 DAC is powered down, vcmp sits at vss, vout is held by its load and the
 tree never floats. You can bring the two supplies up in either order. When
-vcore arrives with en and oe at 1, the DAC wakes at code 0 and vout moves by
-18 to 30 mV (30.4 mV at ss_cold) before it settles on its floor, which is more than the 10 mV of
-the own row ``powerup_vout``, which stands in ``signoff/pending``.
+vcore arrives with en and oe at 1, the DAC wakes at code 0 and vout stays
+within [[powerup_vout]] of vss (own row ``powerup_vout``, limit 10 mV).
 
 Using the model
 ---------------

@@ -541,8 +541,10 @@ the redesign, with a singular matrix reported at the compensation
 resistor. Four nodes of the redesign had no DC path in one state: the node
 between the two output-gate pull-downs and the one between the two comp
 pull-downs while on, the gate of the comp sink once released, and the
-source node while off. Each is now held at a rail by a small device
-(XGDK, XCDK, XHK1 and XHK2, XSU), and the operating point from the settled
+source node while off. Each was then held at a rail by a small device
+(XGDK, a keeper on the comp pull-downs' middle node, XHK1 and XHK2, XSU;
+the comp pull-down has since become a switch over a resistor, with no
+middle node), and the operating point from the settled
 state then converged in 12 to 18 iterations at the five corners. The first
 keeper on the gate pull-downs held their middle node at vss while on, so
 the pull-down gated by rel_n took the output gate to vss during the wake and
@@ -610,7 +612,29 @@ pulse), counting runs that ngspice stopped. With the NAND's pull-down at
 2/0.45 um, 3 of 195 stopped at a release; with more capacitance on the
 latch nodes, 1 of 195; with the pull-down at 0.3/2 um, so that rel_nb falls
 over about 3 ns and XSP closes gently, none, and none with the wider comp
-sink below.
+sink below. The CI run that followed still stopped the block mode bench at
+ss_cold and the wake bench at tt with 3.6 V. ngspice's debug output
+(``set ngdebug``) showed the bias node ib turning NaN in the Newton
+iterations at the release, so the step shrinks until it gives up; one
+device evaluation returns NaN there, and which one was not found. With
+every rppd of the cell replaced by an ideal resistor one of 195 block runs
+still stopped, so the resistor model alone is not the cause; with 60 fF
+more on rel_f one stopped, with the latch capacitors three times larger
+none, but the Miller T-switch then opened late and code 63 fell 84 mV below
+the load's decay at turn-off, so that was dropped. 0.3 pF from ib to vdd
+(XCIB), which holds the mirror gates on vdd through the edge as a bias
+decoupling capacitor does, gave none of 195 with the turn-off and kick
+figures unchanged. The next run of the wake bench at all corners still stopped once, at
+ff_hot with 3.6 V, again mid-release. A harder block test, ten wakes
+after off pulses of 40 ns to 1.2 us in one run, at the five corners, five
+supplies and codes 0, 1 and 63 (75 runs, 750 releases), stopped 2 runs with
+the cell as it was, 4 with ngspice's rshunt at 1e12, 5 with trapezoidal
+integration, 3 with a longer latch load, 2 with 1 pF on ib, and none with
+60 fF rather than 20 fF on rel_n (XCRN). That costs turn-off: at code 63
+vout falls up to 48 mV rather than 32 mV below the load's decay in the block
+decks, in rows that are missed already. These counts are small, so the
+release stays a place where ngspice may stop; every whole-DAC and block
+bench is void when it does.
 
 *The code-0 wake at power-up.* With the release driver in place,
 ``powerup_vout`` read 12.6 mV at ss_cold (limit 10 mV, met at 7.9 mV in

@@ -507,15 +507,21 @@ the modes' evidence.
      - A follower switched by state (design notes "Output follower switched
        by state" and "Operating point with the switched follower"), now in
        the top cell.
-     - Own rows ``powerup_vout`` and ``wake_oe`` (benches ``powerup`` and
-       ``modes``), at the five corners, out of the open list.
+     - Own rows ``powerup_vout`` (bench ``powerup``) and ``wake_oe`` (bench
+       ``wake``), at the five corners and, for ``wake_oe``, both supply
+       ends, out of the open list: [[powerup_vout]] and [[wake_oe]].
    * - DR37
      - Supply to vout at ss_hot, 100 kHz: 37.1 dB at code 1 and 38.6 dB at
        code 63, against 43.9 dB and more before the modes.
      - serious
      - The redesign adds no capacitor from a node held at vdd to x or the
        pin.
-     - Not yet built; no supply-rejection bench exists.
+     - An AC run of the supply to vout at ss_hot, vdd 3.0 V, with the pin
+       load and 0.5 pF on vcmp (exploratory deck outside the project,
+       schematic cells and schematic string): 51.4, 40.1 and 44.5 dB at
+       codes 1, 32 and 63 at 100 kHz, against 37.1, 42.1 and 38.6 dB with
+       the follower of the modes; vcmp alone gives 50.7, 39.9 and 44.0 dB
+       there. No row yet; the supply-rejection bench is not built.
    * - DR38
      - Three DACs in one deck fail their operating point at tt, and every
        whole-DAC bench sets a nodeset inside the macro.
@@ -538,29 +544,42 @@ the modes' evidence.
    * - DR43
      - vout jumps by up to 145 mV at turn-off, and no row measures it.
      - serious
-     - In the redesign the source and the sink stop within about 3 ns, and
+     - In the redesign the source and the sink stop within a few ns, and
        the held input and the Miller T-switch keep x off the pin.
-     - Not yet built. The block runs of the redesign leave 14.5 to 17.6 mV
-       at code 0 (W1, W2).
+     - Own rows ``turnoff_en``, ``turnoff_oe`` (bench ``wake``, codes 0, 1
+       and 63, and code 32 for en) and ``turnoff_oe_mid`` (bench
+       ``modes``, code 32): [[turnoff_en]], [[turnoff_oe]] and
+       [[turnoff_oe_mid]], all missed against 9.375 mV and in the open
+       list with their cause (W1, W2).
    * - DR44
      - An off pulse of 50 or 300 ns makes the wake overshoot by 115 and
        134.5 mV.
      - serious
      - Every wake of the redesign passes through the settled code-0 state.
-     - Not yet built. Block runs of the redesign: no overshoot beyond
-       26 mV after either pulse.
+     - Own rows ``wake_en``, ``wake_oe``, ``wake_en_overshoot`` and
+       ``wake_oe_overshoot`` (bench ``wake``) after a long off and after
+       off pulses of 50 and 300 ns: overshoot at most
+       [[wake_en_overshoot]] (en) and [[wake_oe_overshoot]] (oe).
    * - DR45
      - The wake at code 0 is ``powerup_vout``, and ``wake_en`` does not
        judge code 0.
      - serious
      - As DR36.
-     - Not yet built.
+     - The wake rows take codes 0, 1 and 63, and ``powerup_vout`` holds.
    * - DR46
      - The clamp node is pumped 0.55 to 0.62 V above vdd at turn-off, and two
        devices see 3.8 to 4.1 V.
      - moderate
-     - In the redesign the clamp node is held at vdd while off.
-     - Not yet built; no row judges terminal voltages.
+     - Every node of the redesign is held at a rail while off, the two
+       switches of the push and of the comp sink are turned round, and the
+       nodes that switch edges lift get 60 fF (design note "Terminals
+       beyond the rails at turn-off").
+     - Own rows ``follower_stress_en``, ``follower_stress_oe`` (bench
+       ``wake``), ``follower_stress_mid`` (bench ``modes``) and
+       ``follower_stress_powerup`` (bench ``powerup``): largest voltage
+       across two terminals of any follower device at most
+       [[follower_stress_en]], [[follower_stress_oe]],
+       [[follower_stress_mid]] and [[follower_stress_powerup]] beyond vdd.
 
 The redesign was written in the design notes and given, with the
 specification, to one reviewer who had no part in it, before it was built
@@ -585,42 +604,53 @@ not run the whole DAC, supply rejection, mismatch, idd_cmp or vout_leak.
        about 0.084 pC.
      - serious
      - A balance that follows the gate's swing and region, or a turn-off of
-       the gate and the source together over a few hundred ns. Not built.
-     - Not yet built.
+       the gate and the source together over a few hundred ns. Not built;
+       three recorded attempts (design note "Output follower switched by
+       state").
+     - Rows ``turnoff_en``, ``turnoff_oe`` and ``turnoff_oe_mid``, missed
+       and in the open list.
    * - W2
      - At code 63 vout parts from the 1 us decay by 12.8 to 16.3 mV, because
        the pin keeps 0.37 to 0.43 pF of its own while off; the row holds at
        code 63 only with less than about 0.21 pF.
      - serious
      - Less capacitance on the pin, most of it the output NMOS's drain, or
-       a reference that counts the pin's own capacitance. Not decided.
-     - Not yet built.
+       a reference that counts the pin's own capacitance. Not decided; the
+       row keeps the load's own 1 us as the specification of the row says.
+     - As W1; code 63 gives the worst figure of ``turnoff_en`` and
+       ``turnoff_oe``.
    * - W3
      - A node between two 0.3/40 um NMOS reaches 10.45 V at ff_hot, 3.6 V;
        with L = 10 um it stays at 0.31 V.
      - serious
-     - Lengths of at most 10 um for the slow pull-downs. Tried: a single
-       0.3/10 um comp pull-down raised the vcmp kick at turn-off to 16.5 mV
-       at ff_hot, code 63 (block decks), so the stack stays, with its middle
-       node now held at vss while on (XCDK). Open.
-     - Not yet built; no row judges terminal voltages.
+     - The comp pull-down is now a 0.3/0.45 um switch over about 1 MOhm of
+       rppd, with no stack node. The input gate's pull-down XGP stays
+       0.5/40 um, because shorter devices kicked vcmp by 15 to 18 mV at
+       turn-off. Open for XGP.
+     - The stress rows judge XGP's terminals with the rest; nothing judges
+       its length against the kit's range.
    * - W4
      - x reaches -22.3 mV at ff_hot, 3.6 V, code 63, pulled down by the
        Miller capacitor's free plate.
      - moderate
-     - Bring that plate to vss before x is released, or hold x harder.
-     - Not yet built.
+     - The Miller capacitor is discharged through 40 kOhm while off (XCZ,
+       XRCZ), so its free plate follows x down. In the block decks at the
+       five corners and both supply ends x stays at -5 mV or above.
+     - Block decks only (exploratory); the stress rows see x with the rest.
    * - W5
      - While off the source node floats at 2.28 V, the tail node rests at
        0.98 V and the Miller plate goes to -0.43 V.
      - moderate
-     - Drive each to a rail within the kick limits. The source node is now
-       held at vdd while off (XSU); the tail and the Miller plate are not,
-       because a tail pull-down kicked vcmp by 20 mV.
-     - Not yet built.
+     - The source node is held at vdd while off (XSU) and the Miller plate
+       follows x to vss (XCZ). The tail node is not held, because a tail
+       pull-down kicked vcmp by 20 mV; it rests between the rails.
+     - Rows ``follower_stress_*`` for the Miller plate and the source node;
+       the tail's rest level is not judged. Open for the tail.
    * - W6
      - Two PMOS drains in the push and the sink rise to 3.72 V at ff_hot,
        3.6 V, at turn-off.
      - minor
-     - Cut those branches at their gates.
-     - Not yet built.
+     - The enable and release switches of the push and the sink are turned
+       round, so the node between them stays at vdd while off.
+     - Rows ``follower_stress_*``.
+
