@@ -628,13 +628,16 @@ figures unchanged. The next run of the wake bench at all corners still stopped o
 ff_hot with 3.6 V, again mid-release. A harder block test, ten wakes
 after off pulses of 40 ns to 1.2 us in one run, at the five corners, five
 supplies and codes 0, 1 and 63 (75 runs, 750 releases), stopped 2 runs with
-the cell as it was, 4 with ngspice's rshunt at 1e12, 5 with trapezoidal
+the cell as it is, 4 with ngspice's rshunt at 1e12, 5 with trapezoidal
 integration, 3 with a longer latch load, 2 with 1 pF on ib, and none with
-60 fF rather than 20 fF on rel_n (XCRN). That costs turn-off: at code 63
-vout falls up to 48 mV rather than 32 mV below the load's decay in the block
-decks, in rows that are missed already. These counts are small, so the
-release stays a place where ngspice may stop; every whole-DAC and block
-bench is void when it does.
+60 fF rather than 20 fF on rel_n. In the whole DAC that last change made
+the turn-off worse (up to 40.7 mV at ss_cold against 28.9 mV), slowed the
+code-1 wake at ss_hot until the wake bench's settling check refused it, and
+the modes bench at sf_hot still stopped mid-release, so it was taken out.
+The release stays a place where ngspice may stop, about once in several
+hundred releases; its cause, a device evaluation that returns NaN, is not
+found. Every whole-DAC and block bench is void when ngspice stops, and the
+closing CI run of this work has one such run (Design review, W7).
 
 *The code-0 wake at power-up.* With the release driver in place,
 ``powerup_vout`` read 12.6 mV at ss_cold (limit 10 mV, met at 7.9 mV in

@@ -160,7 +160,7 @@ XSRD set on_n vss vss sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=
 XIP rel rel_n vdd vdd sg13_hv_pmos w=1u l=0.4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XIN rel rel_n vss vss sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XCR rel vss cap_cmim w=6.4u l=6.4u ; 60 fF beside the eight gates on rel, so the release edge takes a few ns; with the gates alone one whole-DAC wake stopped ngspice with too small a timestep
-XCRN rel_n vss cap_cmim w=6.4u l=6.4u ; 60 fF on the latch's other node, for the same reason; with 20 fF 2 of 75 ten-pulse block runs stopped ngspice in the middle of a release, with 60 fF none
+XCRN rel_n vss cap_cmim w=3.6u l=3.6u ; 20 fF on the latch's other node, for the same reason: with XCR alone the modes bench stopped at tt in the middle of the release
 
 * release driver
 * rel_nb, the NAND of rel_f (rel_n inverted) and on, drives the large gates
