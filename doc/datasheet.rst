@@ -484,8 +484,8 @@ while the first stage is lifted to the level at which the output NMOS holds
 the pin at the code-0 floor, and a latch then closes the switches, so every
 wake starts from the settled code-0 state, whatever an earlier off left
 behind. The wake rows hold after a long off and after off pulses of 50 and
-300 ns on en and on oe, at codes 0, 1 and 63 and both supply ends, so there
-is no minimum off time. Every terminal of every follower device stays
+300 ns on en and on oe, at codes 0, 1 and 63 and both supply ends, in the
+runs that completed, so no minimum off time has been found. Every terminal of every follower device stays
 within 0.1 V beyond the rails over those wakes, turn-offs and the power-up
 (rows ``follower_stress_*``). The follower is on only while
 en and oe are both 1, and it reads their complements from the level
@@ -496,15 +496,19 @@ falls to 0 while the core sleeps. One vcore detector resets them and draws
 18.3 nA at tt and 43.7 nA at ff_hot with vcore present.
 
 The modes and the rows that they moved, from ``signoff run
-signoff/aitstep.toml`` as .ci/run ran it on 2026-12-23 on a clean clone of
-commit 024e1d2, schematic cells with the extracted string. Each figure is
-the worst over the five locked corners, over both supply ends where the row
-asks for them and over 30 seeds where it asks for them. ``wake_oe`` and
-``powerup_vout`` are missed and stand in ``signoff/pending``. The planted
-fault ``enable_gate_on_en`` (the output follower's enable gate takes en
-where it must take oe) was caught in the same run by ``vout_leak``.
-The other rows of the results table above give the figures of the run
-before the modes, and the same .ci/run met every one of them.
+signoff/aitstep.toml`` as .ci/run ran it on 2026-12-24 on a clean clone of
+commit 7c8f07d, schematic cells with the extracted string, block benches for
+the ``out_amp_*`` rows. Each figure is the worst over the five locked
+corners, over both supply ends where the row asks for them and over 30 seeds
+where it asks for them. That run ended SIGNOFF FAIL: the wake bench at ff_hot with 3.6 V was stopped by ngspice in the middle of a release (Design review, W7), so the rows of that bench carry the worst of their other 9 runs and are not signed off at that corner. The turn-off rows are missed and stand in
+``signoff/pending`` with their cause (the pin keeps about 0.4 pF of the
+follower's own while off, and the output stage takes part of the pin's
+charge as its gate falls). The planted faults ``enable_gate_on_en`` (the
+enable gate takes en where it must take oe) and
+``release_set_on_wrong_phase`` (the release latch's set node is freed on
+the wrong phase) are listed with the other faults in
+``signoff/aitstep.toml``; all six planted faults were caught in that run, ``enable_gate_on_en`` by ``vout_leak`` and ``release_set_on_wrong_phase`` by ``out_amp_wake_overshoot``. The other rows of the results table
+above give the figures of the run before the modes.
 
 .. list-table::
    :header-rows: 1
@@ -518,7 +522,7 @@ before the modes, and the same .ci/run met every one of them.
    * - ``idd_off``
      - supply current into vdd and vcore after power-down, code 63, bias on its own supply
      - at most 1 uA
-     - 0.0616 uA
+     - 0.0624 uA
      - ff_hot
    * - ``idd_off_typical``
      - supply current into vdd and vcore after power-down, code 63, typical corner
@@ -533,12 +537,12 @@ before the modes, and the same .ci/run met every one of them.
    * - ``idd_sleep``
      - supply current 19 to 20 us after vcore is removed with en = 1 and code 63
      - at most 1 uA
-     - 0.0178 uA
+     - 0.0187 uA
      - ff_hot
    * - ``sleep_vcmp``
      - vcmp 19 to 20 us after vcore is removed with en = 1 and code 63
      - at most 0.1 mV
-     - 0.00239 mV
+     - 0.00194 mV
      - ff_hot
    * - ``vcmp_off``
      - vcmp after power-down, code 63
@@ -550,35 +554,75 @@ before the modes, and the same .ci/run met every one of them.
      - at most 9.375 mV
      - 1.2 mV
      - ss_hot
+   * - ``powerup_vout``
+     - vout at code 0 from vdd settled on, in both supply orders, vcore absent for 5 us in the first
+     - at most 10 mV
+     - 8.05 mV
+     - ss_cold
+   * - ``follower_stress_powerup``
+     - largest voltage across two terminals of any output follower device beyond vdd, over the power-up in both supply orders and the sleep
+     - at most 100 mV
+     - 74.1 mV
+     - ss_cold
    * - ``wake_en``
-     - vout within 0.5 LSB of its final level after en rises, codes 63 and 1
+     - vout within 0.5 LSB of its final level after en rises, codes 63, 1 and 0, after a long off and after off pulses of 50 and 300 ns
      - at most 5 us
-     - 2.29 us
-     - ss_hot vdd=3.6
+     - 1.69 us
+     - ss_hot, vdd 3.0 V (9 of 10 runs)
    * - ``wake_en_overshoot``
-     - vout beyond its final level after en rises, codes 63 and 1
+     - vout beyond its final level after en rises, codes 63, 1 and 0, after a long off and after off pulses of 50 and 300 ns
      - at most 37.5 mV
-     - 11.6 mV
-     - ff_hot vdd=3.0
+     - 25.4 mV
+     - ff_hot, vdd 3.0 V (9 of 10 runs)
    * - ``wake_oe``
-     - vout within 0.5 LSB of its final level after oe rises, codes 63 and 1
+     - vout within 0.5 LSB of its final level after oe rises, codes 63, 1 and 0, after a long off and after off pulses of 50 and 300 ns
      - at most 2 us
-     - 2.15 us
-     - ss_hot
+     - 1.77 us
+     - ss_hot, vdd 3.0 V (9 of 10 runs)
    * - ``wake_oe_overshoot``
-     - vout beyond its final level after oe rises, codes 63 and 1
+     - vout beyond its final level after oe rises, codes 63, 1 and 0, after a long off and after off pulses of 50 and 300 ns
      - at most 37.5 mV
-     - 12.4 mV
+     - 25.5 mV
+     - ff_hot, vdd 3.0 V (9 of 10 runs)
+   * - ``turnoff_en``
+     - vout apart from the pin load's own decay (100 kOhm, 10 pF, 1 us) from its level before en falls, within 2 us, codes 63, 32, 1 and 0, 0.5 pF on vcmp
+     - at most 9.375 mV
+     - 28.9 mV, missed
+     - ss_hot, vdd 3.0 V (9 of 10 runs)
+   * - ``turnoff_oe``
+     - vout apart from the pin load's own decay (100 kOhm, 10 pF, 1 us) from its level before oe falls, within 2 us, codes 63, 1 and 0, 0.5 pF on vcmp
+     - at most 9.375 mV
+     - 28.8 mV, missed
+     - ss_hot, vdd 3.0 V (9 of 10 runs)
+   * - ``turnoff_oe_mid``
+     - vout apart from the pin load's own decay (100 kOhm, 10 pF, 1 us) from its level before oe falls, within 2 us, code 32, 0.5 pF on vcmp
+     - at most 9.375 mV
+     - 23.4 mV, missed
+     - ss_cold
+   * - ``follower_stress_en``
+     - largest voltage across two terminals of any output follower device beyond vdd, over the en wakes, pulses and turn-offs
+     - at most 100 mV
+     - 77.7 mV
+     - ss_cold, vdd 3.0 V (9 of 10 runs)
+   * - ``follower_stress_oe``
+     - largest voltage across two terminals of any output follower device beyond vdd, over the oe wakes, pulses and turn-offs
+     - at most 100 mV
+     - 84.1 mV
+     - ss_cold, vdd 3.6 V (9 of 10 runs)
+   * - ``follower_stress_mid``
+     - largest voltage across two terminals of any output follower device beyond vdd, while oe falls and rises at code 32
+     - at most 100 mV
+     - 78.5 mV
      - ss_cold
    * - ``vout_leak``
      - pin current at 1.2 V with the output follower off
      - at most 50 nA
-     - 17.8 nA
+     - 17.3 nA
      - ff_hot
    * - ``vout_leak_typical``
      - pin current at 1.2 V with the output follower off, typical corner
      - at most 1 nA
-     - 0.271 nA
+     - 0.0244 nA
      - tt
    * - ``vcmp_inl``
      - vcmp INL, endpoint fit over codes 1 to 63, every corner and mismatch sample
@@ -605,35 +649,30 @@ before the modes, and the same .ci/run met every one of them.
      - at most 9.375 mV
      - 6.87 mV
      - ff_hot
-   * - ``powerup_vout``
-     - vout at code 0 from vdd settled on, in both supply orders, vcore absent for 5 us in the first
-     - at most 10 mV
-     - 30.4 mV
-     - ss_cold
    * - ``settle``
      - settling of a code 0 to 63 step to 0.5 LSB
      - at most 1.5 us
-     - 1 us
+     - 0.942 us
      - ss_hot vdd=3.0
    * - ``settle_0_1``
      - settling of a code 0 to 1 step to 0.5 LSB of the ideal level
      - at most 1.5 us
-     - 0.979 us
+     - 0.957 us
      - ff_hot vdd=3.0
    * - ``settle_63_0``
      - settling of a code 63 to 0 step to 0.5 LSB of the ideal level
      - at most 1.5 us
-     - 1.16 us
+     - 1.17 us
      - ss_hot vdd=3.0
    * - ``floor``
      - out_amp follower at 0 V input, code-0 floor plus offset
      - at most 3 mV
-     - 2.75 mV
-     - ss_cold sample 20
+     - 2.48 mV
+     - ss_cold sample 29
    * - ``out_amp_headroom``
      - out_amp signal path less the output NMOS, smallest Vds less Vdsat, codes 0 to 63
      - at least 100 mV
-     - 186 mV
+     - 185.8 mV
      - ff_hot
    * - ``sleep_code0``
      - level shifter back at code 0 after vcore is removed with the latch at 1
@@ -648,12 +687,22 @@ before the modes, and the same .ci/run met every one of them.
    * - ``out_amp_kick_fall``
      - out_amp input moved by oe falling, codes 1, 32 and 63, 0.5 pF and none
      - at most 9.375 mV
-     - 8.57 mV
-     - ss_cold
+     - 7.65 mV
+     - ff_hot
    * - ``out_amp_kick_rise``
      - out_amp input moved by oe rising, codes 1, 32 and 63, 0.5 pF and none
      - at most 9.375 mV
-     - 9.13 mV
+     - 9.12 mV
+     - ff_hot
+   * - ``out_amp_wake``
+     - out_amp output within 0.5 LSB of its level after oe rises, codes 1 and 63, 0.5 pF and none
+     - at most 2 us
+     - 1.72 us
+     - ss_hot
+   * - ``out_amp_wake_overshoot``
+     - out_amp output beyond its level after oe rises, codes 1 and 63, 0.5 pF and none
+     - at most 37.5 mV
+     - 26.6 mV
      - ff_hot
    * - ``vtop_wake``
      - vtop within 2 mV of its level after en rises
@@ -740,7 +789,7 @@ While vdd is up and vcore is not, every level shifter is held at 0, so the
 DAC is powered down, vcmp sits at vss, vout is held by its load and the
 tree never floats. You can bring the two supplies up in either order. When
 vcore arrives with en and oe at 1, the DAC wakes at code 0 and vout stays
-within [[powerup_vout]] of vss (own row ``powerup_vout``, limit 10 mV).
+within 8.05 mV (ss_cold) of vss (own row ``powerup_vout``, limit 10 mV).
 
 Using the model
 ---------------

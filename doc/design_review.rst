@@ -509,7 +509,7 @@ the modes' evidence.
        the top cell.
      - Own rows ``powerup_vout`` (bench ``powerup``) and ``wake_oe`` (bench
        ``wake``), at the five corners and, for ``wake_oe``, both supply
-       ends, out of the open list: [[powerup_vout]] and [[wake_oe]].
+       ends, out of the open list: 8.05 mV (ss_cold) and 1.77 us (ss_hot, vdd 3.0 V, 9 of 10 runs).
    * - DR37
      - Supply to vout at ss_hot, 100 kHz: 37.1 dB at code 1 and 38.6 dB at
        code 63, against 43.9 dB and more before the modes.
@@ -548,8 +548,8 @@ the modes' evidence.
        the held input and the Miller T-switch keep x off the pin.
      - Own rows ``turnoff_en``, ``turnoff_oe`` (bench ``wake``, codes 0, 1
        and 63, and code 32 for en) and ``turnoff_oe_mid`` (bench
-       ``modes``, code 32): [[turnoff_en]], [[turnoff_oe]] and
-       [[turnoff_oe_mid]], all missed against 9.375 mV and in the open
+       ``modes``, code 32): 28.9 mV, missed (ss_hot, vdd 3.0 V, 9 of 10 runs), 28.8 mV, missed (ss_hot, vdd 3.0 V, 9 of 10 runs) and
+       23.4 mV (ss_cold, missed), all missed against 9.375 mV and in the open
        list with their cause (W1, W2).
    * - DR44
      - An off pulse of 50 or 300 ns makes the wake overshoot by 115 and
@@ -559,7 +559,7 @@ the modes' evidence.
      - Own rows ``wake_en``, ``wake_oe``, ``wake_en_overshoot`` and
        ``wake_oe_overshoot`` (bench ``wake``) after a long off and after
        off pulses of 50 and 300 ns: overshoot at most
-       [[wake_en_overshoot]] (en) and [[wake_oe_overshoot]] (oe).
+       25.4 mV (ff_hot, vdd 3.0 V, 9 of 10 runs) (en) and 25.5 mV (ff_hot, vdd 3.0 V, 9 of 10 runs) (oe).
    * - DR45
      - The wake at code 0 is ``powerup_vout``, and ``wake_en`` does not
        judge code 0.
@@ -578,8 +578,8 @@ the modes' evidence.
        ``wake``), ``follower_stress_mid`` (bench ``modes``) and
        ``follower_stress_powerup`` (bench ``powerup``): largest voltage
        across two terminals of any follower device at most
-       [[follower_stress_en]], [[follower_stress_oe]],
-       [[follower_stress_mid]] and [[follower_stress_powerup]] beyond vdd.
+       77.7 mV (ss_cold, vdd 3.0 V, 9 of 10 runs), 84.1 mV (ss_cold, vdd 3.6 V, 9 of 10 runs),
+       78.5 mV (ss_cold) and 74.1 mV (ss_cold) beyond vdd.
 
 The redesign was written in the design notes and given, with the
 specification, to one reviewer who had no part in it, before it was built
@@ -653,4 +653,18 @@ not run the whole DAC, supply rejection, mismatch, idd_cmp or vout_leak.
      - The enable and release switches of the push and the sink are turned
        round, so the node between them stays at vdd while off.
      - Rows ``follower_stress_*``.
+   * - W7
+     - Found while the redesign was built, not by the review: ngspice stops
+       with too small a timestep in the middle of a release, about once in
+       several hundred releases, with a NaN at a bias node in its Newton
+       iterations (``set ngdebug``).
+     - serious
+     - The large gates that follow the latch take a NAND with a weak
+       pull-down, and the bias node has 0.3 pF to vdd; each lowered the
+       count in block runs, none removed it. The device evaluation that
+       returns NaN is not found. Open.
+     - Every whole-DAC and block bench is void when ngspice stops. In the
+       closing CI run (2026-12-24) the wake bench at ff_hot with 3.6 V
+       stopped at 7.51 us, mid-release, so the wake bench's rows are not
+       signed there; the figures above are from its other 9 runs.
 

@@ -32,8 +32,8 @@ use of the model, is `doc/datasheet.rst`.
 ## Results
 
 The specification's rows, from `signoff run signoff/aitstep.toml` as
-`.ci/run` ran it on 2026-12-23 on a clean clone of commit 024e1d2, with
-the power-down and comparator-only modes. Each figure is the worst over the five
+`.ci/run` ran it on 2026-12-24 on a clean clone of commit 7c8f07d, with
+the output follower switched by state. Each figure is the worst over the five
 locked corners, both supply ends where the row asks for them, and 30 fixed
 mismatch seeds a corner where the row asks for them. The transistor rows
 simulate the schematic cells with the extracted string. Every row of the
@@ -41,27 +41,30 @@ project's own is in the datasheet.
 
 | Row | Limit | Figure | Where | Source |
 |---|---|---|---|---|
-| inl_typical | at most 0.5 LSB | 0.0045 LSB | tt | schematic, extracted string |
-| inl_corners | at most 0.5 LSB | 0.0081 LSB | ff_hot | schematic, extracted string |
-| inl | at most 0.5 LSB | 0.030 LSB | ss_cold, seed 4 | schematic, extracted string |
-| dnl | at most 0.5 LSB | 0.011 LSB | ff_hot, seed 28 | schematic, extracted string |
-| code0 | at most 10 mV | 2.16 mV | ss_cold | schematic, extracted string |
-| offset_mid | within 8 mV | -2.32 mV | ff_hot, seed 22 | schematic, extracted string |
-| inl_stretch (stretch) | at most 0.25 LSB | 0.030 LSB | ss_cold, seed 4 | schematic, extracted string |
-| settle | at most 1.5 us | 1.002 us | ss_hot, vdd 3.0 V | schematic, extracted string |
-| pm_ref | at least 50 deg | 68.8 deg | ff_hot | schematic, extracted string |
-| pm_out | at least 50 deg | 74.0 deg | ff_hot | schematic, extracted string |
-| idd | at most 200 uA | 114.4 uA | tt | schematic, extracted string |
-| model_inl | at most 0.1 LSB | 0.0003 LSB | tt | model against the transistors |
+| inl_typical | at most 0.5 LSB | 0.00446 LSB | tt | schematic, extracted string |
+| inl_corners | at most 0.5 LSB | 0.00809 LSB | ff_hot | schematic, extracted string |
+| inl | at most 0.5 LSB | 0.0299 LSB | ss_cold, seed 4 | schematic, extracted string |
+| dnl | at most 0.5 LSB | 0.0116 LSB | ff_hot, seed 28 | schematic, extracted string |
+| code0 | at most 10 mV | 2.15 mV | ss_cold | schematic, extracted string |
+| offset_mid | within 8 mV | -2.34 mV | ff_hot, seed 28 | schematic, extracted string |
+| inl_stretch (stretch) | at most 0.25 LSB | 0.0299 LSB | ss_cold, seed 4 | schematic, extracted string |
+| settle | at most 1.5 us | 0.942 us | ss_hot, vdd 3.0 V | schematic, extracted string |
+| pm_ref | at least 50 deg | 69 deg | ff_hot | schematic, extracted string |
+| pm_out | at least 50 deg | 59.8 deg | ss_cold | schematic, extracted string |
+| idd | at most 200 uA | 114.7 uA | tt | schematic, extracted string |
+| model_inl | at most 0.1 LSB | 0.000397 LSB | tt | model against the transistors |
 | sfdr (stretch) | at least 40 dBc | 51.7 dBc | tt | model |
 
-Every row of the specification is met. `signoff/string64.toml` ended
-SIGNOFF PASS. `signoff/aitstep.toml` ended SIGNOFF OPEN, because two rows of
-the project's own on the output follower's wake are missed and stand in
-`signoff/pending`: `wake_oe` (2.147 us at ss_hot against 2 us) and
-`powerup_vout` (30.4 mV at ss_cold against 10 mV). Their attempts are in
-`doc/design_notes.rst`. That .ci/run took 1,055 s of wall time and 6,007 s
-of CPU on 8 cores, about 50 minutes on 2 cores.
+Every row of the specification is met. That run ended SIGNOFF FAIL, not
+signed off: ngspice stopped the wake bench at ff_hot with 3.6 V in the
+middle of the output follower's release (a NaN in its Newton iterations;
+Design review, W7), so the wake bench's rows have no figure there. Three
+rows of the project's own on the follower's turn-off are missed and stand
+in `signoff/pending`: `turnoff_en` (28.9 mV at ss_hot against 9.375 mV),
+`turnoff_oe` (28.8 mV) and `turnoff_oe_mid` (23.4 mV at ss_cold). All six
+planted faults were caught. That .ci/run took 1,723 s of wall time and
+10,057 s of CPU on 8 cores, about 85 minutes on 2 cores; the string's
+configuration did not run after the failure.
 
 ## Views
 
