@@ -820,6 +820,33 @@ proc measure::terminal_stress {table devices columns} {
     return $worst
 }
 
+# Table columns of every node of the output follower's devices
+# ports maps the follower's ports to columns or fixed numbers; every other
+# node is an internal one, read as v(PREFIX.NODE).
+proc measure::follower_columns {devices ports prefix} {
+    set columns $ports
+    foreach device $devices {
+        foreach node [lindex $device 1] {
+            if {![dict exists $columns $node]} {
+                dict set columns $node v($prefix.$node)
+            }
+        }
+    }
+    return $columns
+}
+
+# Largest voltage across two terminals of any device beyond the highest
+# sample of the supply column, in mV, with the worst pair
+proc measure::stress_beyond {table devices columns supply} {
+    if {![dict exists $table $supply]} {
+        error "the table has no column $supply"
+    }
+    set worst [terminal_stress $table $devices $columns]
+    set top [tcl::mathfunc::max {*}[dict get $table $supply]]
+    dict set worst beyond_mv [expr {1000.0 * ([dict get $worst volts] - $top)}]
+    return $worst
+}
+
 # Values of one row in a signoff values.csv, as pairs of place and value
 proc measure::sample_values {text row} {
     set lines [split [string trim $text] \n]

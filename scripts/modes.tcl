@@ -81,29 +81,24 @@ if {[catch {
                     error "a stress line takes five words: '$line'"
                 }
                 set group [lindex $words 1]
-                if {![dict exists $table v(vdd)]} {
-                    error "$file has no column v(vdd)"
-                }
-                set devices [measure::subckt_devices \
-                    [measure::read_file [file join $folder cells.spice]] out_amp]
-                set columns [dict create inp v(vcmp) inn v(vout) out v(vout) \
-                    ib v(xdut.xcore.ib_out) en v(xdut.xcore.en_q) en_n v(xdut.xcore.en_qn) \
-                    oe v(xdut.xcore.oe_q) oe_n v(xdut.xcore.oe_qn) vdd v(vdd) vss 0.0]
-                foreach device $devices {
-                    foreach node [lindex $device 1] {
-                        if {![dict exists $columns $node]} {
-                            dict set columns $node v(xdut.xcore.xout.$node)
-                        }
-                    }
+
+                # the netlist is read once, at the first stress line
+                if {![info exists devices]} {
+                    set devices [measure::subckt_devices \
+                        [measure::read_file [file join $folder cells.spice]] out_amp]
+                    set columns [measure::follower_columns $devices \
+                        [dict create inp v(vcmp) inn v(vout) out v(vout) \
+                            ib v(xdut.xcore.ib_out) en v(xdut.xcore.en_q) en_n v(xdut.xcore.en_qn) \
+                            oe v(xdut.xcore.oe_q) oe_n v(xdut.xcore.oe_qn) vdd v(vdd) vss 0.0] \
+                        xdut.xcore.xout]
                 }
                 lassign [measure::window $time $edge $stop] first last
                 set part [dict create]
                 dict for {name values} $table {
                     dict set part $name [lrange $values $first $last]
                 }
-                set worst [measure::terminal_stress $part $devices $columns]
-                set supply [tcl::mathfunc::max {*}[dict get $part v(vdd)]]
-                set beyond [expr {1000.0 * ([dict get $worst volts] - $supply)}]
+                set worst [measure::stress_beyond $part $devices $columns v(vdd)]
+                set beyond [dict get $worst beyond_mv]
                 lappend lines [format "stress_%s_mv_%s = %.4g" $group $file $beyond]
                 dict lappend groups stress_${group}_mv $beyond
 

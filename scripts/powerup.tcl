@@ -51,19 +51,12 @@ if {[catch {
 
         # every pair of terminals of every output follower device, over the
         # whole run, beyond the settled vdd
-        set columns [dict create inp v(vcmp_$name) inn v(vout_$name) out v(vout_$name) \
-            ib v(x$name.xcore.ib_out) en v(x$name.xcore.en_q) en_n v(x$name.xcore.en_qn) \
-            oe v(x$name.xcore.oe_q) oe_n v(x$name.xcore.oe_qn) vdd v(vdd_$name) vss 0.0]
-        foreach device $devices {
-            foreach node [lindex $device 1] {
-                if {![dict exists $columns $node]} {
-                    dict set columns $node v(x$name.xcore.xout.$node)
-                }
-            }
-        }
-        set worst [measure::terminal_stress $table $devices $columns]
-        set supply [tcl::mathfunc::max {*}[dict get $table v(vdd_$name)]]
-        set stress [expr {1000.0 * ([dict get $worst volts] - $supply)}]
+        set columns [measure::follower_columns $devices \
+            [dict create inp v(vcmp_$name) inn v(vout_$name) out v(vout_$name) \
+                ib v(x$name.xcore.ib_out) en v(x$name.xcore.en_q) en_n v(x$name.xcore.en_qn) \
+                oe v(x$name.xcore.oe_q) oe_n v(x$name.xcore.oe_qn) vdd v(vdd_$name) vss 0.0] \
+            x$name.xcore.xout]
+        set stress [dict get [measure::stress_beyond $table $devices $columns v(vdd_$name)] beyond_mv]
         lappend lines [format "stress_mv_%s = %.4g" $name $stress]
         if {$stress_worst eq {} || $stress > $stress_worst} {
             set stress_worst $stress

@@ -696,6 +696,28 @@ test stress-missing-column {a node mapped to a column the table lacks is refused
         [dict create out v(out) gate v(gate) vdd v(vdd) vss 0.0]
 } -returnCodes error -match glob -result {*no column v(vdd) for node vdd*}
 
+test follower-columns {ports keep their columns, internal nodes take the prefix} -body {
+    measure::follower_columns {{XM {out x vss vss}} {XC {x zero}}} \
+        [dict create out v(vout) vss 0.0] xa.xout
+} -result {out v(vout) vss 0.0 x v(xa.xout.x) zero v(xa.xout.zero)}
+
+test stress-beyond-supply {the worst pair is taken beyond the highest supply sample} -body {
+    set table [dict create time {0 1e-9 2e-9} v(vdd) {3.0 3.3 3.2} v(a) {0 3.5 1.0}]
+    set worst [measure::stress_beyond $table {{XC {a vss}}} [dict create a v(a) vss 0.0] v(vdd)]
+    list [format %.1f [dict get $worst beyond_mv]] [dict get $worst device]
+} -result {200.0 XC}
+
+test stress-beyond-within {a device inside the rails gives a negative figure} -body {
+    set table [dict create time {0 1e-9} v(vdd) {3.3 3.3} v(a) {0 1.3}]
+    format %.1f [dict get [measure::stress_beyond $table {{XC {a vss}}} \
+        [dict create a v(a) vss 0.0] v(vdd)] beyond_mv]
+} -result {-2000.0}
+
+test stress-beyond-no-supply {a table without the supply column is refused} -body {
+    measure::stress_beyond [dict create time {0} v(a) {1.0}] {{XC {a vss}}} \
+        [dict create a v(a) vss 0.0] v(vdd)
+} -returnCodes error -match glob -result {*no column v(vdd)*}
+
 # Gate table of six tree levels, all at rest at code 0 but for one level,
 # whose PMOS lines are the complements of its NMOS lines unless given
 proc gate_table {level b bn {pb {}} {pbn {}}} {
