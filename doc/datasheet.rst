@@ -791,6 +791,20 @@ tree never floats. You can bring the two supplies up in either order. When
 vcore arrives with en and oe at 1, the DAC wakes at code 0 and vout stays
 within 8.05 mV (ss_cold) of vss (own row ``powerup_vout``, limit 10 mV).
 
+Simulating the macro: in ngspice, run transients in which the output
+follower wakes with ``.option trtol=2`` (the default is 7), as every bench
+here does. With the kit's MOS model loaded through OSDI, ngspice restarts a
+time step that failed to converge from its last Newton iterate, and at the
+default tolerance the steps grow long enough, while the follower's release
+latch drifts towards its flip, that about one block wake in 500 stopped
+with too small a timestep (block test of 3,000 releases, schematic; none
+stopped at trtol 2, at 1.1 times the CPU time). The circuit's behaviour is
+the same at either setting: the wake bench at ff_hot with 3.0 V gave its
+wake times within 0.001 us, its overshoots and turn-off figures within
+0.1 mV and its terminal stress within 0.3 mV at trtol 7 and at trtol 1
+(schematic with the extracted string, runs of 2026-12-24; Design review,
+W7).
+
 Using the model
 ---------------
 

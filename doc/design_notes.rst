@@ -634,10 +634,35 @@ integration, 3 with a longer latch load, 2 with 1 pF on ib, and none with
 the turn-off worse (up to 40.7 mV at ss_cold against 28.9 mV), slowed the
 code-1 wake at ss_hot until the wake bench's settling check refused it, and
 the modes bench at sf_hot still stopped mid-release, so it was taken out.
-The release stays a place where ngspice may stop, about once in several
-hundred releases; its cause, a device evaluation that returns NaN, is not
-found. Every whole-DAC and block bench is void when ngspice stops, and the
-closing CI run of this work has one such run (Design review, W7).
+That CI run stopped once, at ff_hot with 3.6 V in the wake bench.
+
+The cause was then traced, by reading ngspice's transient and OSDI load
+code against the runs, to the simulator's handling of a failed step rather
+than to one device. When Newton's method fails to converge at a time step,
+ngspice cuts the step to an eighth and tries again, and its built-in device
+models then start from voltages extrapolated from the accepted history. The kit's MOS
+model (PSP 103, loaded through OSDI) takes its terminal voltages from the
+last Newton iterate instead, and has no voltage limiting; so once a failed
+step has left an iterate far from the circuit's voltages, the model returns
+inf or NaN there, and every smaller step starts from the same NaN until the
+step is too small. On this reading the trigger is an ordinary failed step,
+met where the latch's regeneration starts inside a long step; the failed
+iterate itself was not printed, since ngspice has no switch for it. The same
+block test with Sparse 1.3 in place of KLU stopped 2 of 75 runs, with 50
+iterations a step (itl4) the deterministic failing block deck stopped at the
+same time, and with every MIM capacitor and every rppd replaced by ideal
+parts 2 of 75 still stopped, which fits a cause in the step control rather
+than in one device. ngspice's truncation-error tolerance (trtol, 7 by
+default) sets how long the steps grow while the latch drifts towards its
+flip. The block test was then run four times, with the off pulses scaled
+by 1, 1.13, 1.27 and 1.41 (300 runs, 3,000 releases): 6 runs stopped at
+trtol 7, none at trtol 2 and none at trtol 1, at 1.10 and 1.35 times the
+CPU time of trtol 7. The failing wake deck of the CI run (ff_hot, 3.6 V)
+runs through at trtol 2 in 367 s of CPU time. Every bench now runs at
+trtol 2, set once in the sign-off configuration, and the datasheet asks an
+integrator for the same. The circuit itself is unchanged by this; a release
+latch that stays free of failed steps at ngspice's default tolerance was not
+found (Design review, W7).
 
 *The code-0 wake at power-up.* With the release driver in place,
 ``powerup_vout`` read 12.6 mV at ss_cold (limit 10 mV, met at 7.9 mV in

@@ -661,10 +661,17 @@ not run the whole DAC, supply rejection, mismatch, idd_cmp or vout_leak.
      - serious
      - The large gates that follow the latch take a NAND with a weak
        pull-down, and the bias node has 0.3 pF to vdd; each lowered the
-       count in block runs, none removed it. The device evaluation that
-       returns NaN is not found. Open.
-     - Every whole-DAC and block bench is void when ngspice stops. In the
-       closing CI run (2026-12-24) the wake bench at ff_hot with 3.6 V
-       stopped at 7.51 us, mid-release, so the wake bench's rows are not
-       signed there; the figures above are from its other 9 runs.
+       count in block runs, none removed it. The cause is a failed Newton
+       step that ngspice restarts from its last iterate, where the kit's
+       MOS model, which has no voltage limiting, returns NaN (Design notes,
+       A release edge that stopped ngspice). Every bench runs at ngspice's
+       trtol 2 rather than 7, and the datasheet asks integrators for it.
+       A latch free of the stops at the default tolerance is not found, so
+       this stays open as a limit of the simulation.
+     - Every whole-DAC and block bench is void when ngspice stops. Block
+       test of ten wakes a run at five corners, five supplies and codes 0,
+       1 and 63, off pulses scaled four ways (300 runs, 3,000 releases): 6
+       runs stopped at trtol 7, none at trtol 2. The wake deck that stopped
+       at ff_hot, 3.6 V, in the CI run of 2026-12-24 runs through at trtol
+       2. The CI run that closes this work is the whole-DAC cover.
 
