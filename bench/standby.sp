@@ -57,6 +57,12 @@ alter @voe[pwl] = [ 0 $&vcore_level $&oe_fall $&vcore_level $&oe_done 0 ]
 alter @ven[pwl] = [ 0 $&vcore_level $&en_fall $&vcore_level $&en_done 0 ]
 let cmp_from = en_fall - 2u
 let off_from = stop - 2u
+
+* en alone falls in the third run, with oe left at 1
+let en_only_fall = 1u
+let en_only_stop = 11u
+let en_only_done = en_only_fall + 1n
+let en_only_from = en_only_stop - 2u
 tran 10n $&stop 0 50n
 
 * supply currents over the last 2 us of each mode
@@ -85,9 +91,13 @@ let idd_off_ua = 1e6 * (abs(idd_off_avg) + abs(icore_off_avg))
 let icore_off_na = -1e9 * icore_off_avg
 let vcmp_off_mv = 1000 * max(abs(vcmp_off_low), abs(vcmp_off_high))
 echo "idd_cmp_ua = $&idd_cmp_ua"
-echo "idd_off_ua = $&idd_off_ua"
+echo "idd_oe_first_ua = $&idd_off_ua"
 echo "icore_off_na = $&icore_off_na"
-echo "vcmp_off_mv = $&vcmp_off_mv"
+
+* Keep each figure in a variable, because a vector made after a tran
+* belongs to that run's plot and is gone once the next tran starts.
+set idd_oe_first = $&idd_off_ua
+set vcmp_oe_first = $&vcmp_off_mv
 
 * Hold the pin at 1.2 V with the load taken off, and read its current with
 * the follower off in the comparator-only mode and in power-down.
@@ -104,9 +114,44 @@ if pin_cmp_avg = 1 or pin_off_avg = 1
 end
 let pin_cmp_na = 1e9 * abs(pin_cmp_avg)
 let pin_off_na = 1e9 * abs(pin_off_avg)
-let vout_leak_na = max(pin_cmp_na, pin_off_na)
 echo "pin_cmp_na = $&pin_cmp_na"
 echo "pin_off_na = $&pin_off_na"
+let pin_leak_now = max(pin_cmp_na, pin_off_na)
+set pin_leak = $&pin_leak_now
+
+* power down with oe left at 1
+* The pin stays held, and the supply and pin currents and vcmp of the last
+* 2 us count against the same rows.
+alter @voe[pwl] = [ 0 $&vcore_level 1 $&vcore_level ]
+alter @ven[pwl] = [ 0 $&vcore_level $&en_only_fall $&vcore_level $&en_only_done 0 ]
+tran 10n $&en_only_stop 0 50n
+let idd_en_only_avg = 1
+let icore_en_only_avg = 1
+let pin_en_only_avg = 1
+let vcmp_en_only_low = -99
+let vcmp_en_only_high = -99
+meas tran idd_en_only_avg avg i(vvdd) from=$&en_only_from to=$&en_only_stop
+meas tran icore_en_only_avg avg i(vvcore) from=$&en_only_from to=$&en_only_stop
+meas tran pin_en_only_avg avg i(vforce) from=$&en_only_from to=$&en_only_stop
+meas tran vcmp_en_only_low min v(vcmp) from=$&en_only_from to=$&en_only_stop
+meas tran vcmp_en_only_high max v(vcmp) from=$&en_only_from to=$&en_only_stop
+if idd_en_only_avg = 1 or icore_en_only_avg = 1 or pin_en_only_avg = 1 or vcmp_en_only_low = -99 or vcmp_en_only_high = -99
+  echo "ERROR: a current of the power-down with oe at 1 was not measured"
+  quit 1
+end
+let idd_en_only_ua = 1e6 * (abs(idd_en_only_avg) + abs(icore_en_only_avg))
+let pin_en_only_na = 1e9 * abs(pin_en_only_avg)
+let vcmp_en_only_mv = 1000 * max(abs(vcmp_en_only_low), abs(vcmp_en_only_high))
+echo "idd_en_only_ua = $&idd_en_only_ua"
+echo "pin_en_only_na = $&pin_en_only_na"
+echo "vcmp_en_only_mv = $&vcmp_en_only_mv"
+
+* worst of both orders
+let idd_off_ua = max($idd_oe_first, idd_en_only_ua)
+let vcmp_off_mv = max($vcmp_oe_first, vcmp_en_only_mv)
+let vout_leak_na = max($pin_leak, pin_en_only_na)
+echo "idd_off_ua = $&idd_off_ua"
+echo "vcmp_off_mv = $&vcmp_off_mv"
 echo "vout_leak_na = $&vout_leak_na"
 .endc
 

@@ -739,3 +739,20 @@ both supply ends and codes 0, 1 and 63 (exploratory, schematic):
   constant of about 95 ns, so comp follows x down after a long off and
   keeps most of its charge through a 50 ns one. comp stays at -69 mV or
   above, and the wake overshoots after the pulses are 4 mV or less at code 0.
+
+*Current with en low and oe high.* The output follower's enable gate had a
+0.3 um PMOS keeper from vdd to the NOR's stack node, gated by the NOR
+output, so that the node would not float while en_n held the upper PMOS
+off. With en at 0 and oe at 1 the NOR output is low, so the keeper was on,
+and through the lower PMOS (gate oe_n, low) it fed the NMOS that holds the
+output low: the DAC drew 62.6 uA from vdd at tt in power-down. The power-up
+bench showed it when the sleeping DAC's en was tied to vss, and a DC
+operating point of one DAC gave the same figure. The standby bench took oe
+to 0 before en, so no row saw that state. The keeper is now an NMOS from
+the stack node to vss gated by en_n (XNOK): the node only floats while
+en_n is high, the NMOS is on exactly then, and the lower PMOS then joins
+two nodes that are both at vss. The standby bench now also powers down
+with oe left at 1 and takes the worst of both orders for ``idd_off``,
+``vcmp_off`` and ``vout_leak``. At tt that state draws 0.0185 uA with the
+new keeper and 62.6 uA with the old one (``signoff sim ... standby
+--corner tt``, schematic with the extracted string, 2026-12-24).

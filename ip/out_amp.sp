@@ -100,7 +100,7 @@ XNO1 both en_n vss vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2
 XNO2 both oe_n vss vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XPO1 nor_mid en_n vdd vdd sg13_hv_pmos w=2u l=0.4u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; twice XNO1 for the series pair
 XPO2 both oe_n nor_mid vdd sg13_hv_pmos w=2u l=0.4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XPOK nor_mid both vdd vdd sg13_hv_pmos w=0.3u l=0.4u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; holds nor_mid at vdd when XPO1 is off; left floating it was lifted 170 mV above vdd as vcore fell at ss_cold
+XNOK nor_mid en_n vss vss sg13_hv_nmos w=0.3u l=0.45u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; holds nor_mid at vss while XPO1 is off. Left floating it was lifted 170 mV above vdd as vcore fell at ss_cold, and a PMOS keeper to vdd gated by both fed XNO1 through XPO2 with en low and oe high
 XNN on_n both vss vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XPN on_n both vdd vdd sg13_hv_pmos w=2u l=0.4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XNI on on_n vss vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
