@@ -101,6 +101,7 @@ XNO2 both oe_n vss vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2
 XPO1 nor_mid en_n vdd vdd sg13_hv_pmos w=2u l=0.4u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; twice XNO1 for the series pair
 XPO2 both oe_n nor_mid vdd sg13_hv_pmos w=2u l=0.4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XNOK nor_mid en_n vss vss sg13_hv_nmos w=0.3u l=0.45u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; holds nor_mid at vss while XPO1 is off. Left floating it was lifted 170 mV above vdd as vcore fell at ss_cold, and a PMOS keeper to vdd gated by both fed XNO1 through XPO2 with en low and oe high
+XCB both vss cap_cmim w=5.2u l=5.2u ; 40 fF, so the en_n edge through XNO1's overlap takes both less than 30 mV below vss while the PMOS stack node is still rising from vss
 XNN on_n both vss vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XPN on_n both vdd vdd sg13_hv_pmos w=2u l=0.4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XNI on on_n vss vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
