@@ -13,10 +13,6 @@ Vd5 d5_source 0 {vcore}
 * Tian probe in the feedback wire from vtop to the inverting input
 Xdut vdd vcore 0 d5 d4 d3 d2 d1 d0 en oe vref ibias vout vcmp vtop vtop_fb vout aitstep_core
 
-* Start the vcore detector in its state with vcore present. Without this the
-* operating point of the whole DAC failed every stepping method at ss_cold on
-* mismatch seed 25.
-.nodeset v(xdut.rst)=0 v(xdut.xdetect.sense)=0
 Vprobe vtop_fb vtop dc 0 ac 0
 Iprobe 0 vtop_fb dc 0 ac 0
 

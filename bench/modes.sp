@@ -16,11 +16,6 @@ Ccmp vcmp 0 0.5p
 
 Xdut vdd vcore 0 d5 d4 d3 d2 d1 d0 en oe vref ibias vout vcmp aitstep
 
-* Start the vcore detector in its state with vcore present. Without this the
-* operating point of the whole DAC failed every stepping method at ss_cold on
-* mismatch seed 25.
-.nodeset v(xdut.xcore.rst)=0 v(xdut.xcore.xdetect.sense)=0
-
 .control
 set wr_singlescale
 set wr_vecnames

@@ -4,11 +4,6 @@
 
 Xdut vdd vcore 0 d5 d4 d3 d2 d1 d0 en oe vref ibias vout vcmp aitstep
 
-* Start the vcore detector in its state with vcore present. Without this the
-* operating point of the whole DAC failed every stepping method at ss_cold on
-* mismatch seed 25.
-.nodeset v(xdut.xcore.rst)=0 v(xdut.xcore.xdetect.sense)=0
-
 * Warm start. A cold operating point of the whole DAC needs dynamic gmin
 * stepping (450 to 1,400 Newton iterations a code), and Newton cannot flip
 * a level shifter from the previous code's solution. One DC sweep therefore

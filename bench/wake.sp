@@ -15,11 +15,6 @@ Ccmp vcmp 0 0.5p
 
 Xdut vdd vcore 0 d5 d4 d3 d2 d1 d0 en oe vref ibias vout vcmp aitstep
 
-* Start the vcore detector in its state with vcore present. Without this the
-* operating point of the whole DAC failed every stepping method at ss_cold on
-* mismatch seed 25.
-.nodeset v(xdut.xcore.rst)=0 v(xdut.xcore.xdetect.sense)=0
-
 * One run a control and a code. It starts from the operating point with that
 * control at 0, so the first wake follows a long off. The control then falls for
 * 50 ns and for 300 ns, and each wake after it is measured as well. It falls
