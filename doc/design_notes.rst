@@ -744,10 +744,10 @@ The macro in an integrator's deck
 ---------------------------------
 
 All runs in this section other than the sign-off benches are exploratory
-decks outside the project, on the schematic cells with the extracted
-string, the kit's corner libraries and the benches' options (reltol 1e-4,
-Gear, KLU, trtol 2). Where a run is named by a commit, its cells were taken
-from that commit and the rest of the deck was the same.
+decks outside the project, on the schematic cells with the extracted string,
+the kit's corner libraries and the benches' options (reltol 1e-4, Gear, KLU,
+trtol 2). Where a run is named by a commit, its cells were taken from that
+commit and the rest of the deck was the same.
 
 *Three DACs without an operating point.* With the cells of the commit that
 added the detector's nodeset to the benches (the follower of the modes),
@@ -759,55 +759,58 @@ nodeset never helped there. With only that follower replaced by today's
 follower, whose enable gate reads the shifters' complements, the same deck
 converged in 2,793 iterations. Today's cells with only the follower of the
 modes put back failed again. The cause was the follower reading the
-shifters' true outputs, which are lifted only by the narrow latch PMOS and
-sit mid-rail over a range of gmin, so that a half-enabled follower turned
-the continuation back (see "Operating point with the switched follower").
-That is fixed in the follower, and the detector played no part in it.
+shifters' true outputs, which follow latch nodes that only the narrow latch
+PMOS lifts. Those outputs sit mid-rail over a range of gmin, and a
+half-enabled follower turned the continuation back there (see "Operating
+point with the switched follower"). That is fixed in the follower, and the detector played
+no part in it.
 
-*The nodeset on the detector.* The benches carried
-``.nodeset v(xdut.xcore.rst)=0 v(xdut.xcore.xdetect.sense)=0`` because one
-DAC's operating point had failed every stepping method at ss_cold on
-mismatch seed 25. The transfer deck that signoff writes, with the seed's
-mismatch and its control block cut to one operating point at code 0,
-converged at ss_cold on all 30 seeds without the nodeset. Seed 25 also
-converged there with the follower of the modes and with the follower
-before it, so the failing run could not be reproduced, and the deck that
-failed is not on record. With today's cells and no nodeset, one DAC
-converged at the five corners at codes 0, 1, 32 and 63 (20 of 20, 1,323 to
-2,748 iterations), and three DACs at codes 1, 32 and 63 converged at the
-five corners (1,963 to 2,793 iterations). With the first of the three off
-(en at vss) and the second in comparator mode (oe at vss), the deck
-converged at tt and ss_cold. Every whole-DAC bench now runs without a
-nodeset, and each is void when its log shows an aborted analysis or the
-transient fallback.
+*The nodeset on the detector.* The benches carried ``.nodeset
+v(xdut.xcore.rst)=0 v(xdut.xcore.xdetect.sense)=0`` because one DAC's
+operating point had failed every stepping method at ss_cold on mismatch seed
+25. The transfer deck that signoff writes, with the seed's mismatch and its
+control block cut to one operating point at code 0, converged at ss_cold on
+all 30 seeds without the nodeset. Seed 25 also converged there with the
+follower of the modes and with the follower before it, so the failing run
+could not be reproduced, and the deck that failed is not on record. With
+today's cells and no nodeset, one DAC converged at the five corners at codes
+0, 1, 32 and 63 (20 of 20, 1,323 to 2,748 iterations), and three DACs at
+codes 1, 32 and 63 converged at the five corners (1,963 to 2,793
+iterations). The three-DAC deck also converged at ss_cold on mismatch seeds
+1 to 10 and 25 (3,294 to 4,533 iterations), at ss_cold and sf_hot with vdd
+at 3.6 V and at ff_hot with 3.0 V. With the first of the three off (en at
+vss) and the second in comparator mode (oe at vss), it converged at tt and
+ss_cold, and five DACs at codes 0, 1, 31, 32 and 63 converged at tt, ss_cold
+and ff_hot. Every whole-DAC bench now runs without a nodeset, and each is
+void when its log shows an aborted analysis or the transient fallback.
 
 *Where the continuation is slow.* Every operating point of the whole DAC
-still fails its direct Newton solve and is reached by dynamic gmin
-stepping. In the three-DAC deck at tt (``set ngdebug``) the steps bunch up
-near 0.4 uS and between 2 and 7 nS of gmin. Operating points with ngspice's
-rshunt on every node at two values in each range show what moves there.
-From 0.45 to 0.35 uS the latch
-nodes that must be high in all eight shifters of each DAC sit near 2.7 V
-and move by 0.14 V, because only the 0.3/3 um latch PMOS lifts them against
-the shunt, and the reference follower's mirror node moves from 0.04 V to
-0.6 V as its first stage comes out of its rail. From 6 to 4 nS the
-detector's ten-device PMOS load, which carries 20 to 45 nA, gives way to
-the shunt, and its inner nodes move by up to 1.9 V while sense and rst stay
-at vss. Neither range stops the continuation today. A detector with
+still fails its direct Newton solve and is reached by dynamic gmin stepping.
+In the three-DAC deck at tt (``set ngdebug``) the steps bunch up near 0.4 uS
+and between 2 and 7 nS of gmin. Operating points with ngspice's rshunt on
+every node at two values in each range show what moves there. From 0.45 to
+0.35 uS the latch nodes that must be high in all eight shifters of each DAC
+sit near 2.7 V and move by 0.14 V, because only the 0.3/3 um latch PMOS
+lifts them against the shunt, and the reference follower's mirror node moves
+from 0.04 V to 0.6 V as its first stage comes out of its rail. From 6 to 4
+nS the detector's ten-device PMOS load, which carries 20 to 45 nA, gives way
+to the shunt, and its inner nodes move by up to 1.9 V while sense and rst
+stay at vss. Neither range stops the continuation today. A detector with
 hysteresis adds a loop of positive gain, and if that loop closes over the
 shunt range of either of these stages it can fold the path, so a new
 detector must keep its state with vcore present as the one that the shunts
-favour (sense and rst at vss) and must not take its feedback from nodes
-that only a nanoampere load lifts.
+favour (sense and rst at vss) and must not take its feedback from nodes that
+only a nanoampere load lifts.
 
-*The skewed code change.* A change 32 to 31 with 20 ns bit edges and d5
-20 ns late had stopped ngspice at ff_hot with too small a timestep at vref.
-In a deck of that change at 6 us, the cells of the commit named above ran
-through at ff_hot, and so did today's cells in bench ``skewed_step``. The
-1 pF on vref (see "The reference node at a fast edge"), which came later,
-is the likely fix, but the stopping run was not reproduced. The skewed
-change passes through code 0 on its way up and code 63 on its way down, so
-vout moves by about 75 to 120 mV and vcmp by 170 to 460 mV for tens of
+*The skewed code change.* A change 32 to 31 with 20 ns bit edges and d5 20
+ns late had stopped ngspice at ff_hot with too small a timestep at vref. In
+a deck of that change at 6 us, the cells of the commit named above ran
+through at ff_hot without the 1 pF that vref has carried since (see "The
+reference node at a fast edge"), and today's cells ran through in bench
+``skewed_step`` at the five corners. The stopping run was not reproduced, so
+it depended on details of its deck that are not on record. The skewed change
+passes through code 0 on its way up and code 63 on its way down, so vout
+moves by about 75 to 120 mV and vcmp by 170 to 460 mV for tens of
 nanoseconds. No row limits that glitch, because the specification's glitch
 rows assume bits that change together. The bench prints it.
 

@@ -526,15 +526,22 @@ the modes' evidence.
      - Three DACs in one deck fail their operating point at tt, and every
        whole-DAC bench sets a nodeset inside the macro.
      - serious
-     - In part: the output follower's enable gate now reads the shifters'
+     - The output follower's enable gate now reads the shifters'
        complements, which gmin stepping finds at their level from its first
        steps, and every stack node of the follower is held at a rail
-       (design note "Operating point with the switched follower"). The
-       benches still set the detector's nodeset.
-     - Exploratory decks only: one DAC with no nodeset at the five corners
-       and codes 0, 1, 32 and 63, and three DACs at codes 1, 32 and 63 at
-       the five corners, all converged. The three-DAC bench and its row are
-       not yet built.
+       (design notes "Operating point with the switched follower" and "The
+       macro in an integrator's deck"). No bench sets a nodeset inside the
+       macro, and each whole-DAC bench is void when its log shows an
+       aborted analysis or the transient fallback.
+     - Own rows ``three_dacs_code1``, ``three_dacs_code32`` and
+       ``three_dacs_code63`` (bench ``three_dacs``, no nodeset) and
+       ``settle_skewed_31_32`` and ``settle_skewed_32_31`` (bench
+       ``skewed_step``), at the five corners. In ``signoff sim`` runs of
+       both benches (schematic cells with the extracted string, nominal
+       devices) the three macros read within 0.041 LSB of their codes
+       (ff_hot), and the skewed changes settle in 0.33 us at most
+       (ss_hot). A new vcore detector must keep this (design note "The
+       macro in an integrator's deck").
    * - DR39 to DR42
      - The level shifters while vcore ramps, the sleep rows and the modes'
        worst-picks and documents.
