@@ -769,8 +769,8 @@ no part in it.
 v(xdut.xcore.rst)=0 v(xdut.xcore.xdetect.sense)=0`` because one DAC's
 operating point had failed every stepping method at ss_cold on mismatch seed
 25. The transfer deck that signoff writes, with the seed's mismatch and its
-control block cut to one operating point at code 0, converged at ss_cold on
-all 30 seeds without the nodeset. Seed 25 also converged there with the
+control block cut to one operating point at code 0, converged on all 30
+seeds at each of the five corners without the nodeset (150 of 150). Seed 25 also converged there with the
 follower of the modes and with the follower before it, so the failing run
 could not be reproduced, and the deck that failed is not on record. With
 today's cells and no nodeset, one DAC converged at the five corners at codes
