@@ -770,19 +770,27 @@ v(xdut.xcore.rst)=0 v(xdut.xcore.xdetect.sense)=0`` because one DAC's
 operating point had failed every stepping method at ss_cold on mismatch seed
 25. The transfer deck that signoff writes, with the seed's mismatch and its
 control block cut to one operating point at code 0, converged on all 30
-seeds at each of the five corners without the nodeset (150 of 150). Seed 25 also converged there with the
-follower of the modes and with the follower before it, so the failing run
-could not be reproduced, and the deck that failed is not on record. With
-today's cells and no nodeset, one DAC converged at the five corners at codes
-0, 1, 32 and 63 (20 of 20, 1,323 to 2,748 iterations), and three DACs at
-codes 1, 32 and 63 converged at the five corners (1,963 to 2,793
+seeds at each of the five corners without the nodeset (150 of 150). Seed 25
+also converged there with the follower of the modes and with the follower
+before it, so the failing run could not be reproduced, and the deck that
+failed is not on record.
+
+With today's cells and no nodeset, one DAC converged at the five corners at
+codes 0, 1, 32 and 63 (20 of 20, 1,323 to 2,748 iterations), and three DACs
+at codes 1, 32 and 63 converged at the five corners (1,963 to 2,793
 iterations). The three-DAC deck also converged at ss_cold on mismatch seeds
 1 to 10 and 25 (3,294 to 4,533 iterations), at ss_cold and sf_hot with vdd
 at 3.6 V and at ff_hot with 3.0 V. With the first of the three off (en at
 vss) and the second in comparator mode (oe at vss), it converged at tt and
 ss_cold, and five DACs at codes 0, 1, 31, 32 and 63 converged at tt, ss_cold
 and ff_hot. Every whole-DAC bench now runs without a nodeset, and each is
-void when its log shows an aborted analysis or the transient fallback.
+void when its log shows an aborted analysis or the transient fallback. A
+``signoff sim`` run of transfer, step, loop_ref, loop_out, supply, standby,
+wake and modes at the five corners, with both supply ends where a row asks
+for them and nominal devices, completed all 50 runs with every operating
+point reached by gmin stepping. The figures that the datasheet quotes from
+the last CI run with the nodeset came back unchanged, such as ``turnoff_en``
+at 28.9 mV and ``wake_oe`` at 1.77 us (ss_hot, vdd 3.0 V).
 
 *Where the continuation is slow.* Every operating point of the whole DAC
 still fails its direct Newton solve and is reached by dynamic gmin stepping.
