@@ -85,6 +85,10 @@ xc_pq_c pq_c 0 cap_cmim w=5.7u l=5.7u
 xp_pqn_c tap_p pqn_c tap_p vdd_c sg13_hv_pmos w=8u l=0.4u ng=16
 xc_pqn_c pqn_c 0 cap_cmim w=5.7u l=5.7u
 
+* The taps start at their levels under uic. Started at 0 V, they would step
+* at the first time point and kick q and qn through the load gates by 60 to 80 mV.
+.ic v(tap)=0.6 v(tap_p)=0.9
+
 * lower of the two NMOS gates, higher of the two PMOS gates, and both switches on
 bover_a over_a 0 v=min(v(q_a), v(qn_a))
 bover_p_a over_p_a 0 v=v(vdd_a) - max(v(pq_a), v(pqn_a))
@@ -99,7 +103,10 @@ bover_switch_c over_switch_c 0 v=min(max(v(q_c), v(vdd_c) - v(pq_c)), max(v(qn_c
 .control
 set num_threads=1
 option seed=1
-tran 5n 30u 0 20n
+* Start from zero with uic. Every supply is at 0 V at time 0, and at ss_cold
+* the operating point fails every gmin and source stepping and comes from
+* ngspice's transient fallback.
+tran 5n 30u 0 20n uic
 
 * The PMOS gate chains follow vdd only above about 0.9 V, where no switch can conduct, so
 * their overlap figures start once vdd is up.

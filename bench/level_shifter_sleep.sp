@@ -41,10 +41,17 @@ xcpq pq 0 cap_cmim w=5.7u l=5.7u
 xppqn tap_p pqn tap_p vdd_load sg13_hv_pmos w=8u l=0.4u ng=16
 xcpqn pqn 0 cap_cmim w=5.7u l=5.7u
 
+* The taps start at their levels under uic. Started at 0 V, they would step
+* at the first time point and kick q and qn through the load gates by 60 to 80 mV.
+.ic v(tap)=0.6 v(tap_p)=0.9
+
 .control
 set num_threads=1
 option seed=1
-tran 5n 50u 0 20n
+* Start from zero with uic. Every supply is at 0 V at time 0, and at ss_cold
+* the operating point fails every gmin and source stepping and comes from
+* ngspice's transient fallback.
+tran 5n 50u 0 20n uic
 
 * Preset every figure to a sentinel because a failed meas leaves an older value behind.
 let vdd_v = v(vdd)[length(v(vdd)) - 1]
