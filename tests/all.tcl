@@ -4,8 +4,11 @@ package require tcltest
 namespace import ::tcltest::*
 configure -testdir [file dirname [file normalize [info script]]] -verbose pe -singleproc 1
 proc exit {args} {}
-runAllTests
+set failed [runAllTests]
 rename exit {}
-if {$::tcltest::numTests(Failed) > 0} {
+
+# Take the verdict from runAllTests, because its last summary resets the
+# counts of failed tests before they can be read here.
+if {$failed} {
     ::exit 1
 }
