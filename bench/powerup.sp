@@ -101,6 +101,8 @@ let ramp_vcore_c = @vvcore_c[pwl]
 let vcore_off_c = ramp_vcore_c[6]
 let sleep_end = vcore_off_c + 20u
 let sleep_start = sleep_end - 1u
+let awake_end = vcore_off_c
+let awake_start = awake_end - 1u
 let finish = sleep_end
 
 * Hold charge to 0.1 fC. With the default 10 fC the transient stalls on the
@@ -138,6 +140,19 @@ save v(vout_a) v(vout_b) v(vdd_a) v(vdd_b) v(vcmp_a) v(vcmp_b) v(vcmp_c) i(vvdd_
 * and the operating point of three dead DACs fails every gmin and source
 * stepping at ss_cold, because nothing conducts.
 tran 5n $&finish 0 20n uic
+
+* supply current of c and its vcmp in the last 1 us before vcore falls
+let idd_awake_avg = 1
+let vcmp_awake_low = -99
+let vcmp_awake_high = -99
+meas tran idd_awake_avg avg i(vvdd_c) from=$&awake_start to=$&awake_end
+meas tran vcmp_awake_low min v(vcmp_c) from=$&awake_start to=$&awake_end
+meas tran vcmp_awake_high max v(vcmp_c) from=$&awake_start to=$&awake_end
+if idd_awake_avg = 1 or vcmp_awake_low = -99 or vcmp_awake_high = -99
+  echo "ERROR: awake current or vcmp not measured"
+  quit 1
+end
+let idd_awake = -idd_awake_avg
 
 * supply current of c and its vcmp 19 to 20 us after vcore went
 let idd_sleep_avg = 1
@@ -187,6 +202,9 @@ wrdata powerup.txt v(vout_a) v(vout_b) v(vdd_a) v(vdd_b) v(vcmp_a) v(vcmp_b)
 * windows for the measurement script: order, vdd settled, vcore on, end
 echo "order a $&vdd_up_a $&vcore_on_a $&finish"
 echo "order b $&vdd_up_b 0 $&finish"
+
+* c before vcore falls: code, supply current, lowest and highest vcmp
+echo "awake c 63 $&idd_awake $&vcmp_awake_low $&vcmp_awake_high"
 .endc
 
 .end

@@ -362,6 +362,32 @@ proc measure::extremes {time signal start stop} {
     return [list [tcl::mathfunc::min {*}$values] [tcl::mathfunc::max {*}$values]]
 }
 
+# Largest distance of a signal from zero in a window, either side
+proc measure::excursion {time signal start stop} {
+    lassign [extremes $time $signal $start $stop] low high
+    return [expr {max(abs($low), abs($high))}]
+}
+
+# Check that a DAC was on at its code: it drew at least the given supply
+# current (A), and vcmp stayed within 2 LSB of the code's ideal level
+proc measure::check_awake {code current low high least} {
+    variable lsb_ideal
+    set code [expr {int([number $code "code"])}]
+    foreach {value what} [list $current "supply current" $low "lowest vcmp" $high "highest vcmp"] {
+        number $value $what
+    }
+    set target [expr {$code * $lsb_ideal}]
+    if {$current < $least} {
+        error [format "the DAC drew %.4g uA at code %d, less than the %.4g uA of a DAC that is on" \
+            [expr {1e6 * $current}] $code [expr {1e6 * $least}]]
+    }
+    foreach value [list $low $high] {
+        if {abs($value - $target) > 2.0 * $lsb_ideal} {
+            error [format "vcmp reached %.4g V at code %d, more than 2 LSB from %.4g V" $value $code $target]
+        }
+    }
+}
+
 # Figures of one code step of vout, with vtop beside it
 # The step runs from its edge to the stop time, from code 'from' to code 'to'.
 proc measure::step {time vout vtop edge stop from to} {

@@ -164,7 +164,7 @@ test hints-garbled {a hint row without its current is refused} -body {
     measure::check_hints {{0}} 1e-12
 } -returnCodes error -match glob -result {*expected 2*}
 
-# wake, kick and largest
+# wake, kick, excursion and largest
 
 # Samples of a piecewise linear signal through the given time and value pairs
 proc linear {points step stop} {
@@ -224,6 +224,25 @@ test wake-wrong-level {a wake that ends 10 LSB from its code voids the run} -bod
     measure::wake $time $signal 1e-6 6e-6 63
 } -returnCodes error -match glob -result {*more than 4 LSB*}
 
+test wake-guard-inside {a wake that ends 3.9 LSB from its code on either side is measured} -body {
+    set result {}
+    foreach final [list [expr {59.1 * $lsb}] [expr {66.9 * $lsb}]] {
+        lassign [linear [list 0 0 1e-6 0 2e-6 $final 6e-6 $final] 1e-9 6e-6] time signal
+        lappend result [near [dict get [measure::wake $time $signal 1e-6 6e-6 63] final_mv] [expr {1000.0 * $final}] 1e-6]
+    }
+    set result
+} -result {1 1}
+
+test wake-guard-outside-low {a wake that ends 4.1 LSB below its code voids the run} -body {
+    lassign [linear [list 0 0 1e-6 0 2e-6 [expr {58.9 * $lsb}] 6e-6 [expr {58.9 * $lsb}]] 1e-9 6e-6] time signal
+    measure::wake $time $signal 1e-6 6e-6 63
+} -returnCodes error -match glob -result {*more than 4 LSB*}
+
+test wake-guard-outside-high {a wake that ends 4.1 LSB above its code voids the run} -body {
+    lassign [linear [list 0 0 1e-6 0 2e-6 [expr {5.1 * $lsb}] 6e-6 [expr {5.1 * $lsb}]] 1e-9 6e-6] time signal
+    measure::wake $time $signal 1e-6 6e-6 1
+} -returnCodes error -match glob -result {*more than 4 LSB*}
+
 test wake-unsettled {a wake still moving at the end of its window fails} -body {
     lassign [linear [list 0 0 1e-6 0 6e-6 [expr {63 * $lsb}]] 1e-9 6e-6] time signal
     measure::wake $time $signal 1e-6 6e-6 63
@@ -239,6 +258,55 @@ test kick-level-before-edge {the kick is taken from the level before the edge} -
     lassign [linear {0 0.3 1e-6 0.3 1.5e-6 0.31 3e-6 0.31} 1e-9 3e-6] time signal
     near [measure::kick $time $signal 1e-6 3e-6] 10.0 0.001
 } -result 1
+
+test excursion-both-sides {the farther side from zero is the excursion, whichever it is and comes first} -body {
+    lassign [linear {0 0 1e-6 0 1.1e-6 -0.005 1.2e-6 0 1.3e-6 0.003 1.4e-6 0 3e-6 0} 1e-9 3e-6] time first
+    lassign [linear {0 0 1e-6 0 1.1e-6 0.003 1.2e-6 0 1.3e-6 -0.005 1.4e-6 0 3e-6 0} 1e-9 3e-6] time second
+    lassign [linear {0 0 1e-6 0 1.1e-6 0.005 1.2e-6 0 1.3e-6 -0.003 1.4e-6 0 3e-6 0} 1e-9 3e-6] time third
+    list [near [measure::excursion $time $first 1e-6 3e-6] 0.005 1e-9] \
+        [near [measure::excursion $time $second 1e-6 3e-6] 0.005 1e-9] \
+        [near [measure::excursion $time $third 1e-6 3e-6] 0.005 1e-9]
+} -result {1 1 1}
+
+test excursion-window {a dip before the window does not count} -body {
+    lassign [linear {0 0 0.5e-6 -0.02 0.6e-6 0 1.5e-6 0.002 3e-6 0.002} 1e-9 3e-6] time signal
+    near [measure::excursion $time $signal 1e-6 3e-6] 0.002 1e-9
+} -result 1
+
+test excursion-empty-window {a window without samples fails} -body {
+    lassign [linear {0 0 3e-6 0} 1e-9 3e-6] time signal
+    measure::excursion $time $signal 4e-6 5e-6
+} -returnCodes error -match glob -result {*no samples*}
+
+# awake check
+
+test awake-on {a DAC drawing 104 uA with vcmp within 1 LSB of code 63 passes} -body {
+    measure::check_awake 63 104e-6 [expr {62.1 * $lsb}] [expr {63.9 * $lsb}] 80e-6
+} -result {}
+
+test awake-edge {vcmp 1.9 LSB from its code on either side passes} -body {
+    measure::check_awake 63 104e-6 [expr {61.1 * $lsb}] [expr {64.9 * $lsb}] 80e-6
+} -result {}
+
+test awake-off {a DAC that drew 1.3 nA was off} -body {
+    measure::check_awake 63 1.3e-9 0.0002 0.0004 80e-6
+} -returnCodes error -match glob -result {*drew 0.0013 uA at code 63, less than the 80 uA*}
+
+test awake-current-low {a DAC drawing 79 uA against a least of 80 uA fails} -body {
+    measure::check_awake 63 79e-6 [expr {63 * $lsb}] [expr {63 * $lsb}] 80e-6
+} -returnCodes error -match glob -result {*less than the 80 uA*}
+
+test awake-vcmp-low {vcmp 2.1 LSB below its code fails} -body {
+    measure::check_awake 63 104e-6 [expr {60.9 * $lsb}] [expr {63 * $lsb}] 80e-6
+} -returnCodes error -match glob -result {*more than 2 LSB*}
+
+test awake-vcmp-high {vcmp 2.1 LSB above its code fails} -body {
+    measure::check_awake 32 104e-6 [expr {32 * $lsb}] [expr {34.1 * $lsb}] 80e-6
+} -returnCodes error -match glob -result {*more than 2 LSB*}
+
+test awake-garbled {a garbled vcmp fails} -body {
+    measure::check_awake 63 104e-6 1.18x 1.18 80e-6
+} -returnCodes error -match glob -result {*lowest vcmp is not a number*}
 
 test largest-both-orders {the largest figure is picked wherever it stands} -body {
     list [measure::largest {1.0 5.0 3.0}] [measure::largest {5.0 1.0 3.0}] [measure::largest {-3.0 -1.0}]

@@ -107,6 +107,13 @@ test transfer-script-transient-op {a sweep with a transient operating point fail
     list $code [string match "*Transient op*" $output]
 } -result {1 1}
 
+test transfer-script-code0 {vcmp_code0 is vcmp's distance from vss at code 0, not vout's} -body {
+    lassign [post transfer [file join $cases transfer_code0]] code output
+    regexp -line {^vcmp_code0_mv = (\S+)} $output -> comparator
+    regexp -line {^code0_mv = (\S+)} $output -> follower
+    list $code [expr {abs($comparator - 3.2) < 0.001}] [expr {abs($follower - 1.5) < 0.001}]
+} -result {0 1 1}
+
 test transfer-script-no-log {a folder without a log fails} -body {
     lindex [post transfer [file join [temporaryDirectory] no_such_run]] 0
 } -result 1
@@ -187,6 +194,63 @@ test modes-script-garbled-code {a wake line with a garbled code fails} -setup {
 } -cleanup {
     file delete -force $folder
 } -result 1
+
+# Read the figures NAME = VALUE of a post script's output into a dict
+proc figures {output} {
+    set values [dict create]
+    foreach {-> name value} [regexp -all -line -inline {^(\w+) = (\S+)$} $output] {
+        dict set values $name $value
+    }
+    return $values
+}
+
+# Check the worst of each group of a worst-pick case against its known value
+proc worst_picks {folder} {
+    lassign [post modes $folder] code output
+    set values [figures $output]
+    set result [list $code]
+    foreach {name expected tolerance} {
+        wake_en_us 1.4766 0.001
+        wake_en_overshoot_mv 20.0 0.01
+        wake_oe_us 1.4766 0.001
+        wake_oe_overshoot_mv 20.0 0.01
+        mode_glitch_mv 7.0 0.01
+        vcmp_settle_us 0.5 0.001
+    } {
+        if {![dict exists $values $name]} {
+            lappend result "$name missing"
+        } elseif {abs([dict get $values $name] - $expected) > $tolerance} {
+            lappend result "$name [dict get $values $name]"
+        }
+    }
+    return $result
+}
+
+test modes-script-worst-forward {the slowest wake, the largest overshoot, kick and settle set their groups, logged one way} -body {
+    worst_picks [file join $cases modes_worst_forward]
+} -result 0
+
+test modes-script-worst-reverse {the same runs logged in the reverse order give the same worsts} -body {
+    worst_picks [file join $cases modes_worst_reverse]
+} -result 0
+
+test modes-script-settle-vcmp {the settle rows read vcmp, whose steps settle in 0.2 and 0.5 us where vout takes 1.0 and 0.3 us} -body {
+    lassign [post modes [file join $cases modes_worst_forward]] code output
+    set values [figures $output]
+    list $code [expr {abs([dict get $values vcmp_settle_us_32_31] - 0.2) < 0.001}] \
+        [expr {abs([dict get $values vcmp_settle_us_31_32] - 0.5) < 0.001}]
+} -result {0 1 1}
+
+test modes-script-guard-inside {a wake that settles 3.8 LSB short of code 63 is measured} -body {
+    lassign [post modes [file join $cases modes_guard_inside]] code output
+    set values [figures $output]
+    list $code [expr {abs([dict get $values wake_en_long_final_mv_63] - 59.2 * 18.75) < 0.01}]
+} -result {0 1}
+
+test modes-script-guard-outside {a wake that settles 4.2 LSB short of code 63 voids the run} -body {
+    lassign [post modes [file join $cases modes_guard_outside]] code output
+    list $code [string match "*more than 4 LSB*" $output]
+} -result {1 1}
 
 # Write a modes run with a turn-off at 1 us: vout at 1 V decays with the pin
 # load's 1 us from then, minus the given dip (V) from 1.2 us on, and every
@@ -366,12 +430,17 @@ test taps-script-no-log {a taps folder without a log fails} -body {
 
 # Write a power-up run of two orders: a with vcore off from 11 to 16 us,
 # b with vcore first, each vout resting at its own level and vcmp_a at
-# vcmp_absent while vcore is off and at vcmp_on after
-proc powerup_case {folder vout_a vout_b vcmp_absent vcmp_on {gate_a 0.5} {gate_b 0.5}} {
+# vcmp_absent while vcore is off and at vcmp_on after. The awake line gives
+# c's code, supply current and vcmp range before vcore falls.
+proc powerup_case {folder vout_a vout_b vcmp_absent vcmp_on {gate_a 0.5} {gate_b 0.5}
+        {awake "awake c 63 0.000104 1.1805 1.1812"}} {
     file mkdir $folder
     set channel [open [file join $folder run.log] w]
     puts $channel "order a 1.1e-05 1.6e-05 2e-05"
     puts $channel "order b 1.3e-05 0 2e-05"
+    if {$awake ne {}} {
+        puts $channel $awake
+    }
     close $channel
     set channel [open [file join $folder cells.spice] w]
     puts $channel ".subckt out_amp inp inn out ib en en_n oe oe_n vdd vss"
@@ -465,6 +534,49 @@ test powerup-script-stress-no-netlist {a power-up run without its netlist fails}
     file delete -force $folder
 } -result {1 1}
 
+test powerup-script-negative {excursions below zero count, and the worse order sets the figure} -body {
+    lassign [post powerup [file join $cases powerup_negative]] code output
+    set values [figures $output]
+    list $code [expr {abs([dict get $values vout_mv_a] - 6.0) < 0.001}] \
+        [expr {abs([dict get $values vout_mv_b] - 3.0) < 0.001}] \
+        [expr {abs([dict get $values powerup_vout_mv] - 6.0) < 0.001}] \
+        [expr {abs([dict get $values powerup_vcmp_mv] - 0.05) < 0.0001}]
+} -result {0 1 1 1 1}
+
+# Run a power-up case with the given awake line and return its exit code
+# and whether its message matches the pattern
+proc awake_case {name awake pattern} {
+    set folder [file join [temporaryDirectory] $name]
+    powerup_case $folder 0.002 0.002 0 0 0.5 0.5 $awake
+    lassign [post powerup $folder] code output
+    file delete -force $folder
+    list $code [string match $pattern $output]
+}
+
+test powerup-script-awake {c drawing 104 uA with vcmp at 1.181 V passes} -body {
+    awake_case powerup_awake "awake c 63 0.000104 1.1805 1.1812" "*powerup_vout_mv = *"
+} -result {0 1}
+
+test powerup-script-awake-off {c that never turned on voids its sleep figures} -body {
+    awake_case powerup_awake_off "awake c 63 1.3e-09 0.0002 0.0004" "*c was not on before vcore fell*"
+} -result {1 1}
+
+test powerup-script-awake-comparator {c drawing the 53 uA of comparator-only mode voids the run} -body {
+    awake_case powerup_awake_comparator "awake c 63 5.3e-05 1.1805 1.1812" "*less than the 80 uA*"
+} -result {1 1}
+
+test powerup-script-awake-vcmp {c on with vcmp 2.2 LSB below code 63 voids the run} -body {
+    awake_case powerup_awake_vcmp "awake c 63 0.000104 [expr {60.8 * 1.2 / 64}] 1.1812" "*more than 2 LSB*"
+} -result {1 1}
+
+test powerup-script-awake-missing {a power-up log without the awake line fails} -body {
+    awake_case powerup_awake_missing {} "*0 awake lines*"
+} -result {1 1}
+
+test powerup-script-awake-garbled {an awake line with a garbled current fails} -body {
+    awake_case powerup_awake_garbled "awake c 63 0.000104x 1.1805 1.1812" "*not a number*"
+} -result {1 1}
+
 test powerup-script-one-order {a power-up log with one supply order fails} -setup {
     set folder [file join [temporaryDirectory] powerup_one]
     file mkdir $folder
@@ -475,6 +587,7 @@ test powerup-script-one-order {a power-up log with one supply order fails} -setu
     close $channel
     set channel [open [file join $folder run.log] w]
     puts $channel "order a 1.1e-05 1.6e-05 2e-05"
+    puts $channel "awake c 63 0.000104 1.1805 1.1812"
     close $channel
     set channel [open [file join $folder powerup.txt] w]
     set names {time v(vout_a) v(vcmp_a) v(vdd_a) v(xa.xcore.xout.gate)}
