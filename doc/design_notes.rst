@@ -388,6 +388,29 @@ nothing conducts at -40 C, and ngspice fell back to a transient operating
 point, which voids the run. Every supply and reference of the bench is at
 0 V at time 0, so the transient now starts from zero with ``uic``.
 
+Sleep rows of a DAC that never turned on
+----------------------------------------
+
+``idd_sleep`` and ``sleep_vcmp`` read the third DAC of the power-up bench
+after vcore falls, and a DAC that never turned on meets them just as well:
+with its en tied to vss they read 0.0013 uA and 0.0004 mV. The bench now
+also measures that DAC in the last microsecond before vcore falls, and
+its post script voids the run unless it drew at least 80 uA from vdd and
+held vcmp within 2 LSB of code 63. It draws 103.4 to 105.3 uA there at
+the five corners at 3.3 V, against about 53 uA in comparator-only mode.
+
+With en tied to vss and oe at 1 that DAC still draws 62.6 uA at tt, with
+vout and vcmp at 0 V, and a DC operating point of one DAC in that state
+gives the same. The keeper XPOK and XPO2 of the output follower's enable
+NOR conduct into XNO1, which holds ``both`` low. The power-down rows set oe
+to 0 before en, so no row covers this state yet.
+
+The level-shifter power-up and sleep benches also start with every supply
+at 0 V, and at ss_cold their operating point came from ngspice's transient
+fallback. They start from zero with ``uic`` too. The two tap sources of
+their loads are set to their levels by ``.ic``, because a tap that steps from
+0 V at the first time point kicks q and qn by 60 to 80 mV.
+
 Mode bench vectors lost between runs
 ------------------------------------
 

@@ -535,9 +535,40 @@ the modes' evidence.
        and codes 0, 1, 32 and 63, and three DACs at codes 1, 32 and 63 at
        the five corners, all converged. The three-DAC bench and its row are
        not yet built.
-   * - DR39 to DR42
-     - The level shifters while vcore ramps, the sleep rows and the modes'
-       worst-picks and documents.
+   * - DR39
+     - With en of the sleeping DAC tied to vss, ``idd_sleep`` and
+       ``sleep_vcmp`` are met, and the level-shifter power-up and sleep
+       benches take their operating point from ngspice's transient
+       fallback at ss_cold.
+     - moderate
+     - The power-up bench measures the sleeping DAC in the last microsecond
+       before vcore falls, and the run is void unless it drew at least
+       80 uA from vdd and held vcmp within 2 LSB of code 63. The two
+       level-shifter benches start from zero with ``uic`` (design note
+       "Sleep rows of a DAC that never turned on").
+     - Bench ``powerup``: 103.4 to 105.3 uA with vcmp at 1.1811 to
+       1.1812 V at the five corners at 3.3 V. A copy of the bench with en
+       of that DAC tied to vss is void at tt, where it draws 62.6 uA with
+       vcmp at 0 V. The rows of both level-shifter benches are unchanged at the
+       five corners except at ss_cold, where ``detector_standing`` moves
+       from 3.24 to 3.05 nA and ``sleep_code0`` from 1.0594 to 1.0590 us.
+   * - DR40
+     - The tests pass with the modes script taking the first or the last
+       figure of a group, the vcmp settle or the code-0 vcmp read from
+       vout, the low side of the power-up excursions dropped, or the
+       wake's 4 LSB guard at 8 LSB.
+     - moderate
+     - Script cases with unequal wakes, kicks and settles in both orders,
+       vcmp apart from vout, a code-0 vcmp apart from vout's, excursions
+       below zero and wakes that settle 3.8 and 4.2 LSB from their code.
+       The power-up excursion and the worst of the two orders come from
+       procedures of the measurement library. The test runner exited with
+       0 on failed tests and now exits with 1.
+     - Each of those slips, and eight more on the same figures and on the
+       awake check, applied to a copy of the scripts, fails at least one
+       test.
+   * - DR41 and DR42
+     - The level shifters while vcore ramps, and the documents.
      - serious to moderate
      - Not yet worked.
      - Not yet built.
