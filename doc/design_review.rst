@@ -90,8 +90,9 @@ above them are from the run before the modes.
        ``powerup_code0`` and ``powerup_code0_p`` at every corner. Bench
        ``powerup`` runs the whole DAC at every corner in both orders (vdd
        first with vcore absent for 5 us, and vcore first), with own rows
-       ``powerup_vout`` (2.57 mV at most, ff_hot) and ``powerup_tree``
-       (no two sibling switches on together, 1.1e-05 of vdd at most).
+       ``powerup_vout`` ([[powerup_vout]]) and ``powerup_tree`` (no two
+       sibling switches on together, [[powerup_tree]] of vdd), in the CI
+       run that the datasheet's results table names.
    * - DR6
      - The technique's margin and the code-0 floor are worst hot, and phase
        margin with cap_bcs; the first corners had neither.
@@ -365,7 +366,11 @@ above them are from the run before the modes.
      - Not yet built for ``scripts/loop.tcl`` and ``scripts/model.tcl``. The
        picks added with the modes have tests with unequal values in both
        orders: ``largest-both-orders``, ``kick-both-orders``,
-       ``hints-largest-both-orders``, ``powerup-script-worst-both-orders``.
+       ``hints-largest-both-orders``, ``powerup-script-worst-both-orders``,
+       ``powerup-script-stress-both-orders``, ``modes-script-worst-forward``
+       and ``modes-script-worst-reverse`` (wakes, kicks and vcmp settles in
+       both orders), the wake guard at 3.8 and 4.2 LSB, ``vcmp_code0`` apart
+       from vout's code 0, and excursions below zero (DR40).
    * - DR28
      - The SFDR figure is the 6-bit quantisation alone.
      - moderate
@@ -574,11 +579,31 @@ the modes' evidence.
      - Each of those slips, and eight more on the same figures and on the
        awake check, applied to a copy of the scripts, fails at least one
        test.
-   * - DR41 and DR42
-     - The level shifters while vcore ramps, and the documents.
-     - serious to moderate
-     - Not yet worked.
-     - Not yet built.
+   * - DR41
+     - The datasheet's results table is from a run before the modes, and
+       the modes table calls every figure schematic with the extracted
+       string.
+     - moderate
+     - The README's and the datasheet's results tables are written by
+       ``scripts/results_table.tcl`` from the reports of the CI run named
+       above them, with a source column that names the block benches and
+       the model. DR5's and DR27's covers are brought up to that run.
+     - The tables of the datasheet and the README.
+   * - DR42
+     - The level shifters sit mid-rail and draw up to 1.15 mA while vcore
+       rests between the detector's release and their flip level.
+     - serious
+     - Not in the cells yet. A detector with a weak five-device sense
+       stack, forty load devices and a hold device that trips at 0.86 to
+       0.99 V with 55 to 90 mV of hysteresis (flip levels 0.65 to 0.82 V),
+       and shifters whose set-side inverter is cut and parked while reset,
+       were drawn and run at four corners (exploratory decks, schematic).
+       Their vcore sweep could not run at ss_cold, where the DC sweep from
+       0 V falls back to ngspice's transient operating point with the old
+       cells as well, and the longer load doubled the whole DAC's
+       operating-point iterations.
+     - Open, in ``signoff/pending`` (keys ``vcore_rest`` and
+       ``shifter_reset_fault``).
    * - DR43
      - vout jumps by up to 145 mV at turn-off, and no row measures it.
      - serious
