@@ -281,6 +281,19 @@ proc measure::read_table {path} {
     return $columns
 }
 
+# Named columns of a table, in the order asked
+proc measure::columns {path names} {
+    set table [read_table $path]
+    set columns {}
+    foreach name $names {
+        if {![dict exists $table $name]} {
+            error "[file tail $path] has no column $name"
+        }
+        lappend columns [dict get $table $name]
+    }
+    return $columns
+}
+
 # Index range of the samples in the window from start to stop
 proc measure::window {time start stop} {
     set first -1

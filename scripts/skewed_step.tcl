@@ -12,16 +12,7 @@ if {[catch {
     if {[llength $edges] != 2} {
         error "the log gives [llength $edges] code changes, expected 2"
     }
-    set table [measure::read_table [file join $folder skewed_step.txt]]
-    foreach name {time v(vout) v(xdut.vtop) v(vcmp)} {
-        if {![dict exists $table $name]} {
-            error "skewed_step.txt has no column $name"
-        }
-    }
-    set time [dict get $table time]
-    set vout [dict get $table v(vout)]
-    set vtop [dict get $table v(xdut.vtop)]
-    set vcmp [dict get $table v(vcmp)]
+    lassign [measure::columns [file join $folder skewed_step.txt] {time v(vout) v(xdut.vtop) v(vcmp)}] time vout vtop vcmp
 
     # settling and glitch of vout for each change, and vcmp's glitch beside it
     set lines {}

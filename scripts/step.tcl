@@ -10,15 +10,7 @@ if {[catch {
     if {[llength $edges] == 0} {
         error "the log gives no code steps"
     }
-    set table [measure::read_table [file join $folder step.txt]]
-    foreach name {time v(vout) v(xdut.vtop) v(vdd)} {
-        if {![dict exists $table $name]} {
-            error "step.txt has no column $name"
-        }
-    }
-    set time [dict get $table time]
-    set vout [dict get $table v(vout)]
-    set vtop [dict get $table v(xdut.vtop)]
+    lassign [measure::columns [file join $folder step.txt] {time v(vout) v(xdut.vtop) v(vdd)}] time vout vtop
 
     # figures of each step, named by its codes
     set lines {}

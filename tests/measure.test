@@ -604,6 +604,23 @@ test table-garbled {a step table with a short line is refused} -setup {
     removeFile garbled_table
 } -returnCodes error -match glob -result {*expected 2*}
 
+test columns-in-order {the asked columns come back in the order asked, not the table's} -setup {
+    set path [makeFile "time v(vout) v(vcmp)\n0 0.1 0.2\n1e-9 0.3 0.4\n2e-9 0.5 0.6\n" ordered_table]
+} -body {
+    lassign [measure::columns $path {v(vcmp) time}] vcmp time
+    list $vcmp $time
+} -cleanup {
+    removeFile ordered_table
+} -result {{0.2 0.4 0.6} {0.0 1e-9 2e-9}}
+
+test columns-missing {a column that the table lacks is refused by name} -setup {
+    set path [makeFile "time v(vout)\n0 0.1\n1e-9 0.3\n2e-9 0.5\n" short_table]
+} -body {
+    measure::columns $path {time v(vcmp)}
+} -cleanup {
+    removeFile short_table
+} -returnCodes error -result {short_table has no column v(vcmp)}
+
 # links of the drawn string
 
 # 63 links of the given squares, two corners of 16 cuts each
