@@ -281,13 +281,12 @@ proc measure::read_table {path} {
     return $columns
 }
 
-# Named columns of a table, in the order asked
-proc measure::columns {path names} {
-    set table [read_table $path]
+# Named columns of a table read by read_table, in the order asked
+proc measure::columns {table names} {
     set columns {}
     foreach name $names {
         if {![dict exists $table $name]} {
-            error "[file tail $path] has no column $name"
+            error "the table has no column $name"
         }
         lappend columns [dict get $table $name]
     }

@@ -12,7 +12,8 @@ if {[catch {
     if {[llength $edges] != 2} {
         error "the log gives [llength $edges] code changes, expected 2"
     }
-    lassign [measure::columns [file join $folder skewed_step.txt] {time v(vout) v(xdut.vtop) v(vcmp)}] time vout vtop vcmp
+    set table [measure::read_table [file join $folder skewed_step.txt]]
+    lassign [measure::columns $table {time v(vout) v(xdut.vtop) v(vcmp)}] time vout vtop vcmp
 
     # settling and glitch of vout for each change, and vcmp's glitch beside it
     set lines {}

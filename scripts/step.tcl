@@ -10,7 +10,8 @@ if {[catch {
     if {[llength $edges] == 0} {
         error "the log gives no code steps"
     }
-    lassign [measure::columns [file join $folder step.txt] {time v(vout) v(xdut.vtop) v(vdd)}] time vout vtop
+    set table [measure::read_table [file join $folder step.txt]]
+    lassign [measure::columns $table {time v(vout) v(xdut.vtop) v(vdd)}] time vout vtop
 
     # figures of each step, named by its codes
     set lines {}

@@ -607,7 +607,7 @@ test table-garbled {a step table with a short line is refused} -setup {
 test columns-in-order {the asked columns come back in the order asked, not the table's} -setup {
     set path [makeFile "time v(vout) v(vcmp)\n0 0.1 0.2\n1e-9 0.3 0.4\n2e-9 0.5 0.6\n" ordered_table]
 } -body {
-    lassign [measure::columns $path {v(vcmp) time}] vcmp time
+    lassign [measure::columns [measure::read_table $path] {v(vcmp) time}] vcmp time
     list $vcmp $time
 } -cleanup {
     removeFile ordered_table
@@ -616,10 +616,10 @@ test columns-in-order {the asked columns come back in the order asked, not the t
 test columns-missing {a column that the table lacks is refused by name} -setup {
     set path [makeFile "time v(vout)\n0 0.1\n1e-9 0.3\n2e-9 0.5\n" short_table]
 } -body {
-    measure::columns $path {time v(vcmp)}
+    measure::columns [measure::read_table $path] {time v(vcmp)}
 } -cleanup {
     removeFile short_table
-} -returnCodes error -result {short_table has no column v(vcmp)}
+} -returnCodes error -result {the table has no column v(vcmp)}
 
 # links of the drawn string
 
