@@ -59,10 +59,17 @@ proc split_text {text} {
     return [list $figure $limit $place]
 }
 
+# take only the rows named after -rows, in the reports' order
+set only {}
+set rowsAt [lsearch -exact $argv -rows]
+if {$rowsAt >= 0} {
+    set only [lrange $argv [expr {$rowsAt + 1}] end]
+    set argv [lrange $argv 0 [expr {$rowsAt - 1}]]
+}
 lassign $argv format
 set reports [lrange $argv 1 end]
 if {$format ni {rst md} || [llength $reports] == 0} {
-    puts stderr "usage: tclsh scripts/results_table.tcl rst|md REPORT.json ..."
+    puts stderr "usage: tclsh scripts/results_table.tcl rst|md REPORT.json ... \[-rows NAME ...\]"
     exit 1
 }
 
@@ -77,8 +84,18 @@ foreach report $reports {
     foreach path [glob -nocomplain signoff/$configuration.toml signoff/$configuration.limits.toml signoff/aitstep.limits.toml] {
         read_rows $path rows
     }
-    foreach item [dict get $data checks spec items] {
+    # stretch rows are reported as notes, not as items
+    set items [dict get $data checks spec items]
+    foreach note [dict get $data checks spec notes] {
+        if {[regexp {^stretch row (\S+), (met|missed)[^:]*: (.*)$} $note -> name verdict text]} {
+            lappend items [dict create name $name status [dict get {met pass missed fail} $verdict] text $text]
+        }
+    }
+    foreach item $items {
         set name [dict get $item name]
+        if {[llength $only] > 0 && $name ni $only} {
+            continue
+        }
         if {![dict exists $rows $name]} {
             puts stderr "results_table: $configuration item $name is no \[\[spec\]\] row, left out"
             continue
@@ -92,7 +109,11 @@ foreach report $reports {
         }
         lappend table [list $label [dict get $rows $name about] $limit $figure $place $source $status]
     }
-    puts stderr "results_table: [llength [dict get $data checks spec items]] rows of $configuration"
+    puts stderr "results_table: rows of $configuration read"
+}
+if {[llength $only] > 0 && [llength $table] != [llength $only]} {
+    puts stderr "results_table: [llength $only] rows asked, [llength $table] found"
+    exit 1
 }
 
 # print the table
