@@ -132,20 +132,21 @@ Results
 -------
 
 The table holds every row of ``signoff run signoff/aitstep.toml`` and
-``signoff run signoff/string64.toml`` as .ci/run ran them on 2026-12-23 on
-a clean clone of commit 2b0d0de. Both ended SIGNOFF PASS. Each figure is the
-worst over the five locked corners, over both supply ends where the row
-asks for them, and over 30 fixed mismatch seeds a corner where the row asks
-for them. The Source column says what was simulated. "Schematic, extracted
-string" means the schematic of bias, ref_amp, tree, level_shifter and
-out_amp with the drawn string as extracted. "Model" means the real-number
-model run in Icarus, with parameters from block runs of the same kind at
-tt. Rows marked "own" are the project's, the others are the
-specification's, and stretch rows gate nothing.
+``signoff run signoff/string64.toml`` as .ci/run ran them on 2026-12-24 on a
+clean clone of commit d01a5f6. It is written by ``scripts/results_table.tcl``
+from the two reports of that run. Each figure is the worst over the five
+locked corners, over both supply ends where the row asks for them, and over
+30 fixed mismatch seeds a corner where the row asks for them. The Source
+column says what was simulated. "Schematic, extracted string" means the
+schematic cells of the DAC with the drawn string as extracted. "Block bench,
+schematic" means one cell's schematic in a bench of its own. "Model" means
+the real-number model run in Icarus, with parameters from block runs at tt.
+"Extracted string" means the string's own configuration. A missed row
+stands in ``signoff/pending`` with its cause. Stretch rows gate nothing.
 
 .. list-table::
    :header-rows: 1
-   :widths: 22 30 14 14 12 16
+   :widths: 20 34 12 12 14 14 10
 
    * - Row
      - Figure
@@ -153,270 +154,631 @@ specification's, and stretch rows gate nothing.
      - Worst
      - Where
      - Source
+     - Status
    * - ``inl_typical``
-     - INL at tt, nominal devices
+     - INL, typical corner, nominal devices
      - at most 0.5 LSB
-     - 0.0045 LSB
+     - 0.004455 LSB
      - tt
      - schematic, extracted string
+     - met
    * - ``inl_corners``
-     - INL at every corner, nominal devices
+     - INL, every corner, nominal devices
      - at most 0.5 LSB
-     - 0.0081 LSB
+     - 0.008088 LSB
      - ff_hot
      - schematic, extracted string
+     - met
    * - ``inl``
-     - INL, every corner and seed
+     - INL, every corner and mismatch sample
      - at most 0.5 LSB
-     - 0.037 LSB
-     - ss_cold, seed 16
+     - 0.02989 LSB
+     - ss_cold, seed 4
      - schematic, extracted string
+     - met
    * - ``dnl``
-     - DNL, every corner and seed
+     - DNL, every corner and mismatch sample
      - at most 0.5 LSB
-     - 0.012 LSB
-     - ff_hot, seed 30
+     - 0.01158 LSB
+     - ff_hot, seed 28
      - schematic, extracted string
+     - met
    * - ``code0``
      - output at code 0
      - at most 10 mV
-     - 2.52 mV
-     - ff_hot
+     - 2.155 mV
+     - ss_cold
      - schematic, extracted string
+     - met
    * - ``offset_mid``
      - mid-code offset, untrimmed
-     - within 8 mV
-     - -1.98 mV
-     - ff_hot, seed 9
+     - at least -8, at most 8 mV
+     - -2.342 mV
+     - ff_hot, seed 28
      - schematic, extracted string
-   * - ``inl_stretch`` (stretch)
-     - INL, every corner and seed
-     - at most 0.25 LSB
-     - 0.037 LSB
-     - ss_cold, seed 16
-     - schematic, extracted string
+     - met
    * - ``settle``
-     - step 0 to 63 to 0.5 LSB
+     - settling of a code 0 to 63 step to 0.5 LSB
      - at most 1.5 us
-     - 0.955 us
-     - ss_hot, 3.0 V
+     - 0.9422 us
+     - ss_hot, vdd 3.0 V
      - schematic, extracted string
+     - met
    * - ``pm_ref``
      - reference follower phase margin
      - at least 50 deg
-     - 68.9 deg
+     - 68.97 deg
      - ff_hot
      - schematic, extracted string
+     - met
    * - ``pm_out``
      - output follower phase margin
      - at least 50 deg
-     - 73.6 deg
-     - ff_hot
+     - 59.77 deg
+     - ss_cold
      - schematic, extracted string
+     - met
    * - ``idd``
      - supply current at code 63
      - at most 200 uA
-     - 114.9 uA
+     - 114.6 uA
      - tt
      - schematic, extracted string
+     - met
    * - ``model_inl``
-     - model INL less transistor INL, worst code
+     - model INL against transistors, worst code
      - at most 0.1 LSB
-     - 0.0003 LSB
-     - tt
-     - model against schematic, extracted string
-   * - ``sfdr`` (stretch)
-     - SFDR of a 10 kHz sine
-     - at least 40 dBc
-     - 51.7 dBc
+     - 0.0003079 LSB
      - tt
      - model
-   * - ``model_own_inl`` (own)
-     - model INL
-     - at most 0.5 LSB
-     - 0.0045 LSB
-     - tt
-     - model
-   * - ``model_settle_0_63`` (own)
-     - model step 0 to 63 to 0.5 LSB
-     - at most 1.5 us
-     - 0.783 us
-     - tt
-     - model
-   * - ``model_settle_0_1`` (own)
-     - model step 0 to 1 to 0.5 LSB
-     - at most 1.5 us
-     - 0.380 us
-     - tt
-     - model
-   * - ``settle_0_1`` (own)
-     - step 0 to 1 to 0.5 LSB
-     - at most 1.5 us
-     - 0.708 us
-     - ss_hot, 3.0 V
-     - schematic, extracted string
-   * - ``settle_1_0`` (own)
-     - step 1 to 0 to 0.5 LSB
-     - at most 1.5 us
-     - 0.234 us
-     - ss_hot, 3.0 V
-     - schematic, extracted string
-   * - ``settle_63_0`` (own)
-     - step 63 to 0 to 0.5 LSB
-     - at most 1.5 us
-     - 1.074 us
-     - ss_hot, 3.0 V
-     - schematic, extracted string
-   * - ``overshoot_0_63`` (own)
-     - overshoot of step 0 to 63
-     - at most 37.5 mV
-     - 11.2 mV
-     - ff_hot, 3.0 V
-     - schematic, extracted string
-   * - ``overshoot_0_31`` (own)
-     - overshoot of step 0 to 31
-     - at most 37.5 mV
-     - 0.011 mV
-     - ff_hot, 3.6 V
-     - schematic, extracted string
-   * - ``glitch_31_32`` (own)
-     - excursion of step 31 to 32
-     - at most 9.375 mV
-     - 4.88 mV
-     - ss_hot, 3.6 V
-     - schematic, extracted string
-   * - ``glitch_32_31`` (own)
-     - excursion of step 32 to 31
-     - at most 9.375 mV
-     - 1.03 mV
-     - ss_hot, 3.6 V
-     - schematic, extracted string
-   * - ``vtop_recovery`` (own)
-     - vtop back within 2 mV after step 0 to 63
-     - at most 0.45 us
-     - 0.246 us
-     - ss_hot, 3.0 V
-     - schematic, extracted string
-   * - ``break_before_make`` (own)
-     - sibling switches on together during steps
-     - at most 0.5 of vdd
-     - 0.0025
-     - ff_hot, 3.6 V
-     - schematic, extracted string
-   * - ``idd_corners`` (own)
-     - supply current at code 63
-     - at most 200 uA
-     - 115.9 uA
-     - ff_hot
-     - schematic, extracted string
-   * - ``powerup_vout`` (own)
-     - vout at code 0 after power-up, both orders
-     - at most 10 mV
-     - 2.57 mV
-     - ff_hot
-     - schematic, extracted string
-   * - ``powerup_tree`` (own)
-     - sibling switches on together during power-up
-     - at most 0.5 of vdd
-     - 1.1e-05
-     - ss_hot
-     - schematic, extracted string
-   * - ``floor`` (own)
-     - out_amp error at 0 V input
+     - met
+   * - ``floor``
+     - out_amp follower at 0 V input, code-0 floor plus offset
      - at most 3 mV
-     - 2.52 mV
-     - ff_hot
-     - schematic
-   * - ``pair_saturation`` (own)
-     - out_amp pair saturation margin at 0 V input
+     - 2.483 mV
+     - ss_cold, seed 29
+     - block bench, schematic
+     - met
+   * - ``pair_saturation``
+     - out_amp input pair saturation margin at 0 V input
      - at least 0 mV
-     - 311 mV
+     - 301.5 mV
      - sf_hot
-     - schematic
-   * - ``settle_block_0_1`` (own)
-     - out_amp step 0 to 18.75 mV
-     - at most 1.5 us
-     - 0.899 us
-     - ss_hot, seed 22
-     - schematic
-   * - ``clamp_leak`` (own)
-     - out_amp clamp current at codes 1, 32, 63
-     - at most 50 nA
-     - 0.064 nA
-     - ff_hot, seed 27
-     - schematic
+     - block bench, schematic
+     - met
    * - ``settle_block_0_1``
      - out_amp follower from a settled 0 V to 18.75 mV, within 9.375 mV
      - at most 1.5 us
-     - 1.16 us
-     - ff_hot sample 11
-   * - ``out_amp_headroom`` (own)
-     - out_amp smallest Vds less Vdsat, codes 16 to 63
+     - 1.065 us
+     - ff_hot, seed 2
+     - block bench, schematic
+     - met
+   * - ``clamp_leak``
+     - out_amp upper clamp current into the first-stage output, codes 1, 32 and 63
+     - at most 50 nA
+     - 0.05012 nA
+     - ff_hot, seed 22
+     - block bench, schematic
+     - met
+   * - ``out_amp_headroom``
+     - out_amp signal path less the output NMOS, smallest Vds less Vdsat, codes 0 to 63
      - at least 100 mV
-     - 186 mV
+     - 185.7 mV
      - ff_hot
-     - schematic
-   * - ``ref_amp_headroom`` (own)
-     - ref_amp smallest Vds less Vdsat
+     - block bench, schematic
+     - met
+   * - ``vtop_recovery``
+     - vtop back within 2 mV after the code step 0 to 63
+     - at most 0.45 us
+     - 0.2523 us
+     - ss_hot, vdd 3.0 V
+     - schematic, extracted string
+     - met
+   * - ``ref_amp_headroom``
+     - ref_amp signal path, smallest Vds less Vdsat
      - at least 100 mV
-     - 358 mV
+     - 358.2 mV
      - ff_hot
-     - schematic
-   * - ``shifter_rise``, ``shifter_rise_n`` (own)
-     - level shifter slow edges, q and qn
+     - block bench, schematic
+     - met
+   * - ``shifter_rise``
+     - level shifter slow edge, q rising
      - at most 50 ns
-     - 10.7, 11.4 ns
+     - 10.79 ns
      - ss_hot
-     - schematic
-   * - ``shifter_fall_p``, ``shifter_fall_pn`` (own)
-     - level shifter slow edges, pq and pqn
+     - block bench, schematic
+     - met
+   * - ``shifter_rise_n``
+     - level shifter slow edge, qn rising
      - at most 50 ns
-     - 10.7, 11.3 ns
+     - 11.36 ns
      - ss_hot
-     - schematic
-   * - ``shifter_turnoff`` (own)
-     - level shifter fast edge
+     - block bench, schematic
+     - met
+   * - ``shifter_fall_p``
+     - level shifter slow edge, pq falling
+     - at most 50 ns
+     - 10.78 ns
+     - ss_hot
+     - block bench, schematic
+     - met
+   * - ``shifter_fall_pn``
+     - level shifter slow edge, pqn falling
+     - at most 50 ns
+     - 11.34 ns
+     - ss_hot
+     - block bench, schematic
+     - met
+   * - ``shifter_turnoff``
+     - level shifter fast edge, slowest of q, qn, pq and pqn
      - at most 5 ns
-     - 2.94 ns
+     - 2.935 ns
      - ss_hot
-     - schematic
-   * - ``shifter_overlap``, ``shifter_overlap_p``, ``shifter_overlap_switch`` (own)
-     - level shifter outputs on together
+     - block bench, schematic
+     - met
+   * - ``shifter_overlap``
+     - level shifter outputs high together, worst
      - at most 1.5 V
-     - 23 uV, 2 uV, 23 uV
+     - 2.112e-05 V
      - ff_hot
-     - schematic
-   * - ``powerup_code0``, ``powerup_code0_p`` (own)
-     - level shifter outputs while vcore is absent
+     - block bench, schematic
+     - met
+   * - ``shifter_overlap_p``
+     - level shifter PMOS gate outputs low together, worst
+     - at most 1.5 V
+     - 2e-06 V
+     - ff_hot
+     - block bench, schematic
+     - met
+   * - ``shifter_overlap_switch``
+     - sibling switches on together, NMOS gate high or PMOS gate low, worst
+     - at most 1.5 V
+     - 2.112e-05 V
+     - ff_hot
+     - block bench, schematic
+     - met
+   * - ``powerup_code0``
+     - qn less q while vcore is absent
      - at least 2.7 V
-     - 3.00 V
+     - 3 V
      - ss_hot
-     - schematic
-   * - ``tap_error`` (string)
-     - tap error of the string
+     - block bench, schematic
+     - met
+   * - ``powerup_code0_p``
+     - pq less pqn while vcore is absent
+     - at least 2.7 V
+     - 3 V
+     - ss_hot
+     - block bench, schematic
+     - met
+   * - ``break_before_make``
+     - sibling tree switches conducting together, share of vdd on their NMOS or PMOS gates
+     - at most 0.5
+     - 0.002548
+     - ff_hot, vdd 3.6 V
+     - schematic, extracted string
+     - met
+   * - ``sleep_code0``
+     - level shifter back at code 0 after vcore is removed with the latch at 1
+     - at most 10 us
+     - 1.059 us
+     - ss_cold
+     - block bench, schematic
+     - met
+   * - ``detector_standing``
+     - vcore detector current with vcore present
+     - at most 200 nA
+     - 43.74 nA
+     - ff_hot
+     - block bench, schematic
+     - met
+   * - ``detector_standing_typical``
+     - vcore detector current with vcore present, typical corner
+     - at most 30 nA
+     - 18.34 nA
+     - tt
+     - block bench, schematic
+     - met
+   * - ``out_amp_kick_fall``
+     - out_amp input moved by oe falling, codes 1, 32 and 63, 0.5 pF and none
+     - at most 9.375 mV
+     - 7.66 mV
+     - ff_hot
+     - block bench, schematic
+     - met
+   * - ``out_amp_kick_rise``
+     - out_amp input moved by oe rising, codes 1, 32 and 63, 0.5 pF and none
+     - at most 9.375 mV
+     - 9.183 mV
+     - ff_hot
+     - block bench, schematic
+     - met
+   * - ``out_amp_wake``
+     - out_amp output within 0.5 LSB of its level after oe rises, codes 1 and 63, 0.5 pF and none
+     - at most 2 us
+     - 1.718 us
+     - ss_hot
+     - block bench, schematic
+     - met
+   * - ``out_amp_wake_overshoot``
+     - out_amp output beyond its level after oe rises, codes 1 and 63, 0.5 pF and none
+     - at most 37.5 mV
+     - 26.56 mV
+     - ff_hot
+     - block bench, schematic
+     - met
+   * - ``vtop_wake``
+     - vtop within 2 mV of its level after en rises
+     - at most 3 us
+     - 0.7597 us
+     - ss_hot, vdd 3.0 V
+     - block bench, schematic
+     - met
+   * - ``vtop_wake_overshoot``
+     - vtop beyond its level after en rises
+     - at most 10 mV
+     - 1.157 mV
+     - ff_hot, vdd 3.0 V
+     - block bench, schematic
+     - met
+   * - ``bias_spread_ref``
+     - ib_ref over its compliance range, spread in percent
+     - at most 2 %
+     - 0.8579 %
+     - ff_hot
+     - block bench, schematic
+     - met
+   * - ``bias_spread_out``
+     - ib_out over its compliance range, spread in percent
+     - at most 2 %
+     - 0.7764 %
+     - ff_hot
+     - block bench, schematic
+     - met
+   * - ``settle_0_1``
+     - settling of a code 0 to 1 step to 0.5 LSB of the ideal level
+     - at most 1.5 us
+     - 0.9572 us
+     - ff_hot, vdd 3.0 V
+     - schematic, extracted string
+     - met
+   * - ``settle_1_0``
+     - settling of a code 1 to 0 step to 0.5 LSB of the ideal level
+     - at most 1.5 us
+     - 0.2918 us
+     - ss_hot, vdd 3.0 V
+     - schematic, extracted string
+     - met
+   * - ``settle_63_0``
+     - settling of a code 63 to 0 step to 0.5 LSB of the ideal level
+     - at most 1.5 us
+     - 1.166 us
+     - ss_hot, vdd 3.0 V
+     - schematic, extracted string
+     - met
+   * - ``overshoot_0_63``
+     - vout beyond its final level on a code 0 to 63 step
+     - at most 37.5 mV
+     - 25.71 mV
+     - ff_hot, vdd 3.0 V
+     - schematic, extracted string
+     - met
+   * - ``overshoot_0_31``
+     - vout beyond its final level on a code 0 to 31 step
+     - at most 37.5 mV
+     - 9.206 mV
+     - ff_hot, vdd 3.6 V
+     - schematic, extracted string
+     - met
+   * - ``glitch_31_32``
+     - vout beyond both end levels on a code 31 to 32 step
+     - at most 9.375 mV
+     - 6.785 mV
+     - ss_cold, vdd 3.6 V
+     - schematic, extracted string
+     - met
+   * - ``glitch_32_31``
+     - vout beyond both end levels on a code 32 to 31 step
+     - at most 9.375 mV
+     - 0.6033 mV
+     - ss_hot, vdd 3.6 V
+     - schematic, extracted string
+     - met
+   * - ``powerup_vout``
+     - vout at code 0 from vdd settled on, in both supply orders, vcore absent for 5 us in the first
+     - at most 10 mV
+     - 8.079 mV
+     - ss_cold
+     - schematic, extracted string
+     - met
+   * - ``powerup_tree``
+     - sibling tree switches conducting together during power-up, share of vdd
+     - at most 0.5
+     - 1.099e-05
+     - ss_hot
+     - schematic, extracted string
+     - met
+   * - ``idd_corners``
+     - supply current at code 63, bias input included, every corner
+     - at most 200 uA
+     - 115.6 uA
+     - ff_hot
+     - schematic, extracted string
+     - met
+   * - ``idd_off``
+     - supply current into vdd and vcore after power-down, code 63, bias on its own supply
+     - at most 1 uA
+     - 0.06251 uA
+     - ff_hot
+     - schematic, extracted string
+     - met
+   * - ``idd_off_typical``
+     - supply current into vdd and vcore after power-down, code 63, typical corner
+     - at most 0.1 uA
+     - 0.01847 uA
+     - tt
+     - schematic, extracted string
+     - met
+   * - ``vcmp_off``
+     - vcmp after power-down, code 63
+     - at most 0.1 mV
+     - 0.004201 mV
+     - ff_hot
+     - schematic, extracted string
+     - met
+   * - ``idd_sleep``
+     - supply current 19 to 20 us after vcore is removed with en = 1 and code 63
+     - at most 1 uA
+     - 0.0188 uA
+     - ff_hot
+     - schematic, extracted string
+     - met
+   * - ``sleep_vcmp``
+     - vcmp 19 to 20 us after vcore is removed with en = 1 and code 63
+     - at most 0.1 mV
+     - 0.001936 mV
+     - ff_hot
+     - schematic, extracted string
+     - met
+   * - ``powerup_vcmp``
+     - vcmp within half an LSB of vss while vdd is up and vcore is absent
+     - at most 9.375 mV
+     - 1.197 mV
+     - ss_hot
+     - schematic, extracted string
+     - met
+   * - ``idd_cmp``
+     - supply current with en = 1 and oe = 0 at code 63, bias counted
+     - at most 70 uA
+     - 62.97 uA
+     - ff_hot
+     - schematic, extracted string
+     - met
+   * - ``wake_en``
+     - vout within 0.5 LSB of its final level after en rises, codes 63, 1 and 0, after a long off and after off pulses of 50 and 300 ns
+     - at most 5 us
+     - 1.692 us
+     - ss_hot, vdd 3.0 V
+     - schematic, extracted string
+     - met
+   * - ``wake_en_overshoot``
+     - vout beyond its final level after en rises, codes 63, 1 and 0, after a long off and after off pulses of 50 and 300 ns
+     - at most 37.5 mV
+     - 25.51 mV
+     - ff_hot, vdd 3.0 V
+     - schematic, extracted string
+     - met
+   * - ``wake_oe``
+     - vout within 0.5 LSB of its final level after oe rises, codes 63, 1 and 0, after a long off and after off pulses of 50 and 300 ns
+     - at most 2 us
+     - 1.77 us
+     - ss_hot, vdd 3.0 V
+     - schematic, extracted string
+     - met
+   * - ``wake_oe_overshoot``
+     - vout beyond its final level after oe rises, codes 63, 1 and 0, after a long off and after off pulses of 50 and 300 ns
+     - at most 37.5 mV
+     - 25.31 mV
+     - ff_hot, vdd 3.0 V
+     - schematic, extracted string
+     - met
+   * - ``turnoff_en``
+     - vout apart from the pin load's own decay (100 kOhm, 10 pF, 1 us) from its level before en falls, within 2 us, codes 63, 32, 1 and 0, 0.5 pF on vcmp
+     - at most 9.375 mV
+     - 28.97 mV
+     - ss_hot, vdd 3.0 V
+     - schematic, extracted string
+     - missed
+   * - ``turnoff_oe``
+     - vout apart from the pin load's own decay (100 kOhm, 10 pF, 1 us) from its level before oe falls, within 2 us, codes 63, 1 and 0, 0.5 pF on vcmp
+     - at most 9.375 mV
+     - 28.88 mV
+     - ss_hot, vdd 3.0 V
+     - schematic, extracted string
+     - missed
+   * - ``turnoff_oe_mid``
+     - vout apart from the pin load's own decay (100 kOhm, 10 pF, 1 us) from its level before oe falls, within 2 us, code 32, 0.5 pF on vcmp
+     - at most 9.375 mV
+     - 23.3 mV
+     - ss_cold
+     - schematic, extracted string
+     - missed
+   * - ``follower_stress_en``
+     - largest voltage across two terminals of any output follower device beyond vdd, over the en wakes, pulses and turn-offs
+     - at most 100 mV
+     - 75.43 mV
+     - ff_hot, vdd 3.0 V
+     - schematic, extracted string
+     - met
+   * - ``follower_stress_oe``
+     - largest voltage across two terminals of any output follower device beyond vdd, over the oe wakes, pulses and turn-offs
+     - at most 100 mV
+     - 74.75 mV
+     - ss_cold, vdd 3.6 V
+     - schematic, extracted string
+     - met
+   * - ``follower_stress_mid``
+     - largest voltage across two terminals of any output follower device beyond vdd, while oe falls and rises at code 32
+     - at most 100 mV
+     - 57.67 mV
+     - ss_cold
+     - schematic, extracted string
+     - met
+   * - ``follower_stress_powerup``
+     - largest voltage across two terminals of any output follower device beyond vdd, over the power-up in both supply orders and the sleep
+     - at most 100 mV
+     - 59.72 mV
+     - ff_hot
+     - schematic, extracted string
+     - met
+   * - ``vout_leak``
+     - pin current at 1.2 V with the output follower off
+     - at most 50 nA
+     - 17.27 nA
+     - ff_hot
+     - schematic, extracted string
+     - met
+   * - ``vout_leak_typical``
+     - pin current at 1.2 V with the output follower off, typical corner
+     - at most 1 nA
+     - 0.02445 nA
+     - tt
+     - schematic, extracted string
+     - met
+   * - ``vcmp_inl``
+     - vcmp INL, endpoint fit over codes 1 to 63, every corner and mismatch sample
+     - at most 0.5 LSB
+     - 0.03215 LSB
+     - ff_hot, seed 4
+     - schematic, extracted string
+     - met
+   * - ``vcmp_dnl``
+     - vcmp DNL, every corner and mismatch sample
+     - at most 0.5 LSB
+     - 0.009651 LSB
+     - tt, seed 15
+     - schematic, extracted string
+     - met
+   * - ``vcmp_code0``
+     - vcmp at code 0
+     - at most 0.1 mV
+     - 0.001235 mV
+     - ff_hot
+     - schematic, extracted string
+     - met
+   * - ``vcmp_settle``
+     - vcmp steps 0 to 63 and 63 to 0 into 0.5 pF, to 0.5 LSB of the ideal level
+     - at most 1 us
+     - 0.2476 us
+     - sf_hot
+     - schematic, extracted string
+     - met
+   * - ``mode_glitch``
+     - vcmp beyond its level when oe falls or rises at code 32, with 0.5 pF and with none
+     - at most 9.375 mV
+     - 6.918 mV
+     - ff_hot
+     - schematic, extracted string
+     - met
+   * - ``three_dacs_code1``
+     - vout of the code-1 macro less 1/64 of vref, three macros in one deck with no nodeset
+     - at least -0.5, at most 0.5 LSB
+     - -0.02207 LSB
+     - ff_hot
+     - schematic, extracted string
+     - met
+   * - ``three_dacs_code32``
+     - vout of the code-32 macro less 32/64 of vref, three macros in one deck with no nodeset
+     - at least -0.5, at most 0.5 LSB
+     - -0.03579 LSB
+     - ff_hot
+     - schematic, extracted string
+     - met
+   * - ``three_dacs_code63``
+     - vout of the code-63 macro less 63/64 of vref, three macros in one deck with no nodeset
+     - at least -0.5, at most 0.5 LSB
+     - -0.04053 LSB
+     - ff_hot
+     - schematic, extracted string
+     - met
+   * - ``settle_skewed_31_32``
+     - settling of a code 31 to 32 change to 0.5 LSB of the ideal level, 20 ns bit edges and d5 20 ns late
+     - at most 1.5 us
+     - 0.3298 us
+     - ss_hot
+     - schematic, extracted string
+     - met
+   * - ``settle_skewed_32_31``
+     - settling of a code 32 to 31 change to 0.5 LSB of the ideal level, 20 ns bit edges and d5 20 ns late
+     - at most 1.5 us
+     - 0.3095 us
+     - ss_hot
+     - schematic, extracted string
+     - met
+   * - ``model_own_inl``
+     - model INL, endpoint fit, codes 1 to 63
+     - at most 0.5 LSB
+     - 0.004479 LSB
+     - tt
+     - model
+     - met
+   * - ``model_settle_0_63``
+     - model settling of a code 0 to 63 step to 0.5 LSB of the ideal level
+     - at most 1.5 us
+     - 0.8582 us
+     - tt
+     - model
+     - met
+   * - ``model_settle_0_1``
+     - model settling of a code 0 to 1 step to 0.5 LSB of the ideal level
+     - at most 1.5 us
+     - 0.6011 us
+     - tt
+     - model
+     - met
+   * - ``inl_stretch (stretch)``
+     - INL stretch goal, every corner and mismatch sample
+     - at most 0.25 LSB
+     - 0.02989 LSB
+     - ss_cold, seed 4
+     - schematic, extracted string
+     - met
+   * - ``sfdr (stretch)``
+     - SFDR of a 10 kHz sine, on the model
+     - at least 40 dBc
+     - 51.72 dBc
+     - tt
+     - model
+     - met
+   * - ``tap_error``
+     - tap error of the extracted string, endpoint fit over taps 1 to 63
      - at most 0.11 LSB
-     - 0.028 LSB
+     - 0.02775 LSB
      - ss_hot, seed 25
      - extracted string
-   * - ``link_error`` (string)
-     - tap error from link resistance
+     - met
+   * - ``link_error``
+     - largest tap error from the drawn link resistance
      - at most 0.02 LSB
-     - 6e-14 LSB
-     -
-     - layout geometry
+     - 5.921e-14 LSB
+     - tt
+     - extracted string
+     - met
 
-Five planted faults, each a patch applied to a copy of the project, were
+Seven planted faults, each a patch applied to a copy of the project, were
 caught in the same runs. ``small_miller_cap`` (Miller capacitor of the
-output follower at a ninth of its area) fails ``pm_out`` with 6.3 degrees
+output follower at a ninth of its area) fails ``pm_out`` with -1.7 degrees
 at ss_cold, ``swapped_taps`` fails ``inl_typical`` with 1.00 LSB,
 ``narrow_pull_downs`` (level shifter) fails ``shifter_turnoff`` with
 7.87 ns at ss_hot, ``long_tail_mirror`` (the output follower's tail device
-at four times the length of the diode it copies) fails the model's own
-``model_settle_0_63`` with 3.17 us through the block runs, and the layout
-fault ``shorted_tap`` fails LVS of the string. That .ci/run took 487 s of
-wall time and 3,083 s of CPU on 8 cores, which is about 26 minutes on 2
-cores. One transfer run takes 13.9 s of CPU at tt and one model bench run
-about 20 s.
+at four times the length of the diode it copies) fails ``out_amp_wake``
+with 4.69 us at ss_hot, ``release_set_on_wrong_phase`` (the release latch's
+set node freed on the wrong phase) fails ``out_amp_wake_overshoot`` with
+793 mV at ss_cold, ``enable_gate_on_en`` (the follower's enable gate takes
+en where it must take oe) fails ``vout_leak`` with 35.6 uA at ff_hot, and
+the layout fault ``shorted_tap`` fails LVS of the string. That .ci/run
+took 1,638 s of wall time and 10,131 s of CPU on 8 cores, which is about
+85 minutes on 2 cores.
 
 Modes
 -----
@@ -440,7 +802,7 @@ own and set the mode.
      - off
      - high impedance
      - vss
-     - at most 0.062 uA (ff_hot), 0.018 uA at tt
+     - at most 0.0625 uA (ff_hot), 0.0185 uA at tt
    * - 1
      - 0
      - on
@@ -454,7 +816,7 @@ own and set the mode.
      - on
      - k/64 of vref
      - tap k
-     - 114.4 uA at tt
+     - 114.6 uA at tt
 
 Power-down cuts each bias branch where it starts. Series switches open the
 bias cell's outputs, PMOS switches pull each amplifier's mirror gates to
@@ -485,7 +847,7 @@ the pin at the code-0 floor, and a latch then closes the switches, so every
 wake starts from the settled code-0 state, whatever an earlier off left
 behind. The wake rows hold after a long off and after off pulses of 50 and
 300 ns on en and on oe, at codes 0, 1 and 63 and both supply ends, in the
-runs that completed, so no minimum off time has been found. Every terminal of every follower device stays
+runs of the CI, so no minimum off time has been found. Every terminal of every follower device stays
 within 0.1 V beyond the rails over those wakes, turn-offs and the power-up
 (rows ``follower_stress_*``). The follower is on only while
 en and oe are both 1, and it reads their complements from the level
@@ -495,220 +857,286 @@ when vcore is removed after power-up, so the DAC powers down and the code
 falls to 0 while the core sleeps. One vcore detector resets them and draws
 18.3 nA at tt and 43.7 nA at ff_hot with vcore present.
 
-The modes and the rows that they moved, from ``signoff run
-signoff/aitstep.toml`` as .ci/run ran it on 2026-12-24 on a clean clone of
-commit 7c8f07d, schematic cells with the extracted string, block benches for
-the ``out_amp_*`` rows. Each figure is the worst over the five locked
-corners, over both supply ends where the row asks for them and over 30 seeds
-where it asks for them. That run ended SIGNOFF FAIL: the wake bench at ff_hot with 3.6 V was stopped by ngspice in the middle of a release (Design review, W7), so the rows of that bench carry the worst of their other 9 runs and are not signed off at that corner. The turn-off rows are missed and stand in
-``signoff/pending`` with their cause (the pin keeps about 0.4 pF of the
-follower's own while off, and the output stage takes part of the pin's
-charge as its gate falls). The planted faults ``enable_gate_on_en`` (the
-enable gate takes en where it must take oe) and
-``release_set_on_wrong_phase`` (the release latch's set node is freed on
-the wrong phase) are listed with the other faults in
-``signoff/aitstep.toml``; all six planted faults were caught in that run, ``enable_gate_on_en`` by ``vout_leak`` and ``release_set_on_wrong_phase`` by ``out_amp_wake_overshoot``. The other rows of the results table
-above give the figures of the run before the modes.
+The rows of the modes, from the run and the generator of the results table
+above (2026-12-24, commit d01a5f6).
 
 .. list-table::
    :header-rows: 1
-   :widths: 24 36 14 14 14
+   :widths: 20 34 12 12 14 14 10
 
    * - Row
      - Figure
      - Limit
      - Worst
      - Where
-   * - ``idd_off``
-     - supply current into vdd and vcore after power-down, code 63, bias on its own supply
-     - at most 1 uA
-     - 0.0624 uA
+     - Source
+     - Status
+   * - ``sleep_code0``
+     - level shifter back at code 0 after vcore is removed with the latch at 1
+     - at most 10 us
+     - 1.059 us
+     - ss_cold
+     - block bench, schematic
+     - met
+   * - ``detector_standing``
+     - vcore detector current with vcore present
+     - at most 200 nA
+     - 43.74 nA
      - ff_hot
-   * - ``idd_off_typical``
-     - supply current into vdd and vcore after power-down, code 63, typical corner
-     - at most 0.1 uA
-     - 0.0185 uA
-     - tt
-   * - ``idd_cmp``
-     - supply current with en = 1 and oe = 0 at code 63, bias counted
-     - at most 70 uA
-     - 63 uA
-     - ff_hot
-   * - ``idd_sleep``
-     - supply current 19 to 20 us after vcore is removed with en = 1 and code 63
-     - at most 1 uA
-     - 0.0187 uA
-     - ff_hot
-   * - ``sleep_vcmp``
-     - vcmp 19 to 20 us after vcore is removed with en = 1 and code 63
-     - at most 0.1 mV
-     - 0.00194 mV
-     - ff_hot
-   * - ``vcmp_off``
-     - vcmp after power-down, code 63
-     - at most 0.1 mV
-     - 0.0042 mV
-     - ff_hot
-   * - ``powerup_vcmp``
-     - vcmp within half an LSB of vss while vdd is up and vcore is absent
+     - block bench, schematic
+     - met
+   * - ``out_amp_kick_fall``
+     - out_amp input moved by oe falling, codes 1, 32 and 63, 0.5 pF and none
      - at most 9.375 mV
-     - 1.2 mV
+     - 7.66 mV
+     - ff_hot
+     - block bench, schematic
+     - met
+   * - ``out_amp_kick_rise``
+     - out_amp input moved by oe rising, codes 1, 32 and 63, 0.5 pF and none
+     - at most 9.375 mV
+     - 9.183 mV
+     - ff_hot
+     - block bench, schematic
+     - met
+   * - ``out_amp_wake``
+     - out_amp output within 0.5 LSB of its level after oe rises, codes 1 and 63, 0.5 pF and none
+     - at most 2 us
+     - 1.718 us
      - ss_hot
+     - block bench, schematic
+     - met
+   * - ``out_amp_wake_overshoot``
+     - out_amp output beyond its level after oe rises, codes 1 and 63, 0.5 pF and none
+     - at most 37.5 mV
+     - 26.56 mV
+     - ff_hot
+     - block bench, schematic
+     - met
+   * - ``vtop_wake``
+     - vtop within 2 mV of its level after en rises
+     - at most 3 us
+     - 0.7597 us
+     - ss_hot, vdd 3.0 V
+     - block bench, schematic
+     - met
    * - ``powerup_vout``
      - vout at code 0 from vdd settled on, in both supply orders, vcore absent for 5 us in the first
      - at most 10 mV
-     - 8.05 mV
+     - 8.079 mV
      - ss_cold
-   * - ``follower_stress_powerup``
-     - largest voltage across two terminals of any output follower device beyond vdd, over the power-up in both supply orders and the sleep
-     - at most 100 mV
-     - 74.1 mV
-     - ss_cold
+     - schematic, extracted string
+     - met
+   * - ``idd_off``
+     - supply current into vdd and vcore after power-down, code 63, bias on its own supply
+     - at most 1 uA
+     - 0.06251 uA
+     - ff_hot
+     - schematic, extracted string
+     - met
+   * - ``idd_off_typical``
+     - supply current into vdd and vcore after power-down, code 63, typical corner
+     - at most 0.1 uA
+     - 0.01847 uA
+     - tt
+     - schematic, extracted string
+     - met
+   * - ``vcmp_off``
+     - vcmp after power-down, code 63
+     - at most 0.1 mV
+     - 0.004201 mV
+     - ff_hot
+     - schematic, extracted string
+     - met
+   * - ``idd_sleep``
+     - supply current 19 to 20 us after vcore is removed with en = 1 and code 63
+     - at most 1 uA
+     - 0.0188 uA
+     - ff_hot
+     - schematic, extracted string
+     - met
+   * - ``sleep_vcmp``
+     - vcmp 19 to 20 us after vcore is removed with en = 1 and code 63
+     - at most 0.1 mV
+     - 0.001936 mV
+     - ff_hot
+     - schematic, extracted string
+     - met
+   * - ``powerup_vcmp``
+     - vcmp within half an LSB of vss while vdd is up and vcore is absent
+     - at most 9.375 mV
+     - 1.197 mV
+     - ss_hot
+     - schematic, extracted string
+     - met
+   * - ``idd_cmp``
+     - supply current with en = 1 and oe = 0 at code 63, bias counted
+     - at most 70 uA
+     - 62.97 uA
+     - ff_hot
+     - schematic, extracted string
+     - met
    * - ``wake_en``
      - vout within 0.5 LSB of its final level after en rises, codes 63, 1 and 0, after a long off and after off pulses of 50 and 300 ns
      - at most 5 us
-     - 1.69 us
-     - ss_hot, vdd 3.0 V (9 of 10 runs)
+     - 1.692 us
+     - ss_hot, vdd 3.0 V
+     - schematic, extracted string
+     - met
    * - ``wake_en_overshoot``
      - vout beyond its final level after en rises, codes 63, 1 and 0, after a long off and after off pulses of 50 and 300 ns
      - at most 37.5 mV
-     - 25.4 mV
-     - ff_hot, vdd 3.0 V (9 of 10 runs)
+     - 25.51 mV
+     - ff_hot, vdd 3.0 V
+     - schematic, extracted string
+     - met
    * - ``wake_oe``
      - vout within 0.5 LSB of its final level after oe rises, codes 63, 1 and 0, after a long off and after off pulses of 50 and 300 ns
      - at most 2 us
      - 1.77 us
-     - ss_hot, vdd 3.0 V (9 of 10 runs)
+     - ss_hot, vdd 3.0 V
+     - schematic, extracted string
+     - met
    * - ``wake_oe_overshoot``
      - vout beyond its final level after oe rises, codes 63, 1 and 0, after a long off and after off pulses of 50 and 300 ns
      - at most 37.5 mV
-     - 25.5 mV
-     - ff_hot, vdd 3.0 V (9 of 10 runs)
+     - 25.31 mV
+     - ff_hot, vdd 3.0 V
+     - schematic, extracted string
+     - met
    * - ``turnoff_en``
      - vout apart from the pin load's own decay (100 kOhm, 10 pF, 1 us) from its level before en falls, within 2 us, codes 63, 32, 1 and 0, 0.5 pF on vcmp
      - at most 9.375 mV
-     - 28.9 mV, missed
-     - ss_hot, vdd 3.0 V (9 of 10 runs)
+     - 28.97 mV
+     - ss_hot, vdd 3.0 V
+     - schematic, extracted string
+     - missed
    * - ``turnoff_oe``
      - vout apart from the pin load's own decay (100 kOhm, 10 pF, 1 us) from its level before oe falls, within 2 us, codes 63, 1 and 0, 0.5 pF on vcmp
      - at most 9.375 mV
-     - 28.8 mV, missed
-     - ss_hot, vdd 3.0 V (9 of 10 runs)
+     - 28.88 mV
+     - ss_hot, vdd 3.0 V
+     - schematic, extracted string
+     - missed
    * - ``turnoff_oe_mid``
      - vout apart from the pin load's own decay (100 kOhm, 10 pF, 1 us) from its level before oe falls, within 2 us, code 32, 0.5 pF on vcmp
      - at most 9.375 mV
-     - 23.4 mV, missed
+     - 23.3 mV
      - ss_cold
+     - schematic, extracted string
+     - missed
    * - ``follower_stress_en``
      - largest voltage across two terminals of any output follower device beyond vdd, over the en wakes, pulses and turn-offs
      - at most 100 mV
-     - 77.7 mV
-     - ss_cold, vdd 3.0 V (9 of 10 runs)
+     - 75.43 mV
+     - ff_hot, vdd 3.0 V
+     - schematic, extracted string
+     - met
    * - ``follower_stress_oe``
      - largest voltage across two terminals of any output follower device beyond vdd, over the oe wakes, pulses and turn-offs
      - at most 100 mV
-     - 84.1 mV
-     - ss_cold, vdd 3.6 V (9 of 10 runs)
+     - 74.75 mV
+     - ss_cold, vdd 3.6 V
+     - schematic, extracted string
+     - met
    * - ``follower_stress_mid``
      - largest voltage across two terminals of any output follower device beyond vdd, while oe falls and rises at code 32
      - at most 100 mV
-     - 78.5 mV
+     - 57.67 mV
      - ss_cold
+     - schematic, extracted string
+     - met
+   * - ``follower_stress_powerup``
+     - largest voltage across two terminals of any output follower device beyond vdd, over the power-up in both supply orders and the sleep
+     - at most 100 mV
+     - 59.72 mV
+     - ff_hot
+     - schematic, extracted string
+     - met
    * - ``vout_leak``
      - pin current at 1.2 V with the output follower off
      - at most 50 nA
-     - 17.3 nA
+     - 17.27 nA
      - ff_hot
+     - schematic, extracted string
+     - met
    * - ``vout_leak_typical``
      - pin current at 1.2 V with the output follower off, typical corner
      - at most 1 nA
-     - 0.0244 nA
+     - 0.02445 nA
      - tt
+     - schematic, extracted string
+     - met
    * - ``vcmp_inl``
      - vcmp INL, endpoint fit over codes 1 to 63, every corner and mismatch sample
      - at most 0.5 LSB
-     - 0.0322 LSB
-     - ff_hot sample 4
+     - 0.03215 LSB
+     - ff_hot, seed 4
+     - schematic, extracted string
+     - met
    * - ``vcmp_dnl``
      - vcmp DNL, every corner and mismatch sample
      - at most 0.5 LSB
-     - 0.00965 LSB
-     - tt sample 15
+     - 0.009651 LSB
+     - tt, seed 15
+     - schematic, extracted string
+     - met
    * - ``vcmp_code0``
      - vcmp at code 0
      - at most 0.1 mV
-     - 0.00124 mV
+     - 0.001235 mV
      - ff_hot
+     - schematic, extracted string
+     - met
    * - ``vcmp_settle``
      - vcmp steps 0 to 63 and 63 to 0 into 0.5 pF, to 0.5 LSB of the ideal level
      - at most 1 us
-     - 0.248 us
+     - 0.2476 us
      - sf_hot
+     - schematic, extracted string
+     - met
    * - ``mode_glitch``
      - vcmp beyond its level when oe falls or rises at code 32, with 0.5 pF and with none
      - at most 9.375 mV
-     - 6.87 mV
+     - 6.918 mV
      - ff_hot
-   * - ``settle``
-     - settling of a code 0 to 63 step to 0.5 LSB
+     - schematic, extracted string
+     - met
+   * - ``three_dacs_code1``
+     - vout of the code-1 macro less 1/64 of vref, three macros in one deck with no nodeset
+     - at least -0.5, at most 0.5 LSB
+     - -0.02207 LSB
+     - ff_hot
+     - schematic, extracted string
+     - met
+   * - ``three_dacs_code32``
+     - vout of the code-32 macro less 32/64 of vref, three macros in one deck with no nodeset
+     - at least -0.5, at most 0.5 LSB
+     - -0.03579 LSB
+     - ff_hot
+     - schematic, extracted string
+     - met
+   * - ``three_dacs_code63``
+     - vout of the code-63 macro less 63/64 of vref, three macros in one deck with no nodeset
+     - at least -0.5, at most 0.5 LSB
+     - -0.04053 LSB
+     - ff_hot
+     - schematic, extracted string
+     - met
+   * - ``settle_skewed_31_32``
+     - settling of a code 31 to 32 change to 0.5 LSB of the ideal level, 20 ns bit edges and d5 20 ns late
      - at most 1.5 us
-     - 0.942 us
-     - ss_hot vdd=3.0
-   * - ``settle_0_1``
-     - settling of a code 0 to 1 step to 0.5 LSB of the ideal level
-     - at most 1.5 us
-     - 0.957 us
-     - ff_hot vdd=3.0
-   * - ``settle_63_0``
-     - settling of a code 63 to 0 step to 0.5 LSB of the ideal level
-     - at most 1.5 us
-     - 1.17 us
-     - ss_hot vdd=3.0
-   * - ``floor``
-     - out_amp follower at 0 V input, code-0 floor plus offset
-     - at most 3 mV
-     - 2.48 mV
-     - ss_cold sample 29
-   * - ``out_amp_headroom``
-     - out_amp signal path less the output NMOS, smallest Vds less Vdsat, codes 0 to 63
-     - at least 100 mV
-     - 185.8 mV
-     - ff_hot
-   * - ``sleep_code0``
-     - level shifter back at code 0 after vcore is removed with the latch at 1
-     - at most 10 us
-     - 1.06 us
-     - ss_cold
-   * - ``detector_standing``
-     - vcore detector current with vcore present
-     - at most 200 nA
-     - 43.7 nA
-     - ff_hot
-   * - ``out_amp_kick_fall``
-     - out_amp input moved by oe falling, codes 1, 32 and 63, 0.5 pF and none
-     - at most 9.375 mV
-     - 7.65 mV
-     - ff_hot
-   * - ``out_amp_kick_rise``
-     - out_amp input moved by oe rising, codes 1, 32 and 63, 0.5 pF and none
-     - at most 9.375 mV
-     - 9.12 mV
-     - ff_hot
-   * - ``out_amp_wake``
-     - out_amp output within 0.5 LSB of its level after oe rises, codes 1 and 63, 0.5 pF and none
-     - at most 2 us
-     - 1.72 us
+     - 0.3298 us
      - ss_hot
-   * - ``out_amp_wake_overshoot``
-     - out_amp output beyond its level after oe rises, codes 1 and 63, 0.5 pF and none
-     - at most 37.5 mV
-     - 26.6 mV
-     - ff_hot
-   * - ``vtop_wake``
-     - vtop within 2 mV of its level after en rises
-     - at most 3 us
-     - 0.76 us
-     - ss_hot vdd=3.0
+     - schematic, extracted string
+     - met
+   * - ``settle_skewed_32_31``
+     - settling of a code 32 to 31 change to 0.5 LSB of the ideal level, 20 ns bit edges and d5 20 ns late
+     - at most 1.5 us
+     - 0.3095 us
+     - ss_hot
+     - schematic, extracted string
+     - met
 
 Plots
 -----
@@ -772,7 +1200,7 @@ DAC scales with vref, but every figure here is for 1.2 V.
 The output is a class-A follower. It sources up to 40 uA and sinks through
 an NMOS, so it is meant for a comparator input or a pin with the load above.
 At code 0 the output cannot reach its input and rests on the output stage's
-floor, at most 2.52 mV (``code0`` in the results above, schematic with the
+floor, at most 2.16 mV (``code0`` in the results above, schematic with the
 extracted string). Codes 1 to 63 follow the string.
 
 The code can change at any time. Each level shifter opens its switches on
@@ -789,7 +1217,7 @@ While vdd is up and vcore is not, every level shifter is held at 0, so the
 DAC is powered down, vcmp sits at vss, vout is held by its load and the
 tree never floats. You can bring the two supplies up in either order. When
 vcore arrives with en and oe at 1, the DAC wakes at code 0 and vout stays
-within 8.05 mV (ss_cold) of vss (own row ``powerup_vout``, limit 10 mV).
+within 8.08 mV (ss_cold) of vss (own row ``powerup_vout``, limit 10 mV).
 
 Simulating the macro: in ngspice, run transients in which the output
 follower wakes with ``.option trtol=2`` (the default is 7), as every bench

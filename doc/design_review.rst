@@ -90,8 +90,8 @@ above them are from the run before the modes.
        ``powerup_code0`` and ``powerup_code0_p`` at every corner. Bench
        ``powerup`` runs the whole DAC at every corner in both orders (vdd
        first with vcore absent for 5 us, and vcore first), with own rows
-       ``powerup_vout`` ([[powerup_vout]]) and ``powerup_tree`` (no two
-       sibling switches on together, [[powerup_tree]] of vdd), in the CI
+       ``powerup_vout`` (8.08 mV at ss_cold) and ``powerup_tree`` (no two
+       sibling switches on together, 1.1e-05 of vdd at ss_hot), in the CI
        run that the datasheet's results table names.
    * - DR6
      - The technique's margin and the code-0 floor are worst hot, and phase
@@ -514,7 +514,8 @@ the modes' evidence.
        the top cell.
      - Own rows ``powerup_vout`` (bench ``powerup``) and ``wake_oe`` (bench
        ``wake``), at the five corners and, for ``wake_oe``, both supply
-       ends, out of the open list: 8.05 mV (ss_cold) and 1.77 us (ss_hot, vdd 3.0 V, 9 of 10 runs).
+       ends, out of the open list: 8.08 mV (ss_cold) and 1.77 us (ss_hot, vdd 3.0 V),
+       CI run of 2026-12-24 on commit d01a5f6.
    * - DR37
      - Supply to vout at ss_hot, 100 kHz: 37.1 dB at code 1 and 38.6 dB at
        code 63, against 43.9 dB and more before the modes.
@@ -611,8 +612,8 @@ the modes' evidence.
        the held input and the Miller T-switch keep x off the pin.
      - Own rows ``turnoff_en``, ``turnoff_oe`` (bench ``wake``, codes 0, 1
        and 63, and code 32 for en) and ``turnoff_oe_mid`` (bench
-       ``modes``, code 32): 28.9 mV, missed (ss_hot, vdd 3.0 V, 9 of 10 runs), 28.8 mV, missed (ss_hot, vdd 3.0 V, 9 of 10 runs) and
-       23.4 mV (ss_cold, missed), all missed against 9.375 mV and in the open
+       ``modes``, code 32): 28.97 mV (ss_hot, vdd 3.0 V), 28.88 mV (ss_hot, vdd
+       3.0 V) and 23.3 mV (ss_cold), all missed against 9.375 mV and in the open
        list with their cause (W1, W2).
    * - DR44
      - An off pulse of 50 or 300 ns makes the wake overshoot by 115 and
@@ -622,7 +623,7 @@ the modes' evidence.
      - Own rows ``wake_en``, ``wake_oe``, ``wake_en_overshoot`` and
        ``wake_oe_overshoot`` (bench ``wake``) after a long off and after
        off pulses of 50 and 300 ns: overshoot at most
-       25.4 mV (ff_hot, vdd 3.0 V, 9 of 10 runs) (en) and 25.5 mV (ff_hot, vdd 3.0 V, 9 of 10 runs) (oe).
+       25.5 mV (en) and 25.3 mV (oe), both at ff_hot, vdd 3.0 V.
    * - DR45
      - The wake at code 0 is ``powerup_vout``, and ``wake_en`` does not
        judge code 0.
@@ -641,8 +642,9 @@ the modes' evidence.
        ``wake``), ``follower_stress_mid`` (bench ``modes``) and
        ``follower_stress_powerup`` (bench ``powerup``): largest voltage
        across two terminals of any follower device at most
-       77.7 mV (ss_cold, vdd 3.0 V, 9 of 10 runs), 84.1 mV (ss_cold, vdd 3.6 V, 9 of 10 runs),
-       78.5 mV (ss_cold) and 74.1 mV (ss_cold) beyond vdd.
+       75.4 mV (ff_hot, vdd 3.0 V), 74.8 mV (ss_cold, vdd 3.6 V), 57.7 mV
+       (ss_cold) and 59.7 mV (ff_hot) beyond vdd, CI run of 2026-12-24 on
+       commit d01a5f6.
 
 The redesign was written in the design notes and given, with the
 specification, to one reviewer who had no part in it, before it was built

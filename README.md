@@ -32,39 +32,39 @@ use of the model, is `doc/datasheet.rst`.
 ## Results
 
 The specification's rows, from `signoff run signoff/aitstep.toml` as
-`.ci/run` ran it on 2026-12-24 on a clean clone of commit 7c8f07d, with
-the output follower switched by state. Each figure is the worst over the five
-locked corners, both supply ends where the row asks for them, and 30 fixed
-mismatch seeds a corner where the row asks for them. The transistor rows
-simulate the schematic cells with the extracted string. Every row of the
-project's own is in the datasheet.
+`.ci/run` ran it on 2026-12-24 on a clean clone of commit d01a5f6, written
+by `scripts/results_table.tcl` from that run's report. Each figure is the
+worst over the five locked corners, both supply ends where the row asks for
+them, and 30 fixed mismatch seeds a corner where the row asks for them. The
+Source column says what was simulated. Every row of the project's own is in
+the datasheet's table from the same run.
 
-| Row | Limit | Figure | Where | Source |
-|---|---|---|---|---|
-| inl_typical | at most 0.5 LSB | 0.00446 LSB | tt | schematic, extracted string |
-| inl_corners | at most 0.5 LSB | 0.00809 LSB | ff_hot | schematic, extracted string |
-| inl | at most 0.5 LSB | 0.0299 LSB | ss_cold, seed 4 | schematic, extracted string |
-| dnl | at most 0.5 LSB | 0.0116 LSB | ff_hot, seed 28 | schematic, extracted string |
-| code0 | at most 10 mV | 2.15 mV | ss_cold | schematic, extracted string |
-| offset_mid | within 8 mV | -2.34 mV | ff_hot, seed 28 | schematic, extracted string |
-| inl_stretch (stretch) | at most 0.25 LSB | 0.0299 LSB | ss_cold, seed 4 | schematic, extracted string |
-| settle | at most 1.5 us | 0.942 us | ss_hot, vdd 3.0 V | schematic, extracted string |
-| pm_ref | at least 50 deg | 69 deg | ff_hot | schematic, extracted string |
-| pm_out | at least 50 deg | 59.8 deg | ss_cold | schematic, extracted string |
-| idd | at most 200 uA | 114.7 uA | tt | schematic, extracted string |
-| model_inl | at most 0.1 LSB | 0.000397 LSB | tt | model against the transistors |
-| sfdr (stretch) | at least 40 dBc | 51.7 dBc | tt | model |
+| Row | Figure | Limit | Worst | Where | Source | Status |
+|---|---|---|---|---|---|---|
+| inl_typical | INL, typical corner, nominal devices | at most 0.5 LSB | 0.004455 LSB | tt | schematic, extracted string | met |
+| inl_corners | INL, every corner, nominal devices | at most 0.5 LSB | 0.008088 LSB | ff_hot | schematic, extracted string | met |
+| inl | INL, every corner and mismatch sample | at most 0.5 LSB | 0.02989 LSB | ss_cold, seed 4 | schematic, extracted string | met |
+| dnl | DNL, every corner and mismatch sample | at most 0.5 LSB | 0.01158 LSB | ff_hot, seed 28 | schematic, extracted string | met |
+| code0 | output at code 0 | at most 10 mV | 2.155 mV | ss_cold | schematic, extracted string | met |
+| offset_mid | mid-code offset, untrimmed | at least -8, at most 8 mV | -2.342 mV | ff_hot, seed 28 | schematic, extracted string | met |
+| settle | settling of a code 0 to 63 step to 0.5 LSB | at most 1.5 us | 0.9422 us | ss_hot, vdd 3.0 V | schematic, extracted string | met |
+| pm_ref | reference follower phase margin | at least 50 deg | 68.97 deg | ff_hot | schematic, extracted string | met |
+| pm_out | output follower phase margin | at least 50 deg | 59.77 deg | ss_cold | schematic, extracted string | met |
+| idd | supply current at code 63 | at most 200 uA | 114.6 uA | tt | schematic, extracted string | met |
+| model_inl | model INL against transistors, worst code | at most 0.1 LSB | 0.0003079 LSB | tt | model | met |
+| inl_stretch (stretch) | INL stretch goal, every corner and mismatch sample | at most 0.25 LSB | 0.02989 LSB | ss_cold, seed 4 | schematic, extracted string | met |
+| sfdr (stretch) | SFDR of a 10 kHz sine, on the model | at least 40 dBc | 51.72 dBc | tt | model | met |
 
-Every row of the specification is met. That run ended SIGNOFF FAIL, not
-signed off: ngspice stopped the wake bench at ff_hot with 3.6 V in the
-middle of the output follower's release (a NaN in its Newton iterations;
-Design review, W7), so the wake bench's rows have no figure there. Three
-rows of the project's own on the follower's turn-off are missed and stand
-in `signoff/pending`: `turnoff_en` (28.9 mV at ss_hot against 9.375 mV),
-`turnoff_oe` (28.8 mV) and `turnoff_oe_mid` (23.4 mV at ss_cold). All six
-planted faults were caught. That .ci/run took 1,723 s of wall time and
-10,057 s of CPU on 8 cores, about 85 minutes on 2 cores; the string's
-configuration did not run after the failure.
+Every row of the specification is met. The DAC's configuration ended
+SIGNOFF OPEN, not signed off, and the string's SIGNOFF PASS. Three rows of
+the project's own on the output follower's turn-off are missed and stand in
+`signoff/pending`: `turnoff_en` (28.97 mV at ss_hot, vdd 3.0 V, against
+9.375 mV), `turnoff_oe` (28.88 mV) and `turnoff_oe_mid` (23.3 mV at
+ss_cold). The bench of vcore resting below its range and its planted fault
+are not built yet and stand there too. All seven planted faults were
+caught. That .ci/run took 1,638 s of wall time and 10,131 s of CPU on 8
+cores, about 85 minutes on 2 cores. Every bench runs ngspice at trtol 2
+(Design review, W7).
 
 ## Views
 
