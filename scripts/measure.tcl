@@ -400,6 +400,17 @@ proc measure::check_awake {code current low high least} {
     }
 }
 
+# Largest excursion of a signal beyond both its level before the edge and
+# its level at the stop time, zero when it stays between them
+proc measure::glitch {time signal edge stop} {
+    set start_level [before $time $signal $edge]
+    set end_level [lindex $signal [lindex [window $time $edge $stop] 1]]
+    lassign [extremes $time $signal $edge $stop] low high
+    set upper [expr {max($start_level, $end_level)}]
+    set lower [expr {min($start_level, $end_level)}]
+    return [expr {max(0.0, $high - $upper, $lower - $low)}]
+}
+
 # Figures of one code step of vout, with vtop beside it
 # The step runs from its edge to the stop time, from code 'from' to code 'to'.
 proc measure::step {time vout vtop edge stop from to} {
@@ -439,10 +450,8 @@ proc measure::step {time vout vtop edge stop from to} {
 
     # excursion of vout beyond both end levels, and beyond the final level
     # in the direction of the step
+    set glitch [glitch $time $vout $edge $stop]
     lassign [extremes $time $vout $edge $stop] low high
-    set upper [expr {max($start_level, $end_level)}]
-    set lower [expr {min($start_level, $end_level)}]
-    set glitch [expr {max(0.0, $high - $upper, $lower - $low)}]
     if {$direction > 0} {
         set overshoot [expr {max(0.0, $high - $end_level)}]
     } else {

@@ -26,10 +26,7 @@ if {[catch {
         foreach name {settle_us glitch_mv vtop_dip_mv} {
             lappend lines [format "%s_%d_%d = %.4g" $name $from $to [dict get $figures $name]]
         }
-        lassign [measure::extremes $time $vcmp $at $stop] low high
-        set start_level [measure::before $time $vcmp $at]
-        set end_level [lindex $vcmp [lindex [measure::window $time $at $stop] 1]]
-        set glitch [expr {max(0.0, $high - max($start_level, $end_level), min($start_level, $end_level) - $low)}]
+        set glitch [measure::glitch $time $vcmp $at $stop]
         lappend lines [format "vcmp_glitch_mv_%d_%d = %.4g" $from $to [expr {1000.0 * $glitch}]]
     }
 } message]} {

@@ -570,6 +570,43 @@ test overlap-mixed {an NMOS side high while the other side's PMOS is low} -body 
     format %.4f [measure::sibling_overlap 3.0 {0 2.4 2.4 0} {3 3 3 3} {0 0 0 0} {3 0.3 3 3}]
 } -result 0.8000
 
+# a signal from 'from' to 'to' at 1 us, with a pulse of 'peak' at 1.5 us
+proc glitch_case {from to peak} {
+    set time {}
+    set signal {}
+    foreach t {0 0.5e-6 0.9e-6 1.0e-6 1.2e-6 1.5e-6 1.8e-6 2.5e-6 3e-6} {
+        lappend time $t
+        if {$t < 1.0e-6} {
+            lappend signal $from
+        } elseif {$t == 1.5e-6} {
+            lappend signal $peak
+        } else {
+            lappend signal $to
+        }
+    }
+    expr {1000.0 * [measure::glitch $time $signal 1.0e-6 3e-6]}
+}
+
+test glitch-above-rising {a rising change that peaks 30 mV above its end reads 30 mV} -body {
+    format %.2f [glitch_case 0.58 0.60 0.63]
+} -result 30.00
+
+test glitch-above-falling {a falling change that rises 30 mV above its start reads 30 mV, not 50 mV} -body {
+    format %.2f [glitch_case 0.60 0.58 0.63]
+} -result 30.00
+
+test glitch-below-falling {a falling change that dips 40 mV below its end reads 40 mV} -body {
+    format %.2f [glitch_case 0.60 0.58 0.54]
+} -result 40.00
+
+test glitch-below-rising {a rising change that dips 40 mV below its start reads 40 mV, not 60 mV} -body {
+    format %.2f [glitch_case 0.58 0.60 0.54]
+} -result 40.00
+
+test glitch-inside {a change that stays between its two levels reads zero} -body {
+    format %.2f [glitch_case 0.58 0.60 0.59]
+} -result 0.00
+
 test step-overshoot {a rising step that peaks 20 mV above its end reads 20 mV} -body {
     set lsb [expr {1.2 / 64.0}]
     set time {}
