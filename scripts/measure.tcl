@@ -400,6 +400,12 @@ proc measure::check_awake {code current low high least} {
     }
 }
 
+# Distance of a level from code k's ideal k/64 of 1.2 V, in ideal LSB
+proc measure::code_error_lsb {level code} {
+    variable lsb_ideal
+    return [expr {($level - $code * $lsb_ideal) / $lsb_ideal}]
+}
+
 # Largest excursion of a signal beyond both its level before the edge and
 # its level at the stop time, zero when it stays between them
 proc measure::glitch {time signal edge stop} {

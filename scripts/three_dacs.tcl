@@ -24,7 +24,7 @@ if {[catch {
     set lines {}
     foreach row $rows {
         lassign $row code level
-        set deviation [expr {($level - int($code) * $measure::lsb_ideal) / $measure::lsb_ideal}]
+        set deviation [measure::code_error_lsb $level [expr {int($code)}]]
         lappend lines [format "error_lsb_%d = %.4g" [expr {int($code)}] $deviation]
     }
 } message]} {

@@ -570,6 +570,14 @@ test overlap-mixed {an NMOS side high while the other side's PMOS is low} -body 
     format %.4f [measure::sibling_overlap 3.0 {0 2.4 2.4 0} {3 3 3 3} {0 0 0 0} {3 0.3 3 3}]
 } -result 0.8000
 
+test code-error-below {code 32 read 9.375 mV low is -0.5 LSB} -body {
+    format %.4f [measure::code_error_lsb [expr {0.6 - 0.009375}] 32]
+} -result -0.5000
+
+test code-error-above {code 1 read 37.5 mV is +1 LSB, not the level over code 1's} -body {
+    format %.4f [measure::code_error_lsb 0.0375 1]
+} -result 1.0000
+
 # a signal from 'from' to 'to' at 1 us, with a pulse of 'peak' at 1.5 us
 proc glitch_case {from to peak} {
     set time {}
