@@ -1206,18 +1206,34 @@ extracted string). Codes 1 to 63 follow the string.
 The code can change at any time. Each level shifter opens its switches on
 its fast edge and closes them on its slow one, so no two sibling switches
 conduct together. In the same signoff run, on the schematic with the
-extracted string, a one-LSB step at mid scale moves at most 4.88 mV beyond
-its end levels (``glitch_31_32``), and a full-scale upward step overshoots
-by at most 11.2 mV (``overshoot_0_63``). After a step from code 0 the
-output needs a dead time of about 0.1 us before it moves, because the first
-stage rests on its clamp at code 0 (``delay_ns_0_63`` of bench ``step`` at
-tt, 98.5 ns at vdd 3.0 V, ``make datasheet`` of 2026-12-23).
+extracted string, a one-LSB step at mid scale moves at most 6.785 mV beyond
+its end levels (``glitch_31_32``, ss_cold, vdd 3.6 V), and a full-scale
+upward step overshoots by at most 25.71 mV (``overshoot_0_63``, ff_hot, vdd
+3.0 V). After a step from code 0 the output needs a dead time of about
+0.1 us before it moves, because the first stage rests on its clamp at code
+0 (``delay_ns_0_63`` of bench ``step`` at tt, 98.5 ns at vdd 3.0 V, ``make
+datasheet`` of 2026-12-23).
 
 While vdd is up and vcore is not, every level shifter is held at 0, so the
 DAC is powered down, vcmp sits at vss, vout is held by its load and the
-tree never floats. You can bring the two supplies up in either order. When
-vcore arrives with en and oe at 1, the DAC wakes at code 0 and vout stays
-within 8.08 mV (ss_cold) of vss (own row ``powerup_vout``, limit 10 mV).
+tree never floats. When vcore then arrives with en and oe at 1, the DAC
+wakes at code 0.
+
+With vcore up first and en and oe at 1, the en and oe level shifters follow
+vdd as it ramps, so the output follower is on before its bias and its loop
+work, and it drives vout far above the code-0 level until vdd is up. If the
+pin must stay near vss, bring vdd up first, or hold en or oe at 0 until vdd
+has settled. From the moment vdd has settled after a 10 us ramp, vout stays
+within 8.08 mV (ss_cold) of vss with either supply first (own row
+``powerup_vout``, limit 10 mV, bench ``powerup``, in the same signoff run).
+A faster vdd ramp fails that bound: after a 1 us ramp vout is still more
+than 10 mV above vss when vdd has settled, in both orders. With vdd first
+the ramp couples onto the pin, which nothing drives yet, and the charge
+decays through the load; with vcore first the follower has not yet pulled
+the pin down (whole-DAC runs outside the sign-off, schematic cells with the
+extracted string). No row of the specification bounds the pin while vdd is
+below its range, and no bench of the sign-off reads vout during the ramp or
+after a ramp faster than 10 us.
 
 Simulating the macro: in ngspice, run transients in which the output
 follower wakes with ``.option trtol=2`` (the default is 7), as every bench

@@ -79,7 +79,8 @@ above them are from the run before the modes.
        level on together by their NMOS or PMOS gates, 0.0025 of vdd at
        most) and own rows ``shifter_overlap``, ``shifter_overlap_p`` and
        ``shifter_overlap_switch``; own rows ``glitch_31_32`` and
-       ``glitch_32_31`` (4.88 and 1.03 mV at most).
+       ``glitch_32_31`` (6.785 and 0.6033 mV at most, CI run of
+       2026-12-24 on commit d01a5f6).
    * - DR5
      - vdd up before vcore: both latch nodes rise, every switch opens and
        vsel floats.
@@ -212,11 +213,11 @@ above them are from the run before the modes.
      - serious
      - No lower clamp. The 5 uA tail over 2.4 pF makes the first stage the
        slew limit, and the loop keeps at least 73 degrees of phase margin.
-     - Own rows ``overshoot_0_63`` (11.2 mV at ff_hot, vdd 3.0 V) and
-       ``overshoot_0_31`` on bench ``step``; bench ``out_amp_step`` prints
-       ``overshoot_block_0_63_mv``; row ``pm_out`` (73.6 degrees at
-       ff_hot); own row ``out_amp_headroom`` (bench ``out_amp_floor``, codes
-       16 to 63).
+     - Own rows ``overshoot_0_63`` (25.71 mV at ff_hot, vdd 3.0 V, CI run
+       of 2026-12-24 on commit d01a5f6) and ``overshoot_0_31`` on bench
+       ``step``; bench ``out_amp_step`` prints ``overshoot_block_0_63_mv``;
+       row ``pm_out`` (73.6 degrees at ff_hot); own row
+       ``out_amp_headroom`` (bench ``out_amp_floor``, codes 16 to 63).
    * - DR17
      - Every code change dips vtop by 32 to 72 mV, and vout glitches by 15
        to 23 mV on 31 to 32 (tree part; the reference follower has its own
@@ -225,10 +226,11 @@ above them are from the run before the modes.
      - The two halves of a transmission gate switch on the same edge, so
        their gate charge cancels on the tap. The switch turns on sooner
        after its sibling turns off, and levels 0 and 1 use 0.5 um devices.
-     - Own rows ``glitch_31_32`` and ``glitch_32_31`` (4.88 and 1.03 mV at
-       most, ss_hot, vdd 3.6 V) and ``vtop_recovery`` (0.246 us at ss_hot,
-       with the 5 pF decoupling of the reference follower's part) on bench
-       ``step`` at every corner and both supply ends.
+     - Own rows ``glitch_31_32`` and ``glitch_32_31`` (6.785 mV at ss_cold
+       and 0.6033 mV at ss_hot, both at vdd 3.6 V, CI run of 2026-12-24 on
+       commit d01a5f6) and ``vtop_recovery`` (0.246 us at ss_hot, with the
+       5 pF decoupling of the reference follower's part) on bench ``step``
+       at every corner and both supply ends.
    * - DR18
      - On every change of a bit that drives transmission gates, both PMOS
        halves of a sibling pair conduct for 10 to 12 ns.
@@ -269,9 +271,9 @@ above them are from the run before the modes.
        66 to 68 nA at code 63 at the hot corners.
      - serious
      - No lower clamp; the first stage is the slew limit instead (DR16).
-     - Own rows ``overshoot_0_63`` (11.2 mV at ff_hot) and
-       ``overshoot_0_31`` on bench ``step``, ``clamp_leak`` (0.064 nA at
-       most).
+     - Own rows ``overshoot_0_63`` (25.71 mV at ff_hot, vdd 3.0 V, CI run
+       of 2026-12-24 on commit d01a5f6) and ``overshoot_0_31`` on bench
+       ``step``, ``clamp_leak`` (0.064 nA at most).
    * - R3.2
      - The planned upper clamp left a code-0 floor of 3.5 to 5.0 mV against
        the 3 mV row.
@@ -740,3 +742,10 @@ not run the whole DAC, supply rejection, mismatch, idd_cmp or vout_leak.
        at ff_hot, 3.6 V, in the CI run of 2026-12-24 runs through at trtol
        2. The CI run that closes this work is the whole-DAC cover.
 
+   * - W8
+     - vcore first, en and oe at 1: the follower lifts vout far above code
+       0 while vdd ramps.
+     - minor
+     - Datasheet, Integration: vdd first, or en or oe at 0 until vdd
+       settles.
+     - No bench; found after the review.
